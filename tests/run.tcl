@@ -5,11 +5,14 @@
 # A file whose first line names magic runs inside Magic with the kit's
 # setup, any other in tclsh. A file that ends without tcltest's summary
 # counts as one failure, so that a crash is never a pass. Cases listed in
-# tests/misses are known failures: they still run and are reported, but
-# do not fail the run.
+# the folder's misses file are known failures: they still run and are
+# reported, but do not fail the run. The folder is tests/ unless named.
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
+set root [file dirname [file dirname [file normalize [info script]]]]
+set here [file join $root tests]
+if {$argc > 0} {
+    set here [file normalize [lindex $argv 0]]
+}
 cd $root
 
 proc interpreter {file} {
@@ -44,7 +47,13 @@ file mkdir $work
 set env(OVATA_ROOT) $root
 set env(OVATA_WORK) $work
 
-foreach file [lsort [glob -directory $here *.test]] {
+set files [lsort [glob -nocomplain -directory $here *.test]]
+if {[llength $files] == 0} {
+    puts "no test files in $here"
+    incr failed
+}
+
+foreach file $files {
     set name [file tail $file]
     set log [file join $work [file rootname $name].txt]
     set status [catch {

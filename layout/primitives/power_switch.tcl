@@ -16,6 +16,7 @@ namespace eval ovata::switch {
     variable band      0.6
     variable band_gap  0.4
     variable bus       2.0
+    variable gate_bar  1.5
     variable clear     0.5
 }
 
@@ -27,7 +28,7 @@ proc power_switch {args} {
     dict with options {}
     upvar 0 ovata::switch::devices devices ovata::switch::band band \
         ovata::switch::band_gap band_gap ovata::switch::bus bus \
-        ovata::switch::clear clear
+        ovata::switch::gate_bar gate_bar ovata::switch::clear clear
 
     # Checks
     if {![dict exists $devices $device]} {
@@ -110,7 +111,7 @@ proc power_switch {args} {
     for {set i 0} {$i <= $per_row} {incr i} {
         lappend stripe_x [expr {$origin_x + $mx1 + $stripe_half + $i * $pitch_x}]
     }
-    set gx1 [expr {$origin_x + $mx1 - 0.3 - 0.5}]
+    set gx1 [expr {$origin_x + $mx1 - 0.3 - $gate_bar}]
     set gx2 [expr {$origin_x + $mx1 - 0.3}]
     set sx2 [expr {$gx1 - $clear}]
     set sx1 [expr {$sx2 - $bus}]
@@ -124,6 +125,7 @@ proc power_switch {args} {
             [expr {$origin_y + $my2 + ($rows - 1) * $row_pitch + 0.2}]
     }
 
+    # Rows
     set bus_y1 {}
     set bus_y2 {}
     set strap_rows {}
@@ -172,7 +174,8 @@ proc power_switch {args} {
         }
         lappend strap_rows [list $cy $straps]
     }
-    ovata::rect m1 $gx1 $bottom $gx2 $top
+
+    # Gate bar
     ovata::rect m1 $gx1 [expr {$origin_y + $my1}] $gx2 \
         [expr {$origin_y + $my2 + ($rows - 1) * $row_pitch}]
 
