@@ -206,7 +206,8 @@ and nothing was simulated for it. Its two cases are listed below.
        and 30 mA and at every corner). A run away from 0.600 V fails that
        row. The bench does not void itself, in line with the first design
        review, finding 5.
-     - Converter bench, not built yet (``buck:spec:settled*``).
+     - Not simulated, because the converter bench is not built yet. The
+       row waits on it (``buck:spec:settled*``).
    * - 2.2
      - The PWM windows cannot give the required duty range. At the low end,
        line A is high for 75 % of the period and the widths move by up to
@@ -227,5 +228,60 @@ and nothing was simulated for it. Its two cases are listed below.
        pwm.b_fall_margin_ps at 0 or more, where the figure is the lesser of
        the two margins of the fall of B (after the fall of A, and before the
        next rise of A).
-     - PWM bench, not built yet (``buck:spec:duty_low*``,
+     - The case holds for the plan. An ngspice deck of two ideal windows
+       and a NAND (benches/review/pwm_windows.sp, run by tests/review.test
+       in ``make test``) gives 40.0 %, 50.0 % and 72.0 % for the three
+       windows above, as the hand figures do. The rows wait on the PWM
+       bench, not built yet (``buck:spec:duty_low*``,
        ``buck:spec:duty_high*``, ``unbuilt:schematic:pwm``).
+
+
+3  Findings from the layout of switch_core
+==========================================
+
+The findings below came up while switch_core was drawn and signed off.
+
+.. list-table:: Findings from the layout work
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 3.1
+     - With Mp in 4 rows of 50 fingers, each row is 32 um wide and the
+       middle of the array lies more than 15 um from the n-tap ring. Magic's
+       full deck reported 32 violations of LU.3 (p-diffusion to n-tap).
+     - high
+     - Mp is drawn in 8 rows of 25 fingers and the Vp inverter's pull-up in
+       2 rows of 25, so no row is wider than 16 um. The row counts are in
+       design/sizes.tcl.
+     - drc of switch_core in ``signoff run``.
+   * - 3.2
+     - The gates of all Mp rows meet the landing strip through one met1
+       bar. At 0.5 um wide and about 80 um long it was about 20 ohm in
+       series with 4.5 pF of gate, about 30 ps of distributed RC on Vp.
+     - medium
+     - The bar is 1.5 um wide, about 7 ohm. The drive of Vp is judged with
+       the converter bench after extraction.
+     - ``buck:spec:vclk_at_mn_on*``, ``buck:spec:shoot_through*``.
+   * - 3.3
+     - xschem writes "?" for a size that design/sizes.tcl lacks, breaks the
+       netlist line and still exits 0.
+     - medium
+     - scripts/netlist.sh fails on any "=?" value, on a missing .subckt or
+       .ends, and on a pin left open.
+     - Every ``make`` and ``make test``.
+   * - 3.4
+     - switch_core alone takes 9,098 um2 (figure switch_core.area_um2 of
+       ``signoff run``), against 6,000 um2 that the plan's area budget gives
+       the whole of buck_stage with its taper chain. The stack of six rings
+       in one column and the trunk channel cost most of it.
+     - low
+     - None yet. The area row is a stretch row at 150,000 um2 for the whole
+       converter, and the buck_stage layout will place the switch core
+       anew.
+     - Stretch row area (``unbuilt:layout:buck``).
+

@@ -1,0 +1,102 @@
+<!--
+------------------------------------------------------------------------
+README.md   ovata-tiles, SKY130 layout primitives and blocks
+------------------------------------------------------------------------
+-->
+
+# ovata-tiles
+
+ovata-tiles is a Tcl library of Magic layout primitives on SKY130 and the
+blocks built from them. The first block is a 1 GHz clock-tree buck
+converter for a 1.2 V near-threshold island. The last stage of the clock
+buffer is the switch pair of the buck. When the clock falls, the charge on
+the clock net is passed to the output filter instead of being dumped to
+ground, and the low-side switch Mn turns on at zero voltage. The duty cycle,
+and with it the island rail, is set by two delay lines and a NAND.
+
+The method follows "A 3GHz Switching DC-DC Converter Using Clock-Tree
+Charge-Recycling in 90nm CMOS with Integrated Output Filter" (the sections
+on the three modes and on the PWM circuit).
+
+## 1. Set-up
+
+Two commands do all of the work on a fresh machine.
+
+| Command     | Does                                                               |
+|-------------|--------------------------------------------------------------------|
+| `make`      | builds every netlist and layout from source into build/, then runs `signoff run signoff/buck.toml` |
+| `make test` | builds the same views and runs the unit tests, ending with "N passed, N failed" |
+
+`.ci/run` installs the Debian packages that it needs (tcl, make, patch,
+git), then runs `make test` and `make`, prints signoff/pending and fails
+when sign-off fails. It passes with an empty HOME.
+
+The tools below must be on PATH. They come with the machine and are not
+installed by the project.
+
+| Tool      | Used for                                          |
+|-----------|---------------------------------------------------|
+| signoff   | sign-off: DRC, LVS, extraction, benches, faults   |
+| magic     | layout from the Tcl scripts, tests of the layout  |
+| xschem    | schematic netlists                                |
+| netgen, klayout, ngspice | run by signoff                     |
+
+PDK_ROOT must name the folder that holds sky130A.
+
+## 2. Sign-off
+
+The project is signed off by the command `signoff`, which the project needs
+and does not contain. Its configuration is signoff/buck.toml, which includes
+the locked specification table signoff/buck.limits.toml. Only a run whose
+last line is SIGNOFF PASS is signed off. A figure not met yet, and every
+cell, bench and fault not built yet, stands as a row in signoff/pending, so
+the run ends SIGNOFF OPEN until that list is empty.
+
+## 3. Contents
+
+The tree is laid out as follows.
+
+| Folder            | Contents                                                 |
+|-------------------|----------------------------------------------------------|
+| design/           | device sizes shared by the schematics and layouts        |
+| schem/            | xschem schematics and symbols                            |
+| layout/primitives | one Tcl proc a file, drawing into the Magic edit cell    |
+| layout/lib        | drawing and routing helpers of the primitives and cells  |
+| layout/cells      | one Magic Tcl script a cell                              |
+| signoff/          | sign-off configuration, specification and pending list  |
+| models/           | lumped model of the filter inductor                      |
+| benches/          | ngspice decks (review/ holds decks of the design review) |
+| tests/            | tcltest files, test inputs (cases) and faults            |
+| doc/              | design review                                            |
+
+The cells built so far are listed below.
+
+| Cell        | Schematic             | Layout                       | Ports                        |
+|-------------|-----------------------|------------------------------|------------------------------|
+| switch_core | schem/switch_core.sch | layout/cells/switch_core.tcl | VIN VDD VSS PGND VDR LX      |
+
+## 4. Primitives
+
+Each primitive takes -name value options, rejects values outside the kit's
+rules with an error, and draws into the current edit cell.
+
+| Primitive    | Options                                                              | Returns                    |
+|--------------|----------------------------------------------------------------------|----------------------------|
+| power_switch | -device -w -l -finger_w -rows -strap -source -drain -gate -cell -at  | bbox, pins, strap bands    |
+| guard_ring   | -box -type (p+ or n+) -width -pitch -net                             | outer box, sides, contacts |
+
+power_switch draws the fingers with Magic's sky130 device generator in a
+subcell named by -cell, straps sources and drains on met2 to a bus at
+either side, and joins the gates on met1 to a landing strip below the
+first row.
+
+## 5. Figures
+
+The times below are wall times of single runs on an 8-core machine, taken
+with the switch_core cell and the fault mn_straps_open in the
+configuration. Each issue that adds a bench or a cell runs them again.
+
+| Run                                     | Time  |
+|-----------------------------------------|-------|
+| `signoff run signoff/buck.toml`         | 16 s  |
+| `.ci/run` on a clean clone, empty HOME  | 22 s  |
