@@ -271,9 +271,10 @@ The findings below came up while switch_core was drawn and signed off.
      - xschem writes "?" for a size that design/sizes.tcl lacks, breaks the
        netlist line and still exits 0.
      - medium
-     - scripts/netlist.sh fails on any "=?" value, on a missing .subckt or
-       .ends, and on a pin left open.
-     - Every ``make`` and ``make test``.
+     - scripts/netlist.sh fails on any "=?" value and on a missing .subckt
+       or .ends. A pin left open is already refused by xschem's own check
+       (exit status 10), which the script passes on.
+     - tests/netlist.test, with the cases in tests/cases/netlist.
    * - 3.4
      - switch_core alone takes 9,098 um2 (figure switch_core.area_um2 of
        ``signoff run``), against 6,000 um2 that the plan's area budget gives

@@ -57,15 +57,4 @@ if grep -q '=?' "$netlist"; then
     fail "tcleval() error in $netlist, check the keys in design/sizes.tcl"
 fi
 
-# Unnamed nets with one connection are pins left open in the drawing.
-open_nets=$(awk '
-    /^X/ {
-        last = NF
-        for (i = 2; i <= NF; i++) if ($i ~ /=/) { last = i - 1; break }
-        for (i = 2; i < last; i++) count[$i]++
-    }
-    END { for (net in count) if (net ~ /^net[0-9]+$/ && count[net] == 1) print net }
-' "$netlist")
-[ -z "$open_nets" ] || fail "open pins on $(echo $open_nets)"
-
 echo "netlist.sh: wrote $netlist"

@@ -178,6 +178,25 @@ test switch-15 {strap bands alternate and start with a source} -body {
 } -result {source drain source drain source}
 
 # ------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------
+
+test draw-1 {a via1 area just below the least side is refused} -body {
+    fresh
+    ovata::via via1 0 0 0.255 0.3
+} -returnCodes error -match glob -result {via1 area * is below 0.26 um}
+
+test draw-2 {a via1 area at the least side is drawn} -body {
+    fresh
+    ovata::via via1 0 0 0.26 0.26
+} -result {}
+
+test draw-3 {an option without its value is refused} -body {
+    fresh
+    guard_ring -box {0 0 4 4} -type p+ -net
+} -returnCodes error -match glob -result {*options come in -name value pairs}
+
+# ------------------------------------------------------------------------
 # Router
 # ------------------------------------------------------------------------
 
