@@ -99,4 +99,4 @@ configuration. Each issue that adds a bench or a cell runs them again.
 | Run                                     | Time  |
 |-----------------------------------------|-------|
 | `signoff run signoff/buck.toml`         | 16 s  |
-| `.ci/run` on a clean clone, empty HOME  | 22 s  |
+| `.ci/run` on a clean clone, empty HOME  | 26 s  |
