@@ -177,6 +177,10 @@ test switch-15 {strap bands alternate and start with a source} -body {
     set kinds
 } -result {source drain source drain source}
 
+test switch-16 {a source on the drain's net is refused} -body {
+    draw_switch -source D
+} -returnCodes error -match glob -result {*must be three nets*}
+
 # ------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------

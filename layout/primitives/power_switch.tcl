@@ -67,6 +67,9 @@ proc power_switch {args} {
             error "power_switch: $name name '$value' is not a plain name"
         }
     }
+    if {[llength [lsort -unique [list $source $drain $gate]]] != 3} {
+        error "power_switch: source, drain and gate must be three nets, not $source $drain $gate"
+    }
     if {[llength $at] != 2} {
         error "power_switch: at must be {x y}, not '$at'"
     }
@@ -128,7 +131,7 @@ proc power_switch {args} {
     # Rows
     set bus_y1 {}
     set bus_y2 {}
-    set strap_rows {}
+    set straps {}
     for {set r 0} {$r < $rows} {incr r} {
         set cy [expr {$origin_y + ($my1 + $my2) / 2.0 + $r * $row_pitch}]
         set top [expr {$origin_y + $my2 + $r * $row_pitch}]
@@ -142,7 +145,6 @@ proc power_switch {args} {
         set bands [expr {int(floor(($finger_w - 0.1 + $band_gap) / ($band + $band_gap)))}]
         set span [expr {$bands * $band + ($bands - 1) * $band_gap}]
         set y [expr {$cy - $span / 2.0}]
-        set straps {}
         for {set b 0} {$b < $bands} {incr b} {
             set y1 $y
             set y2 [expr {$y + $band}]
@@ -172,7 +174,6 @@ proc power_switch {args} {
             set bus_y2 $y2
             set y [expr {$y2 + $band_gap}]
         }
-        lappend strap_rows [list $cy $straps]
     }
 
     # Gate bar
@@ -214,12 +215,9 @@ proc power_switch {args} {
         list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
     }} $shift_x $shift_y]
     set bands {}
-    foreach row $strap_rows {
-        lassign $row cy straps
-        foreach strap $straps {
-            lassign $strap kind y1 y2
-            lappend bands [list $kind [expr {$y1 + $shift_y}] [expr {$y2 + $shift_y}]]
-        }
+    foreach strap $straps {
+        lassign $strap kind y1 y2
+        lappend bands [list $kind [expr {$y1 + $shift_y}] [expr {$y2 + $shift_y}]]
     }
     return [dict create \
         cell   $cell \
@@ -228,7 +226,6 @@ proc power_switch {args} {
             $source [list m2 {*}[{*}$move [list $sx1 $bus_y1 $sx2 $bus_y2]]] \
             $drain  [list m2 {*}[{*}$move [list $dx1 $bus_y1 $dx2 $bus_y2]]] \
             $gate   [list m2 {*}[{*}$move [list $gate_x1 $ly1 $gate_x2 [expr {$ly1 + 0.6}]]]]] \
-        roles  [dict create source $source drain $drain gate $gate] \
         bands  $bands \
         fingers $fingers]
 }
