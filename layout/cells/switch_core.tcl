@@ -59,8 +59,9 @@ set placed {}
 foreach {name nets} $stack {
     set at [list [expr {$ring_width + $clearance}] \
         [expr {$y + $ring_width + $clearance}]]
+    set finger [expr {double([size $name w]) / [size $name nf]}]
     set device [power_switch -device [size $name device] \
-        -w [size $name w] -l [size $name l] -finger_w [expr {double([size $name w]) / [size $name nf]}] \
+        -w [size $name w] -l [size $name l] -finger_w $finger \
         -rows [size $name rows] -source [dict get $nets source] \
         -drain [dict get $nets drain] -gate [dict get $nets gate] \
         -cell $name -at $at]
