@@ -98,5 +98,5 @@ configuration. Each issue that adds a bench or a cell runs them again.
 
 | Run                                     | Time  |
 |-----------------------------------------|-------|
-| `signoff run signoff/buck.toml`         | 16 s  |
-| `.ci/run` on a clean clone, empty HOME  | 26 s  |
+| `signoff run signoff/buck.toml`         | 21 s  |
+| `.ci/run` on a clean clone, empty HOME  | 24 s  |
