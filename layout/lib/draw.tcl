@@ -103,30 +103,18 @@ proc ovata::via {level x1 y1 x2 y2} {
     rect $cut $x1 $y1 $x2 $y2
 }
 
-# Bounding box of a cell, in um
-proc ovata::cell_bbox {cell} {
+# Bounding box of a cell, or of one layer in it, in um
+proc ovata::cell_bbox {cell {layer {}}} {
     set here [cellname list window]
     load $cell
     select top cell
-    set result {}
-    foreach value [box values] {
-        lappend result [magic::i2u $value]
+    set found [box values]
+    if {$layer ne ""} {
+        select clear
+        box values {*}$found
+        select area $layer
+        set found [select bbox]
     }
-    select clear
-    load $here
-    return $result
-}
-
-# Bounding box of one layer in a cell, in um
-proc ovata::layer_bbox {cell layer} {
-    set here [cellname list window]
-    load $cell
-    select top cell
-    set whole [box values]
-    select clear
-    box values {*}$whole
-    select area $layer
-    set found [select bbox]
     select clear
     load $here
     set result {}

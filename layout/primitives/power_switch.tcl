@@ -91,7 +91,7 @@ proc power_switch {args} {
 
     # The generator leaves its own cell in edit, so take the subcell back
     load $cell
-    lassign [ovata::layer_bbox $row_cell m1] mx1 my1 mx2 my2
+    lassign [ovata::cell_bbox $row_cell m1] mx1 my1 mx2 my2
     lassign [ovata::cell_bbox $row_cell] rx1 ry1
     set pitch_x [expr {($mx2 - $mx1 - 0.23) / $per_row}]
     set stripe_half 0.115
