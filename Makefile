@@ -11,10 +11,11 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS   := switch_core
 CONFIG  := signoff/buck.toml
 
-.PHONY: all build layout test signoff clean
+.PHONY: all build layout test signoff study clean
 all: signoff
 
 include mk/netlist.mk
+include mk/sizing.mk
 
 # ------------------------------------------------------------------------
 # Layout
@@ -36,7 +37,7 @@ build/gds/%.gds: layout/cells/%.tcl $(LAYOUT_DEPS)
 # Build, tests and sign-off
 # ------------------------------------------------------------------------
 
-build: netlist layout
+build: netlist layout gmid
 
 test: build
 	tclsh tests/run.tcl
