@@ -1,0 +1,2 @@
+# Not an evaluation: a stray text file in place of one
+this is not a dict {

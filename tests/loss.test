@@ -1,0 +1,309 @@
+# ------------------------------------------------------------------------
+# loss.test   Loss model, sweep choice and sizes writer
+# ------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root $env(OVATA_ROOT)
+set work [file join $env(OVATA_WORK) loss]
+file delete -force $work
+file mkdir $work
+cd $root
+source [file join $root sizing loss.tcl]
+source [file join $root sizing frontier.tcl]
+source [file join $root sizing reference.tcl]
+
+set cases [file join $root tests cases loss]
+set limits [file join $root signoff buck.limits.toml]
+set tt [gmid::read [file join $root build sizing gmid tt.tcl]]
+
+# The first-cut stage of the plan, with the chosen reference buffer
+set base {
+    mp    {device pfet_01v8_lvt  w 1600  l 0.35  nf 200  rows 8}
+    mn    {device nfet_01v8_lvt  w 400   l 0.15  nf 80   rows 2}
+    vpp   {device pfet_01v8_lvt  w 400   l 0.35  nf 50   rows 2}
+    vpn   {device nfet_01v8_lvt  w 200   l 0.15  nf 40   rows 1}
+    m1    {device pfet_01v8      w 100   l 0.15  nf 20   rows 1}
+    m2    {device nfet_01v8_lvt  w 80    l 0.15  nf 16   rows 1}
+    chain {stages 6 fanout 2.45 first_wn 1 ratio 2.5}
+    ref   {wn 450 wp 2032 chain {stages 8 fanout 2.19 first_wn 0.84 ratio 4.5}}
+}
+
+# A copy of the base sizes with one value changed
+proc changed {args} {
+    set sizes $::base
+    dict set sizes {*}$args
+    return $sizes
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return ok
+    }
+    return "$value is not within [expr {100 * $tolerance}] % of $expected"
+}
+
+# ------------------------------------------------------------------------
+# Devices and lumped values
+# ------------------------------------------------------------------------
+
+test loss-1.1 {a missing device fails} -body {
+    loss::stage $tt [dict remove $base m2]
+} -returnCodes error -result {sizes have no m2}
+
+test loss-1.2 {a width of zero fails} -body {
+    loss::stage $tt [changed mn w 0]
+} -returnCodes error -match glob -result {width of mn is not positive*}
+
+test loss-1.3 {a device that the tables do not hold fails} -body {
+    loss::stage $tt [changed m1 l 0.2]
+} -returnCodes error -match glob -result {*unknown device 'pfet_01v8/0.2'*}
+
+# Rp is the on-resistance per um over the width, and the VDD charge
+# holds Mp's gate charge
+test loss-1.4 {Rp and Mp's gate charge against the table} -body {
+    set lumped [loss::stage $tt $base]
+    set ron [gmid::scalar $tt pfet_01v8_lvt/0.35 ron_w]
+    set qg [gmid::scalar $tt pfet_01v8_lvt/0.35 qg_w]
+    list [near [dict get $lumped rp] [expr {$ron / 1600}] 1e-9] \
+        [near [dict get $lumped qgate_mp] [expr {$qg * 1600}] 1e-9] \
+        [expr {[dict get $lumped qvdd] > [dict get $lumped qgate_mp]}]
+} -result {ok ok 1}
+
+# Cclk alone is 5 pF, so the clock node is a little above it
+test loss-1.5 {LX capacitance is Cclk, the pad and the drains} -body {
+    set clx [dict get [loss::stage $tt $base] clx]
+    list [expr {$clx > 5.22e-12}] [expr {$clx < 6.5e-12}]
+} -result {1 1}
+
+test loss-1.6 {a chain with an odd number of stages fails} -body {
+    loss::chain_widths {stages 5 fanout 2 first_wn 1 ratio 3}
+} -returnCodes error -result {chain needs an even number of stages, not 5}
+
+test loss-1.7 {a chain without a fanout fails} -body {
+    loss::chain_widths {stages 4 first_wn 1 ratio 3}
+} -returnCodes error -result {chain has no fanout}
+
+test loss-1.8 {chain widths grow by the fanout} -body {
+    lmap value [loss::chain_widths {stages 4 fanout 2 first_wn 1 ratio 3}] {format %g $value}
+} -result {1 3 2 6 4 12 8 24}
+
+# ------------------------------------------------------------------------
+# Conduction
+# ------------------------------------------------------------------------
+
+test loss-2.1 {below the first VDS of the grid the current is linear} -body {
+    set at_grid [loss::conduct $tt nfet_01v8_lvt/0.15 1 1.0 0.05]
+    set half [loss::conduct $tt nfet_01v8_lvt/0.15 1 1.0 0.025]
+    near $half [expr {$at_grid / 2}] 1e-9
+} -result ok
+
+test loss-2.2 {reverse or zero bias carries nothing} -body {
+    list [loss::conduct $tt nfet_01v8_lvt/0.15 1 -0.2 0.5] \
+        [loss::conduct $tt nfet_01v8_lvt/0.15 1 0.8 -0.1]
+} -result {0.0 0.0}
+
+test loss-2.3 {a gate voltage just past the grid fails} -body {
+    loss::conduct $tt pfet_01v8/0.15 1 1.801 0.5
+} -returnCodes error -match glob -result {*outside the grid*}
+
+test loss-2.4 {the grid's last gate voltage is read} -body {
+    expr {[loss::conduct $tt pfet_01v8/0.15 1 1.8 0.5] > 0}
+} -result 1
+
+# ------------------------------------------------------------------------
+# Period and operating point
+# ------------------------------------------------------------------------
+
+# With Vn low, Mn's channel still conducts a little once LX is below its
+# source, so LX settles above the junction's drop
+test loss-3.1 {in the diode mode Mn never turns on and LX stays above the junction drop} -body {
+    set lumped [loss::stage $tt $base]
+    set result [loss::period $tt $lumped 0.6 0.03 300e-12 diode]
+    set lx_min [dict get $result lx_min]
+    list [dict get $result t_on] [expr {$lx_min >= -[loss::diode $tt] && $lx_min < -0.1}]
+} -result {{} 1}
+
+test loss-3.2 {a wide M1 turns Mn on inside a long off-time} -body {
+    set sizes [changed m1 w 400]
+    set lumped [loss::stage $tt $sizes]
+    set result [loss::period $tt $lumped 0.6 0.02 500e-12 zvs]
+    expr {[dict get $result t_on] ne "" && [dict get $result t_on] < 500e-12}
+} -result 1
+
+test loss-3.3 {a load out of reach fails} -body {
+    loss::operating_point $tt [loss::stage $tt $base] 0.6 1.0 diode
+} -returnCodes error -match glob -result {the load of 1.0 A is out of reach*}
+
+test loss-3.4 {the operating point carries the load} -body {
+    set point [loss::operating_point $tt [loss::stage $tt $base] 0.6 0.02 diode]
+    near [dict get $point mean_current] 0.02 1e-3
+} -result ok
+
+# The on-time grows with the load and with Vout, whichever is asked first
+test loss-3.5 {on-time rises with the load, both orders} -body {
+    set lumped [loss::stage $tt $base]
+    set result {}
+    foreach loads {{0.01 0.03} {0.03 0.01}} {
+        set on {}
+        foreach load $loads {
+            dict set on $load [dict get [loss::operating_point $tt $lumped 0.6 $load diode] on_fraction]
+        }
+        lappend result [expr {[dict get $on 0.03] > [dict get $on 0.01]}]
+    }
+    set result
+} -result {1 1}
+
+# Hand figure: with the least reference buffer, Pin2 is the clock load
+# alone, Cclk V^2 f = 5 pF 1.44 V^2 1 GHz = 7.20 mW, plus the 7 % of
+# crossover current that the model adds
+test loss-3.6 {reference power against Cclk V^2 f} -body {
+    set least [changed ref {wn 0.42 wp 0.42 chain {stages 2 fanout 1 first_wn 0.42 ratio 1}}]
+    near [loss::reference_power $tt $least] [expr {1.07 * 7.2e-3}] 0.03
+} -result ok
+
+test loss-3.7 {the reference needs its sizes} -body {
+    loss::reference_power $tt [dict remove $base ref]
+} -returnCodes error -result {sizes have no ref}
+
+# ------------------------------------------------------------------------
+# Choice
+# ------------------------------------------------------------------------
+
+# Two candidates at one corner, with the figures that the choice reads
+proc result {floor off missed efficiency {raw 40}} {
+    set load {}
+    foreach value $efficiency {
+        dict set load [llength $load] [dict create eff_effective_pct $value \
+            eff_raw_pct $raw missed $missed]
+    }
+    dict create floor_ps $floor row6 [dict create high [dict create off_ps $off]] load $load
+}
+
+test loss-4.1 {an off pulse just below the floor fails row 6} -body {
+    list [lindex [study::score [dict create tt [dict create a [result 280 279 0 {60 60}]]] a $limits] 0] \
+        [lindex [study::score [dict create tt [dict create a [result 280 281 0 {60 60}]]] a $limits] 0]
+} -result {0 1}
+
+test loss-4.2 {an efficiency just below the limit fails row 2} -body {
+    list [lindex [study::score [dict create tt [dict create a [result 200 300 0 {49.9 60}]]] a $limits] 0] \
+        [lindex [study::score [dict create tt [dict create a [result 200 300 0 {50.1 60}]]] a $limits] 0]
+} -result {0 1}
+
+test loss-4.3 {the candidate with more turn-ons is chosen, both orders} -body {
+    set a [result 200 300 0 {60 60}]
+    set b [result 200 300 1 {90 90}]
+    list [study::choose [dict create tt [dict create a $a b $b]] $limits] \
+        [study::choose [dict create tt [dict create b $b a $a]] $limits]
+} -result {a a}
+
+test loss-4.4 {equal turn-ons go to the better worst raw efficiency, both orders} -body {
+    set a [result 200 300 0 {60 70} 38]
+    set b [result 200 300 0 {65 66} 41]
+    list [study::choose [dict create tt [dict create a $a b $b]] $limits] \
+        [study::choose [dict create tt [dict create b $b a $a]] $limits]
+} -result {b b}
+
+test loss-4.5 {no candidate that holds both rows fails} -body {
+    study::choose [dict create tt [dict create a [result 300 200 0 {60 60}]]] $limits
+} -returnCodes error -result {no candidate holds rows 2 and 6 at every corner}
+
+test loss-4.6 {an undefined efficiency is counted apart and does not fail row 2} -body {
+    set score [study::score [dict create tt [dict create a [result 200 300 0 {{} 60}]]] a $limits]
+    list [lindex $score 0] [lindex $score 3]
+} -result {1 1}
+
+# ------------------------------------------------------------------------
+# Sizes and command line
+# ------------------------------------------------------------------------
+
+# 1601 um is 201 fingers of 8 um, which need 9 rows of at most 25 and
+# are rounded up to 9 rows of 23
+test loss-5.1 {a width is rounded up to whole fingers in equal rows} -body {
+    list [study::device pfet_01v8_lvt 1601 0.35] [study::device pfet_01v8_lvt 1600 0.35]
+} -result {{device pfet_01v8_lvt w 1656 l 0.35 nf 207 rows 9} {device pfet_01v8_lvt w 1600 l 0.35 nf 200 rows 8}}
+
+test loss-5.2 {a device without fingering fails} -body {
+    study::device nfet_03v3_nvt 10 0.5
+} -returnCodes error -result {no fingering for nfet_03v3_nvt}
+
+test loss-5.3 {the written sizes read back through the size proc} -body {
+    set file [file join $::work sizes.tcl]
+    study::write $file [study::sizes_text $base test]
+    set interp [interp create]
+    $interp eval [list source $file]
+    set result [list [$interp eval {size mp w}] [$interp eval {size m1 device}] \
+        [$interp eval {size chain stages}]]
+    interp delete $interp
+    set result
+} -result {1600 pfet_01v8 6}
+
+test loss-5.4 {an evaluation of the wrong corner fails} -body {
+    study::main [list evaluate ss_cold [file join $root build sizing gmid tt.tcl] \
+        [file join $root build sizing gmid tt.tcl] [file join $::work none.tcl]]
+} -returnCodes error -match glob -result {*holds corner tt, not ss_cold}
+
+test loss-5.5 {a garbled evaluation file fails the choice} -body {
+    study::main [list choose [file join $cases garbled.tcl] \
+        -typical [file join $root build sizing gmid tt.tcl] -sizes [file join $::work sizes.tcl]]
+} -returnCodes error -match glob -result {*is not an evaluation of loss.tcl}
+
+test loss-5.6 {a missing table fails} -body {
+    study::main [list evaluate tt [file join $::work none.tcl] [file join $::work none.tcl] \
+        [file join $::work out.tcl]]
+} -returnCodes error -match glob -result {*none.tcl*}
+
+test loss-5.7 {a limit row that the file lacks fails} -body {
+    corners::limit $limits no_such_row min
+} -returnCodes error -result "corners: $limits has 0 spec rows named no_such_row"
+
+test loss-5.8 {a bound that the row lacks fails} -body {
+    corners::limit $limits ripple min
+} -returnCodes error -result "corners: spec row ripple of $limits has no min"
+
+# ------------------------------------------------------------------------
+# Frontier report
+# ------------------------------------------------------------------------
+
+proc run_result {vclk settled} {
+    dict create duty_pct 50 mp_off_ps 300 vclk_at_mn_on_mv $vclk mn_missed_periods 0 \
+        pin1_mw 30 il_ma 20 settled $settled
+}
+
+test loss-6.1 {row 3 just past 150 mV fails and at 150 mV holds} -body {
+    set text [frontier::report [list \
+        [list 1 a ff_hot 0.01 [run_result 150.1 1]] \
+        [list 1 b ff_hot 0.01 [run_result 150.0 1]]] 150]
+    list [regexp {a\s+ff_hot fails} $text] [regexp {b\s+ff_hot holds} $text]
+} -result {1 1}
+
+test loss-6.2 {a run that has not settled is undecided, not a pass} -body {
+    set text [frontier::report [list [list 1 a ss_cold 0.03 [run_result -50 0]]] 150]
+    list [regexp {ss_cold undecided} $text] [regexp {0 of 1} $text]
+} -result {1 1}
+
+test loss-6.3 {a failed run is undecided and printed with its error} -body {
+    set text [frontier::report [list [list 1 a ss_hot 0.03 [dict create error "no waveforms"]]] 150]
+    list [regexp {error: no waveforms} $text] [regexp {ss_hot undecided} $text]
+} -result {1 1}
+
+# ------------------------------------------------------------------------
+# Reference buffer
+# ------------------------------------------------------------------------
+
+test loss-7.1 {an edge just past 100 ps is too slow, and 100 ps holds} -body {
+    list [reference::least {{400 100.1 80}}] [reference::least {{400 80 100.1}}] \
+        [reference::least {{400 100.0 100.0}}]
+} -result {{} {} 400}
+
+test loss-7.2 {the least width that holds is taken, both orders} -body {
+    list [reference::least {{450 99 77} {500 95 72}}] [reference::least {{500 95 72} {450 99 77}}]
+} -result {450 450}
+
+test loss-7.3 {the chain fanout brings the first stage up to the output gate} -body {
+    set buffer [reference::buffer $tt 450]
+    set ratio [expr {450 / 0.84}]
+    list [dict get $buffer wp] [near [expr {pow([dict get $buffer chain fanout], 8)}] $ratio 0.03]
+} -result {2032 ok}
+
+cleanupTests
