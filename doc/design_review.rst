@@ -10,7 +10,8 @@ Design review
 This document holds the findings from the reviews of the plan. Each finding
 is given with the case that fails, its severity, the fix or the reason for
 none, and the test or run that covers it. A cover that is not built yet is
-named by its key in the pending list.
+named by its key in the pending list (signoff/pending, or the locked list
+where the project has not narrowed a key yet), or is said to have none.
 
 
 1  First review of the plan
@@ -18,8 +19,9 @@ named by its key in the pending list.
 
 The table below carries the eleven findings of the first design review in
 their own numbering. Apart from switch_core (schematic, layout, and its DRC,
-LVS and extraction in signoff) and the fault mn_straps_open, nothing is built
-yet, so most covers are still pending items.
+LVS and extraction in signoff), the fault mn_straps_open and the sizing study
+(doc/sizing.rst), nothing is built yet, so most covers are still pending
+items.
 
 .. list-table:: Findings of the first design review
    :header-rows: 1
@@ -43,8 +45,8 @@ yet, so most covers are still pending items.
        lx_undershoot. M1 is sized at the bounding cases (fast corners at
        10 mA, ss_cold at 30 mA), and remedies that keep the topology are
        tried and recorded before any change to it.
-     - Sizing study at the bounding cases on the schematic
-       (``unbuilt:study:loss``). Converter bench rows vclk_at_mn_on, _10ma
+     - Sizing study, transient runs at the bounding cases (section 5 of
+       doc/sizing.rst, finding 5.2). Converter bench rows vclk_at_mn_on, _10ma
        and _30ma at every corner (``buck:spec:vclk_at_mn_on*``).
    * - 2
      - The PWM polarity was inconsistent. With the NAND falling at the fixed
@@ -72,8 +74,8 @@ yet, so most covers are still pending items.
        at the ff corners). Case 2.2 shows that the windows still need limits
        of their own.
      - PWM bench at every corner (``buck:spec:duty_low*``,
-       ``buck:spec:duty_high*``). Targets of the sizing study against the
-       open-loop bench (``unbuilt:study:loss``, ``buck:spec:vout_high*``).
+       ``buck:spec:duty_high*``). Targets of the sizing study (section 7 of
+       doc/sizing.rst) against the open-loop bench (``buck:spec:vout_high*``).
    * - 4
      - With a bound of 0, row duty_monotonic is decided by simulator noise
        where Vctrl is below threshold. A 50 mV step there moves an edge by
@@ -134,8 +136,9 @@ yet, so most covers are still pending items.
        Cclk at tt) instead of a copy of the stage, so the converter is
        charged for the gate it adds. Row eff_effective is checked at 10, 20
        and 30 mA in the sizing study and in the bench.
-     - Pin2 of the sizing study against the converter bench at one point
-       (``unbuilt:study:loss``, ``unbuilt:schematic:ref_clock``). Row
+     - Pin2 of the sizing model against the stage deck at tt and 20 mA
+       (tests/stage.test), and later against the converter bench
+       (``unbuilt:schematic:ref_clock``). See finding 5.1. Row
        eff_effective at three loads (``buck:spec:eff_effective*``).
    * - 9
      - The stretch row eff_raw (at least 45 %) cannot be met at any Mp that
@@ -145,7 +148,8 @@ yet, so most covers are still pending items.
      - medium
      - None to the design. The stretch row stays and is expected to print as
        unmet. Mp is optimised between rows vout_high and eff_effective.
-     - Sizing study (``unbuilt:study:gmid``, ``unbuilt:study:loss``). The
+     - Sizing study (section 4 of doc/sizing.rst: 36.5 % at tt and 20 mA
+       in the model). The
        converter bench prints eff_raw, which as a stretch row gates nothing
        and has no pending item.
    * - 10
@@ -286,3 +290,309 @@ The findings below came up while switch_core was drawn and signed off.
        anew.
      - Stretch row area (``unbuilt:layout:buck``).
 
+
+
+4  Later reviews of the plan
+============================
+
+Findings 12 to 24 keep their own numbers and came from a review of the
+revised plan and from schematic runs made for it (the stage with ideal
+capacitors and a bench integrator holding 0.6 V, and an FO4 chain at the
+five corners).
+
+.. list-table:: Findings of the later reviews
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The stage rows had no pending key. In the order of work of that
+       plan, buck_stage had no layout until step 7, so each stage row failed
+       as 'no layout yet'. The locked pending list held no stage key and the
+       project may not add one, so every landing from step 3 on would have
+       ended in SIGNOFF FAIL.
+     - high
+     - The locked pending list has wildcard keys for the stage rows, the
+       Cclk charge and the Cf capacitance, and the project narrows each of
+       them to exact keys. signoff lock was run on a list with one narrowed
+       stage key.
+     - Lock check of ``signoff run`` in CI and the clean-clone run of the
+       stage issue. The keys are ``buck:spec:stage*``,
+       ``buck:spec:cclk_charge*`` and ``buck:spec:cf_capacitance*`` in the
+       locked pending list, not yet narrowed in signoff/pending.
+   * - 13
+     - The window of line A could not meet its own rule. A 75 % window made
+       wholly of starved delay that moves by 20 % is 600 ps at the fast
+       corners, so the duty cannot go below 40 % and rows duty_low and
+       duty_low_window_a fail. A target of 84 % is longer than the period at
+       the slow corners, so the rule on the fall of B fails and the on-time
+       collapses to 50 %.
+     - high
+     - Each window is the 500 ps high half of the clock plus a starved
+       extension of about 250 ps. A 20 % move is then about 50 ps, and A
+       stays between 70 % and 80 % of the period. At Vctrl = 0, B must rise
+       after A, or the low end of the sweep goes flat.
+     - PWM bench rows duty_low_window_a, duty_high_b_fall, duty_low and
+       duty_monotonic at every corner and over 40 samples
+       (``buck:spec:duty_low*``, ``buck:spec:duty_high*``,
+       ``buck:spec:duty_monotonic*``, ``unbuilt:schematic:pwm``).
+   * - 14
+     - Correct negative readings failed the stage bench. Only the converter
+       bench listed vclk_at_mn_on_mv under as_printed. A weak M1 reads
+       -0.20 V to -0.13 V at ff_cold and -0.15 V at ss_hot, which signoff
+       fails against a lone maximum.
+     - high
+     - The stage bench lists vclk_at_mn_on_mv under as_printed as well.
+     - Stage rows stage_vclk_at_mn_on, _10ma and _30ma on the schematic
+       (``buck:spec:stage*`` in the locked pending list,
+       ``unbuilt:schematic:buck_stage``).
+   * - 15
+     - The dead-time and mp_eighth faults could not be caught before step 7
+       of that plan, because their rows already fail as 'no layout yet' and
+       a fault must turn a passing item into a failing one. A fault on a
+       stage row of three loads cost 15 runs.
+     - medium
+     - While a cell has no layout, a fault names the schematic item of its
+       row (spec:vclk_at_mn_on/schematic), which was tried on this machine.
+       The stage rows that faults target hold one load each. The two stage
+       faults are counted in the budget, which comes to 95 core-minutes.
+     - Converter faults dead_time_zvs, dead_time_shoot and mp_eighth on the
+       schematic items (``unbuilt:fault:dead_time_zvs``,
+       ``unbuilt:fault:dead_time_shoot``, ``unbuilt:fault:mp_eighth``).
+       The stage faults stage_dead_time_zvs and stage_dead_time_shoot are
+       not built, and they have no pending key of their own.
+   * - 16
+     - A stage efficiency limit of 55 % credited the PWM with 5 points at
+       every load. With row eff_effective met exactly, Pin1 - Pin2 = 2 Pout.
+       Without 1 mW of PWM the stage then reads 54.5 % at 10 mA but 51.4 %
+       at 30 mA, so a design that meets eff_effective at 52 % and 30 mA
+       failed the stage row.
+     - medium
+     - The stage row holds 50 %, which is a necessary condition, and row
+       eff_effective binds on the converter.
+     - Stage row stage_eff_effective (``buck:spec:stage*`` in the locked
+       pending list). Converter row eff_effective
+       (``buck:spec:eff_effective*``).
+   * - 17
+     - The plan assumed that Mn always turns on once M1 trips, and sized M1
+       only for the level of LX at turn-on. At 0.6 V the 5 ohm of the
+       inductor and the resistance of Mp keep Mp on for 65 % to 80 % of the
+       period. With Mp of 1000 um at tt and 20 mA, the off-time was 235 ps
+       to 250 ps and Vn peaked at 0.09 V to 0.39 V for every M1 tried
+       (pfet_01v8 40 to 200 um, pfet_01v8_lvt 40 to 100 um). Mn never
+       turned on, LX freewheeled at about -0.25 V and row vclk_at_mn_on had
+       no figure. Mp of 1600 um at 30 mA gave an off-time of 200 ps to
+       210 ps with the same result. Mp of 1600 um at 20 mA (335 ps) and of
+       2400 um (408 ps) turned Mn on with LX at -0.16 V to +0.02 V.
+     - high
+     - The off-time of Mp must cover the mode-2 fall and the delay from M1
+       to Mn at every corner and load (section 4.1 of the plan). The width
+       of Mp is then tied to row vclk_at_mn_on as well as to rows
+       eff_effective and vout_high. The stage bench prints mp_off_ps, and a
+       period without a Vn crossing failed the run until finding 20. Rows
+       that no sizing within the topology can hold stay pending with three
+       recorded attempts.
+     - Sizing study (sections 4 and 5 of doc/sizing.rst), for the off-time at
+       every corner and load. Stage rows stage_vclk_at_mn_on, _10ma and
+       _30ma (``buck:spec:stage*`` in the locked pending list,
+       ``unbuilt:schematic:buck_stage``). Converter rows vclk_at_mn_on
+       (``buck:spec:vclk_at_mn_on*``).
+   * - 18
+     - The FO4 figures in section 2 of the plan were about three times too
+       fast. The plan quoted 46 ps at tt, while a chain of five FO4
+       inverters gives a 148 ps rise at tt and 543 ps at ss_cold with
+       pfet_01v8 pull-ups, and 280 ps to 288 ps at ss_cold and ss_hot with
+       pfet_01v8_lvt. A taper chain of four stages at fanout 3.5 with
+       pfet_01v8_lvt pull-ups gave edges of about 300 ps at ss_hot. At
+       ss_cold the Vp inverter reached only 0.5 V to 0.7 V inside an off
+       pulse of 300 ps, and Mp never turned off.
+     - high
+     - The FO4 table in section 2 of the plan was replaced by the measured
+       one. Section 4.2 sets the fanout of the chain by the edges at the
+       slow corners (fanout near 3 or less, pfet_01v8_lvt or paired
+       pull-ups) and sizes the Vp pull-up for the off-time.
+     - Stage bench at ss_cold and ss_hot, with mp_off_ps and every stage
+       row (``buck:spec:stage*`` in the locked pending list,
+       ``unbuilt:schematic:buck_stage``). PWM bench at the same corners
+       (``unbuilt:schematic:pwm``). The chain bench is not built and has no
+       pending key of its own.
+   * - 19
+     - The converter bench starts from a stored steady state and cannot see
+       a second operating mode. At tt, 30 mA and Mp of 1600 um, a weak M1
+       settled with Mp on for about 80 % of the period, an off-time of
+       200 ps, Mn never on and LX freewheeling at -0.35 V. An M1 of
+       pfet_01v8_lvt 300 um in the same stage turned Mn on at +26 mV. A
+       stage that works from its stored state can still latch in the diode
+       mode.
+     - high
+     - A bench that enters the operating point from the diode side is
+       added (finding 21).
+     - Recovery bench rows on the buck schematic, then on the extracted
+       layout (``buck:spec:recovery*`` in the locked pending list,
+       ``unbuilt:schematic:buck``). The recovery bench itself is not built
+       and has no pending key of its own.
+   * - 20
+     - A period without a Vn crossing voided the whole run. One expected
+       miss of row vclk_at_mn_on at 30 mA then also removed eff_effective,
+       shoot_through_30ma, settled and settled_vout, which failed without a
+       figure. The dead-time faults became crashes at ss_cold, where M1
+       gated from Vdr has 0.19 V of overdrive and Vn needs 0.6 ns to 1 ns
+       to reach 0.45 V against an off-time of 200 ps to 350 ps. A crash is
+       not a catch.
+     - high
+     - A period without a crossing counts as VIN for vclk_at_mn_on_mv, so
+       row vclk_at_mn_on fails with a figure and the other figures of the
+       run stand. mn_missed_periods is printed.
+     - Measurement tests with a Vn that never crosses, written with the
+       converter bench (``buck:spec:vclk_at_mn_on*``,
+       ``unbuilt:schematic:buck``). Dead-time faults caught by a row and
+       not by a crash (``unbuilt:fault:dead_time_zvs``,
+       ``unbuilt:fault:dead_time_shoot``).
+   * - 21
+     - The start-up bench, which ran from rest, could not find the trap.
+       From Vctrl = 0 the off-time is at least 650 ps, Mn turns on and a
+       slow integrator follows the ZVS branch. A design with a ZVS off-time
+       of 240 ps, a diode-mode off-time of 215 ps and a turn-on need of
+       225 ps passes both the converter and the start-up bench, and latches
+       after a load step from 10 mA to 30 mA.
+     - high
+     - The recovery bench enters from the diode side. It starts from the
+       stored state with Vn held low by a bench switch for 3 periods, then
+       releases it and runs 25 ns at 30 mA. The sizing rule uses the
+       diode-mode off-time.
+     - Recovery rows recovery_vout and recovery_vclk_at_mn_on at every
+       corner (``buck:spec:recovery*`` in the locked pending list). The
+       recovery bench is not built and has no pending key of its own.
+   * - 22
+     - The start-up bench was counted at 2 minutes a run, but 200 ns at the
+       rate of the converter bench takes at least 8 minutes. That is
+       40 core-minutes, 135 in all, or 68 minutes on 2 cores.
+     - high
+     - The recovery bench runs 25 ns from the stored state, about 1 minute.
+       The total is about 100 core-minutes.
+     - The time of each bench, recorded in the closing notes and in the
+       figures of the README. This is a record and has no pending item.
+   * - 23
+     - Row vout_high and the PWM targets assumed ZVS at the highest duty.
+       At ss_hot and 72 % on-time the off-time is about 280 ps, of which the
+       fall takes about 155 ps, and at tt Mn did not turn on even with
+       90 ps more slack. Freewheeling there costs about 23 mV of LX mean, so
+       VOUT is about 0.68 V unless the duty rises to about 74 %.
+     - medium
+     - The study derives the targets of row vout_high and the least Mp with
+       diode freewheeling at the top of the duty range.
+     - Sizing study (section 7 of doc/sizing.rst). Open-loop bench row
+       vout_high (``buck:spec:vout_high*``).
+   * - 24
+     - A fanout near 3 does not carry the shortest pulse. Edges scale with
+       the fanout plus about one, so the 300 ps edge at fanout 3.5 becomes
+       267 ps at fanout 3 and 200 ps at fanout 2, which is as long as the
+       shortest off-time at ss_hot.
+     - medium
+     - The chain bench reports the least pulse that reaches the Vp rail at
+       each corner, and the study takes it as a floor on the off-time,
+       through the width of Mp. Rows that still miss stay pending with
+       their analysis.
+     - Chain bench at every corner, which is not built and has no pending
+       key of its own. Until it exists, the sizing model takes the least
+       pulse of the Vp inverter alone as the floor (section 4 of
+       doc/sizing.rst).
+
+
+5  Findings of the sizing study
+===============================
+
+The findings below came up in the sizing study (doc/sizing.rst). Their
+runs are those of ``make -j5 study`` named in that report.
+
+.. list-table:: Findings of the sizing study
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 5.1
+     - The reference buffer sized for 100 ps edges on Cclk at tt needs
+       450 um of nfet_01v8_lvt and 2032 um of pfet_01v8_lvt with a chain of
+       eight stages, and draws Pin2 of about 24 mW at tt. A converter with
+       Mp of 1600 um and the light Vp inverter draws less than that at
+       10 mA in the model, so Pin1 - Pin2 is not positive and row
+       eff_effective has no value. The bench of the plan fails such a run,
+       so a converter that wastes more power would pass the row where an
+       efficient one fails it.
+     - high
+     - None to the limit or the definition, which are the specification's
+       and the plan's. The sweep counts those cases apart instead of
+       holding them against a candidate. The chosen stage keeps Pin1 above
+       Pin2 at 10 mA at every corner in the model, by 2 mW at tt.
+     - Sizing study (section 4 of doc/sizing.rst). Converter bench row
+       eff_effective at 10 mA (``buck:spec:eff_effective*``).
+   * - 5.2
+     - No M1 holds row vclk_at_mn_on at both ends. Three attempts on the
+       chosen stage (the device and width of M1, its length, the load on
+       Vn) gave either 97 mV or less at the fast corners and 10 mA with no
+       turn-on at the slow corners, or a turn-on at the slow corners and
+       10 mA with 274 mV to 399 mV at the fast corners. At the slow corners
+       and 30 mA the off pulse at Vp is 50 ps to 160 ps and no M1 turns Mn
+       on.
+     - high
+     - M1 of pfet_01v8 40/0.15 is kept for the fast corners and tt. The
+       rows that miss at the slow corners stay pending, with the three
+       attempts as their record. A level sensor on LX would change the
+       topology and is not taken.
+     - Transient runs of sizing/frontier.tcl (doc/sizing/frontier.txt).
+       Converter bench rows vclk_at_mn_on, _10ma and _30ma
+       (``buck:spec:vclk_at_mn_on*``).
+   * - 5.3
+     - The loss model gives an off-time about 70 ps longer than the stage
+       deck at ss_cold and 30 mA (190 ps against 121 ps), because the slow
+       chain edges there are only partly counted. A turn-on or row
+       vout_high read from the model alone at the slow corners would be
+       optimistic.
+     - medium
+     - The transient runs decide every turn-on at the slow corners. Row
+       vout_high at ss_hot, which holds in the model by 38 ps of off pulse,
+       is left to the open-loop bench.
+     - tests/stage.test (the model against the deck at tt and 20 mA).
+       Open-loop bench row vout_high (``buck:spec:vout_high*``).
+   * - 5.4
+     - The stage deck does not settle at ss_hot and 30 mA for any M1 tried.
+       The off pulse at Vp is close to being swallowed by the chain, and
+       the bench integrator swings between periods with and without it, so
+       after 100 periods the mean inductor current is still 0.7 mA to
+       1.3 mA below the load and the duty control is still moving.
+     - medium
+     - The study reports those runs as undecided, never as a pass. The
+       stage and converter benches will meet the same case, where the
+       settled rows fail them.
+     - Stage rows (``buck:spec:stage*``, in the locked pending list) and
+       rows settled and settled_vout (``buck:spec:settled*``).
+   * - 5.5
+     - The chain and the Vp inverter stretch the Mp on-time beyond the duty
+       of the PWM pulse by 1.4 points at ff_hot and 10 mA, 11 points at tt
+       and 20 mA and 26 points at ss_cold and 30 mA. PWM targets taken as
+       the on-times of row 6 would ask the generator for more duty than the
+       stage needs at the slow corners. In a first-cut deck with a P:N
+       ratio of 2.5 in the chain, kept only as a scratch run, the stretch
+       at ss_cold was larger still.
+     - medium
+     - The chain uses a P:N ratio of 3.5. The PWM targets are the on-times
+       less the measured stretch (section 7 of doc/sizing.rst).
+     - PWM bench rows duty_low and duty_high (``buck:spec:duty_low*``,
+       ``buck:spec:duty_high*``) and the open-loop bench
+       (``buck:spec:vout_low*``, ``buck:spec:vout_high*``).
+   * - 5.6
+     - The plan gives saturation currents at ss_cold of 10 uA/um for
+       pfet_01v8 and 35 uA/um for pfet_01v8_lvt. The device tables, taken
+       at VDS equal to VDD, give 12.4 and 42.3 uA/um.
+     - low
+     - None to the tables. The plan's figures fit VDS of VDD/2, and the
+       two comparisons stay as listed misses.
+     - tests/gmid.test, cases gmid-2.4 and gmid-2.5 (listed misses).

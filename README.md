@@ -24,8 +24,12 @@ Two commands do all of the work on a fresh machine.
 
 | Command     | Does                                                               |
 |-------------|--------------------------------------------------------------------|
-| `make`      | builds every netlist and layout from source into build/, then runs `signoff run signoff/buck.toml` |
+| `make`      | builds every netlist, layout and gm/ID table from source into build/, then runs `signoff run signoff/buck.toml` |
 | `make test` | builds the same views and runs the unit tests, ending with "N passed, N failed" |
+
+The sizing study is run apart with `make study`. It rewrites
+design/sizes.tcl and the tables under doc/sizing/, which are committed
+with their generators, and is not part of CI (section 5).
 
 `.ci/run` installs the Debian packages that it needs (tcl, make, patch,
 git), then runs `make test` and `make`, prints signoff/pending and fails
@@ -39,7 +43,8 @@ installed by the project.
 | signoff   | sign-off: DRC, LVS, extraction, benches, faults   |
 | magic     | layout from the Tcl scripts, tests of the layout  |
 | xschem    | schematic netlists                                |
-| netgen, klayout, ngspice | run by signoff                     |
+| ngspice   | gm/ID tables, stage decks of the sizing study     |
+| netgen, klayout | run by signoff                              |
 
 PDK_ROOT must name the folder that holds sky130A.
 
@@ -59,15 +64,16 @@ The tree is laid out as follows.
 | Folder            | Contents                                                 |
 |-------------------|----------------------------------------------------------|
 | design/           | device sizes shared by the schematics and layouts        |
+| sizing/           | gm/ID tables, loss model and sizing study (Tcl)          |
 | schem/            | xschem schematics and symbols                            |
 | layout/primitives | one Tcl proc a file, drawing into the Magic edit cell    |
 | layout/lib        | drawing and routing helpers of the primitives and cells  |
 | layout/cells      | one Magic Tcl script a cell                              |
 | signoff/          | sign-off configuration, specification and pending list  |
 | models/           | lumped model of the filter inductor                      |
-| benches/          | ngspice decks (review/ holds decks of the design review) |
+| benches/          | ngspice decks (review/ holds decks of the design review) and the waveform measurements (lib/) |
 | tests/            | tcltest files, test inputs (cases) and faults            |
-| doc/              | design review                                            |
+| doc/              | design review and sizing report                          |
 
 The cells built so far are listed below.
 
@@ -90,7 +96,27 @@ subcell named by -cell, straps sources and drains on met2 to a bus at
 either side, and joins the gates on met1 to a landing strip below the
 first row.
 
-## 5. Figures
+## 5. Sizing study
+
+The device sizes in design/sizes.tcl are written by the sizing study,
+which doc/sizing.rst reports. `make` builds gm/ID tables of every device
+type at the five corners of the specification (sizing/gmid.tcl).
+`make -j5 study` sweeps Mp and its drivers through a model of one
+switching period (sizing/model.tcl, sizing/loss.tcl), writes the sizes and
+the report's tables, and runs the stage deck of sizing/stage.tcl at the
+bounding cases for M1 and for the reference clock buffer. The study's
+choices that are not computed are in sizing/inputs.tcl.
+
+The study left the rows below expected to miss. They are held by
+signoff/pending and by section 5 of doc/design_review.rst.
+
+| Row                          | Case                                          |
+|------------------------------|-----------------------------------------------|
+| vclk_at_mn_on, _10ma, _30ma  | no Mn turn-on at ss_cold and ss_hot           |
+| eff_effective                | Pin1 close to or below Pin2 at 10 mA          |
+| eff_raw (stretch)            | 36.5 % at tt and 20 mA in the model           |
+
+## 6. Figures
 
 The times below are wall times of single runs on an 8-core machine, taken
 with the switch_core cell and the fault mn_straps_open in the
