@@ -287,7 +287,8 @@ The findings below came up while switch_core was drawn and signed off.
      - low
      - None yet. The area row is a stretch row at 150,000 um2 for the whole
        converter, and the buck_stage layout will place the switch core
-       anew.
+       anew. With the sizes of the sizing study (Mp of 2400 um) the cell
+       takes 12,383 um2 in the signoff run of that change.
      - Stretch row area (``unbuilt:layout:buck``).
 
 
@@ -593,6 +594,7 @@ runs are those of ``make -j5 study`` named in that report.
        pfet_01v8 and 35 uA/um for pfet_01v8_lvt. The device tables, taken
        at VDS equal to VDD, give 12.4 and 42.3 uA/um.
      - low
-     - None to the tables. The plan's figures fit VDS of VDD/2, and the
-       two comparisons stay as listed misses.
+     - None to the tables. The plan's figures are closer to VDS of VDD/2
+       in a one-off run that the project does not keep, and the two
+       comparisons stay as listed misses.
      - tests/gmid.test, cases gmid-2.4 and gmid-2.5 (listed misses).

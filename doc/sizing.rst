@@ -22,8 +22,9 @@ the slow corners with any M1 tried (section 5).
 1  Method
 =========
 
-The study is made of the parts below. Each is a Tcl script that CI does
-not run, except for the tables, which ``make`` builds.
+The study is made of the parts below. ``make`` builds the device tables,
+and ``make test`` holds the model against the stage deck at one point
+(section 3). The other parts run only in ``make study``.
 
 .. list-table:: Parts of the study
    :header-rows: 1
@@ -44,6 +45,9 @@ not run, except for the tables, which ``make`` builds.
    * - Reference clock buffer
      - sizing/reference.tcl
      - doc/sizing/reference.txt
+   * - Report tables
+     - sizing/report.tcl
+     - doc/sizing/devices.rst and the tables of the loss model
 
 The transient runs use one stage deck, written by sizing/stage.tcl. It
 holds the taper chain, the switch core of schem/switch_core.sch with the
@@ -77,9 +81,9 @@ point of M1 (LX = Vp - Vt) spreads by more than 0.5 V whichever device is
 used. Two figures of the plan's section 4.1 differ from the tables by more
 than 15 %: the saturation current at ss_cold is 12.4 uA/um for pfet_01v8
 (plan 10) and 42.3 uA/um for pfet_01v8_lvt (plan 35). The tables take it
-at VDS equal to VDD and the plan's figures fit VDS of VDD/2 (7.9 and
-33.9 uA/um in a run of the test deck), so the two cases stay in
-tests/gmid.test as listed misses.
+at VDS equal to VDD, and the plan's figures are closer to VDS of VDD/2
+(7.9 and 33.9 uA/um in a one-off run that the project does not keep). The
+two cases stay in tests/gmid.test as listed misses.
 
 
 3  Loss model
@@ -103,8 +107,11 @@ charge, from the VDD power of the first-cut stage at tt and 20 mA. The
 slews are not fitted.
 
 The model is held against the stage deck at one point by tests/stage.test
-(tt, 20 mA, the chosen sizes). The table below sets it beside the
-transient runs of section 5 (M1 of pfet_01v8 40/0.15).
+(tt, 20 mA, the chosen sizes, within 25 % for the off-time, 15 % for the
+powers and 100 mV for LX at turn-on). The table below sets it beside that
+run and the transient runs of section 5 (M1 of pfet_01v8 40/0.15). The
+model reads Pin1 and Pin2 8 % to 9 % low, and their difference, which row
+eff_effective divides by, 7 % low (11.1 mW against 11.9 mW).
 
 .. list-table:: Model against the transient runs
    :header-rows: 1
@@ -115,12 +122,20 @@ transient runs of section 5 (M1 of pfet_01v8 40/0.15).
      - Transient
    * - tt, 20 mA
      - Mp off-time (ps)
-     - 380 (diode mode)
+     - 380 (diode mode), 401 (M1 working)
      - 377
    * - tt, 20 mA
      - LX at Mn turn-on (mV)
      - -300
      - -302
+   * - tt, 20 mA
+     - Pin1 (mW)
+     - 32.9
+     - 35.9
+   * - tt, 20 mA
+     - Pin2 (mW)
+     - 21.8
+     - 24.0
    * - ff_hot, 10 mA
      - LX at Mn turn-on (mV)
      - 56
