@@ -60,8 +60,10 @@ items.
        at a fixed time.
      - PWM bench with the duty rising over the sweep at every corner
        (``buck:spec:duty_monotonic*``). Converter bench with the LX rising
-       edge within 10 ps over the Vctrl range, which is not a row and waits
-       on ``unbuilt:schematic:pwm`` and ``unbuilt:schematic:buck``.
+       edge within 10 ps over the Vctrl range, which is not a row of the
+       specification yet. The locked pending list holds
+       ``buck:spec:lx_edge*`` for it, and it waits on
+       ``unbuilt:schematic:pwm`` and ``unbuilt:schematic:buck``.
    * - 3
      - A NAND of two reshaped clocks limits the on-time to the window
        widths. A stretch made of plain gate delay moves by x0.6 to x2.8 over
