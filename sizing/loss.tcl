@@ -31,8 +31,8 @@ proc study::device {device w l} {
 # Chain from the PWM input to the load on Vdr, by the chain rule at tt
 proc study::chain {table load} {
     global chain_rule
-    set n {device nfet_01v8_lvt l 0.15}
-    set p {device pfet_01v8_lvt l 0.35}
+    set n $loss::chain_n
+    set p $loss::chain_p
     set ratio [dict get $chain_rule ratio]
     set per_n [expr {[loss::value $table $n qg_w] / [dict get $table vdd]}]
     set per_p [expr {[loss::value $table $p qg_w] / [dict get $table vdd]}]

@@ -14,6 +14,10 @@ namespace eval loss {
         steps       250
     }
 
+    # Devices of the taper chains
+    variable chain_n {device nfet_01v8_lvt l 0.15}
+    variable chain_p {device pfet_01v8_lvt l 0.35}
+
     # Fitted to the VDD power of the first-cut stage in the stage deck at
     # tt and 20 mA: the crossover current of the drivers adds this share
     # to their switched charge.
@@ -69,11 +73,13 @@ proc loss::chain_widths {chain} {
     return $result
 }
 
-# Charge drawn from VDD per period by a chain whose last stage drives
-# the charge qload, without the crossover current
+# Charge drawn from VDD per period by the gates and drains inside a
+# chain, without its load and the crossover current
 proc loss::chain_charge {table chain} {
-    set n {device nfet_01v8_lvt l 0.15}
-    set p {device pfet_01v8_lvt l 0.35}
+    variable chain_n
+    variable chain_p
+    set n $chain_n
+    set p $chain_p
     set vdd [dict get $table vdd]
     set charge 0.0
     set first 1
@@ -141,12 +147,12 @@ proc loss::stage {table sizes} {
     # Edges of Vdr from the chain's last stage, and of Vp from its own
     # inverter, each slowed by the edge at its input
     set cvdr [expr {$vdr / $vdd}]
-    set last_n 0.0
-    set last_p 0.0
     if {[dict exists $sizes chain]} {
         lassign [lrange [chain_widths [dict get $sizes chain]] end-1 end] last_n last_p
-        set n {device nfet_01v8_lvt l 0.15}
-        set p {device pfet_01v8_lvt l 0.35}
+        variable chain_n
+        variable chain_p
+        set n $chain_n
+        set p $chain_p
         set cvdr [expr {$cvdr + $last_n * [value $table $n cdd_off_w] + $last_p * [value $table $p cdd_off_w]}]
         set vdr_up [expr {$cvdr * $vdd / ($last_p * [value $table $p idsat_w])}]
         set vdr_down [expr {$cvdr * $vdd / ($last_n * [value $table $n idsat_w])}]
@@ -158,12 +164,10 @@ proc loss::stage {table sizes} {
     set own_down [expr {[dict get $r cvp] * $vdd / [dict get $r ivpn]}]
     dict set r vp_rise [expr {hypot($own_up, $vdr_down)}]
     dict set r vp_fall [expr {hypot($own_down, $vdr_up)}]
-    foreach name {mp mn m2} {
+    foreach name {mp mn m1 m2} {
         dict set r $name [key [set $name]]
         dict set r w_$name [set w_$name]
     }
-    dict set r m1 [key $m1]
-    dict set r w_m1 $w_m1
     return $r
 }
 
@@ -367,9 +371,11 @@ proc loss::reference_power {table sizes} {
             error "ref has no $key"
         }
     }
+    variable chain_n
+    variable chain_p
     set vdd [dict get $table vdd]
-    set n {device nfet_01v8_lvt l 0.15}
-    set p {device pfet_01v8_lvt l 0.35}
+    set n $chain_n
+    set p $chain_p
     set wn [dict get $ref wn]
     set wp [dict get $ref wp]
     set charge [expr {[dict get $fixed cclk] * $vdd

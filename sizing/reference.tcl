@@ -15,7 +15,7 @@ namespace eval reference {
     variable jobs   5
 }
 
-foreach file {sizing/corners.tcl sizing/table.tcl sizing/stage.tcl} {
+foreach file {sizing/loss.tcl sizing/stage.tcl} {
     source [file join $reference::root $file]
 }
 
@@ -93,10 +93,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         set text "Written by sizing/reference.tcl (make study) from $sizes_file, do not edit.\n\n"
         append text [join $lines \n]\n
-        file mkdir [file dirname $out]
-        set channel [open $out w]
-        puts -nonewline $channel $text
-        close $channel
+        study::write $out $text
         puts -nonewline $text
     } message]} {
         puts stderr "reference: $message"
