@@ -13,11 +13,24 @@ set sizes {
     vpn   {device nfet_01v8_lvt  w 300    l 0.15  nf 60   rows 2}
     m1    {device pfet_01v8      w 40     l 0.15  nf 8    rows 1}
     m2    {device nfet_01v8_lvt  w 80     l 0.15  nf 16   rows 1}
-    chain {stages 6 fanout 2.333 first_wn 1.256 ratio 3.5}
-    ref   {wn 450 wp 2032 chain {stages 8 fanout 2.19 first_wn 0.84 ratio 4.5}}
+    cclkn {device nfet_01v8_lvt  w 2400   l 0.15  nf 480  rows 12}
+    cclkp {device pfet_01v8      w 2400   l 0.15  nf 480  rows 20}
+    cf    {device pfet_01v8      w 17875  l 4     nf 3575 rows 143}
+    chain {stages 8 fanout 1.887 first_wn 1.256 ratio 3.5 wn {1.26 2.37 4.47 8.44 15.92 30.05 56.70 107.00} wp {4.40 8.30 15.65 29.54 55.74 105.18 198.47 374.51} nfn {1 1 1 2 4 7 12 22} nfp {1 2 2 4 7 14 25 47}}
+    ref   {wn 400 wp 1800 chain {stages 10 fanout 1.819 first_wn 1.256 ratio 3.5 wn {1.26 2.28 4.16 7.56 13.75 25.01 45.50 82.76 150.54 273.83} wp {4.40 8.00 14.55 26.46 48.13 87.54 159.24 289.66 526.89 958.41} nfn {1 1 1 2 3 6 10 17 31 55} nfp {1 1 2 4 7 11 20 37 66 120}} nfn 80 nfp 225}
 }
 
 # Size lookup
 proc size {device key} {
     return [dict get $::sizes $device $key]
+}
+
+# Width or fingers of one stage of the chain or of the reference
+# buffer's chain, counted from 1 at the input
+proc stage_size {group index key} {
+    set chain [dict get $::sizes $group]
+    if {$group eq "ref"} {
+        set chain [dict get $chain chain]
+    }
+    return [lindex [dict get $chain $key] [expr {$index - 1}]]
 }

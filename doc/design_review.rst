@@ -138,10 +138,14 @@ items.
        Cclk at tt) instead of a copy of the stage, so the converter is
        charged for the gate it adds. Row eff_effective is checked at 10, 20
        and 30 mA in the sizing study and in the bench.
-     - Pin2 of the sizing model against the stage deck at tt and 20 mA
-       (tests/stage.test), and later against the converter bench
-       (``unbuilt:schematic:ref_clock``). See finding 5.1. Row
-       eff_effective at three loads (``buck:spec:eff_effective*``).
+     - ref_clock is drawn (schem/ref_clock.sch) with 400 um and 1800 um in
+       its output stage on its own cclk_array. The reference bench gives a
+       93 ps rise and 84 ps fall at tt and Pin2 of 18.7 mW to 34.6 mW over
+       the corners (``make characterise``, doc/cells.rst section 3, stretch
+       row ref_edges in ``signoff run``). tests/cells.test holds its Pin2
+       at tt within 20 % of the sizing model. Pin2 of the model against
+       the stage deck at tt and 20 mA (tests/stage.test). See finding
+       5.1. Row eff_effective at three loads (``buck:spec:eff_effective*``).
    * - 9
      - The stretch row eff_raw (at least 45 %) cannot be met at any Mp that
        holds row vout_high. The best width (about 650 um) gives about 44 %
@@ -323,10 +327,11 @@ five corners).
        Cclk charge and the Cf capacitance, and the project narrows each of
        them to exact keys. signoff lock was run on a list with one narrowed
        stage key.
-     - Lock check of ``signoff run`` in CI and the clean-clone run of the
-       stage issue. The keys are ``buck:spec:stage*``,
-       ``buck:spec:cclk_charge*`` and ``buck:spec:cf_capacitance*`` in the
-       locked pending list, not yet narrowed in signoff/pending.
+     - Lock check of ``signoff run`` in CI. ``buck:spec:cclk_charge`` and
+       ``buck:spec:cf_capacitance`` are narrowed to exact keys in
+       signoff/pending, so their schematic items gate CI (``signoff lock``
+       passes). ``buck:spec:stage*`` is narrowed when the stage rows are
+       written.
    * - 13
      - The window of line A could not meet its own rule. A 75 % window made
        wholly of starved delay that moves by 20 % is 600 ps at the fast
@@ -418,11 +423,12 @@ five corners).
        one. Section 4.2 sets the fanout of the chain by the edges at the
        slow corners (fanout near 3 or less, pfet_01v8_lvt or paired
        pull-ups) and sizes the Vp pull-up for the off-time.
-     - Stage bench at ss_cold and ss_hot, with mp_off_ps and every stage
-       row (``buck:spec:stage*`` in the locked pending list,
-       ``unbuilt:schematic:buck_stage``). PWM bench at the same corners
-       (``unbuilt:schematic:pwm``). The chain bench is not built and has no
-       pending key of its own.
+     - Chain bench at every corner (``make characterise``, doc/cells.rst
+       section 2). Its Vp edges are 120 ps to 235 ps and its least
+       off pulse 210 ps to 380 ps. Stage bench at ss_cold and ss_hot, with
+       mp_off_ps and every stage row (``buck:spec:stage*`` in the locked
+       pending list, ``unbuilt:schematic:buck_stage``). PWM bench at the
+       same corners (``unbuilt:schematic:pwm``). See finding 6.1.
    * - 19
      - The converter bench starts from a stored steady state and cannot see
        a second operating mode. At tt, 30 mA and Mp of 1600 um, a weak M1
@@ -500,10 +506,13 @@ five corners).
        each corner, and the study takes it as a floor on the off-time,
        through the width of Mp. Rows that still miss stay pending with
        their analysis.
-     - Chain bench at every corner, which is not built and has no pending
-       key of its own. Until it exists, the sizing model takes the least
-       pulse of the Vp inverter alone as the floor (section 4 of
-       doc/sizing.rst).
+     - Chain bench at every corner (``make characterise``, doc/cells.rst
+       section 2). The study
+       reads its least off pulse from doc/cells/pulses.tcl and counts a
+       turn-on only where the diode-mode off-time covers it
+       (doc/sizing/operating.rst, tests/loss.test cases loss-8.*). At
+       ss_cold and ss_hot the pulse is longer than the off-time at 20 mA
+       and 30 mA, see finding 6.1.
 
 
 5  Findings of the sizing study
@@ -600,3 +609,106 @@ runs are those of ``make -j5 study`` named in that report.
        in a one-off run that the project does not keep, and the two
        comparisons stay as listed misses.
      - tests/gmid.test, cases gmid-2.4 and gmid-2.5 (listed misses).
+
+
+6  Findings of the capacitor arrays, chain and reference
+========================================================
+
+The findings below came up while the capacitor arrays, the taper chain and
+the reference buffer were drawn and characterised (doc/cells.rst). Their
+runs are those of ``make characterise`` and ``make -j5 study`` named in
+that document and in doc/sizing.rst.
+
+.. list-table:: Findings of the cells
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 6.1
+     - The taper chain and the Vp inverter need an off pulse of 320 ps at
+       ss_cold and 380 ps at ss_hot before Vp reaches 90 % of VDD. The
+       diode-mode off-time of the chosen stage at 0.6 V is shorter than that
+       at 20 mA and 30 mA at both slow corners, so Vp does not reach its rail
+       there, Mp is not fully off at ss_hot (threshold 0.19 V) and Mn cannot
+       be turned on in time.
+     - high
+     - Six chain designs within the plan's rule were run (doc/cells.rst,
+       section 2). A fanout of 2 instead of 3 gains 20 ps to 30 ps and is
+       drawn. No chain carries less than about 340 ps at ss_hot. The study
+       counts a turn-on only where the off-time covers the measured pulse,
+       and rows that miss stay pending.
+     - Chain bench (``make characterise``), doc/sizing/operating.rst
+       (margin column). Stage rows (``buck:spec:stage*``) and converter
+       rows vclk_at_mn_on and shoot_through at the slow corners
+       (``buck:spec:vclk_at_mn_on*``, ``buck:spec:shoot_through*``).
+   * - 6.2
+     - With the chain's pulses as floors, the study's rule chose Mp of
+       2000 um, which ties 2400 um on turn-ons in the model and has the
+       better raw efficiency. In the stage deck at tt and 20 mA its off-time
+       was 351 ps and Mn never turned on, where 2400 um gave 380 ps and
+       -303 mV.
+     - high
+     - The study confirms its choice in the stage deck at tt and 20 mA and
+       takes the first candidate by rank whose settled run turns Mn on in
+       every measured period (doc/sizing/confirm.txt). 2400 um is kept.
+     - ``make -j5 study`` (doc/sizing/confirm.txt). Stage row
+       stage_vclk_at_mn_on at tt (``buck:spec:stage*``).
+   * - 6.3
+     - The chain's fall delay is longer than its rise delay at every corner,
+       by 9 ps at tt and up to 18 ps at ff_hot. P:N ratios of 3.0 and 4.0
+       moved the worst case by less than 5 ps.
+     - low
+     - None yet. The chain bench prints the skew at every corner. A skew
+       of 18 ps moves the Mp on-time by the same amount,
+       which the stage bench's duty control absorbs.
+     - Chain bench in ``make characterise`` (doc/cells.rst, section 2).
+   * - 6.4
+     - Cf of 500 pF at 0.45 V and tt takes 71,500 um2 of gate at the 7.3
+       fF/um2 that the bench reads, against the plan's 60,000 um2 at Cox.
+       With an n+ tap beside every strip the array will exceed its area
+       budget of 75,000 um2.
+     - medium
+     - None to the capacitance. The layout of cf_array will report its
+       area, and the budget is reviewed then.
+     - Capacitance bench (row cf_capacitance). Layout of cf_array
+       (``unbuilt:layout:cf_array``).
+   * - 6.5
+     - The schematic netlists are written for LVS and carry no junction
+       areas, so every schematic item of signoff runs without drain
+       junction capacitance. The study's stage decks include it. The
+       extracted netlists will include it.
+     - medium
+     - None yet. The schematic figures of the chain and the reference
+       buffer may read a few percent fast. The rows on extracted layouts
+       are the ones that sign off.
+     - Rows on the extracted cells, once laid out
+       (``unbuilt:layout:cclk_array``, ``unbuilt:layout:ref_clock``).
+   * - 6.6
+     - The study's decks load the kit's sky130.lib.spice, while signoff
+       loads its combined continuous models. A first version of the second
+       chain deck in tests/cells.test used the former and read the chain's
+       delays 30 ps to 45 ps shorter than the chain bench, and its least
+       pulse 10 ps shorter.
+     - medium
+     - The second chain deck takes its models from the chain bench's own
+       run. The study's figures keep the other library, so its off-times
+       and floors can differ from the benches by that much.
+     - tests/cells.test, cases cells-4.*.
+   * - 6.7
+     - An unescaped brace inside a tcleval() attribute ends xschem's record
+       of the instance, and xschem netlists the symbol's default sizes (W=1,
+       nf=1) with exit status 0.
+     - medium
+     - scripts/netlist.sh fails when xschem's log reports a skipped record.
+     - tests/netlist.test, case netlist-11.
+   * - 6.8
+     - The reference search of the study found 350 um of nfet within 100 ps
+       at tt, while the reference bench gave a 101 ps rise for it.
+     - low
+     - 400 um is taken (93 ps on the bench).
+     - Reference bench, stretch row ref_edges at tt. tests/cells.test,
+       case cells-5.2.

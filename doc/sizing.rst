@@ -45,6 +45,9 @@ and ``make test`` holds the model against the stage deck at one point
    * - Reference clock buffer
      - sizing/reference.tcl
      - doc/sizing/reference.txt
+   * - Confirmation of the choice
+     - sizing/loss.tcl (choose -confirm)
+     - doc/sizing/confirm.txt
    * - Report tables
      - sizing/report.tcl
      - doc/sizing/devices.rst and the tables of the loss model
@@ -108,10 +111,10 @@ slews are not fitted.
 
 The model is held against the stage deck at one point by tests/stage.test
 (tt, 20 mA, the chosen sizes, within 25 % for the off-time, 15 % for the
-powers and 100 mV for LX at turn-on). The table below sets it beside that
-run and the transient runs of section 5 (M1 of pfet_01v8 40/0.15). The
-model reads Pin1 and Pin2 8 % to 9 % low, and their difference, which row
-eff_effective divides by, 7 % low (11.1 mW against 11.9 mW).
+powers and 100 mV for LX at turn-on). The table below sets it beside the
+transient runs of section 5 (M1 of pfet_01v8 40/0.15) and, for Pin2, the
+reference bench of doc/cells.rst. The model reads Pin1 9 % low and Pin2
+8 % low.
 
 .. list-table:: Model against the transient runs
    :header-rows: 1
@@ -122,35 +125,35 @@ eff_effective divides by, 7 % low (11.1 mW against 11.9 mW).
      - Transient
    * - tt, 20 mA
      - Mp off-time (ps)
-     - 380 (diode mode), 401 (M1 working)
-     - 377
+     - 383 (diode mode)
+     - 380
    * - tt, 20 mA
      - LX at Mn turn-on (mV)
      - -300
-     - -302
+     - -303
    * - tt, 20 mA
      - Pin1 (mW)
-     - 32.9
-     - 35.9
+     - 33.9
+     - 37.1
    * - tt, 20 mA
      - Pin2 (mW)
-     - 21.8
-     - 24.0
+     - 23.0
+     - 24.9 (reference bench)
    * - ff_hot, 10 mA
      - LX at Mn turn-on (mV)
-     - 56
-     - 97
+     - 50
+     - 96
    * - ss_cold, 30 mA
      - Mp off-time (ps)
-     - 190
-     - 121
+     - 196
+     - 139
    * - ss_hot, 10 mA and 30 mA; ss_cold, 10 mA and 30 mA
      - Mn turn-on
      - none
      - none
 
 The model is optimistic about the off-time at the slow corners and 30 mA
-by about 70 ps, because the slow edges of the chain there are only
+by about 60 ps, because the slow edges of the chain there are only
 partly counted. It cannot show a turn-on at those cases, so the transient
 runs decide them.
 
@@ -162,33 +165,53 @@ Mp was swept from 1200 um to 3200 um, each width with a light Vp inverter
 (pull-up 0.25 and pull-down 0.125 of Mp) and a strong one (0.625 and
 0.156). M2 is 80 um and Mn 400 um. The taper chain is drawn for each
 candidate by its rule: a P:N ratio of 3.5, the ratio of the saturation
-currents at tt, an even number of stages and a fanout of at most 3, from
-the 10 fF that the PWM output may drive. Row vout_high holds where the off
-pulse that gives 0.70 V at 20 mA, with Mn freewheeling, is at least the
-least pulse that takes Vp to the rail and back. Row eff_effective holds
-where it is at least 50 % at every load. Among the candidates that hold
-both at every corner, the one with Mn turning on at the most corners and
-loads is taken, and then the one with the best worst-case raw efficiency.
-The table below lists the margin of row vout_high at its worst corner,
-the turn-ons of the 15 corner and load cases, the worst raw efficiency and
-the number of cases where Pin1 is below Pin2.
+currents at tt, an even number of stages and a fanout of at most 2, from
+the 10 fF that the PWM output may drive (doc/cells.rst, section 2). Row
+vout_high holds where the off pulse that gives 0.70 V at 20 mA, with Mn
+freewheeling, is at least the least pulse that takes Vp to the rail and
+back in the model. Row eff_effective holds where it is at least 50 % at
+every load. Among the candidates that hold both at every corner, the one
+with Mn turning on at the most corners and loads is ranked first, and then
+the one with the best worst-case raw efficiency.
+
+A turn-on counts only where the diode-mode off-time also covers the least
+off pulse that the drawn chain and Vp inverter carry on the chain bench
+(doc/cells/pulses.tcl). Other candidates take that pulse scaled by the
+model's pulse of their own Vp inverter against the drawn one's. A pulse
+that Vp cannot follow does not endanger row vout_high, because Mp then
+stays on for longer and VOUT rises, so the row keeps the model's own
+pulse. The table below lists the margin of row vout_high at its worst
+corner, the turn-ons of the 15 corner and load cases, the worst raw
+efficiency and the number of cases where Pin1 is below Pin2.
 
 .. include:: sizing/candidates.rst
 
-Candidate light/2400 was chosen. Its figures at every corner and load are
-given below.
+The model reads the off-time long (section 3), so the ranked candidates
+are run in the stage deck at tt and 20 mA with the chosen M1, and the
+first one whose settled run turns Mn on in every measured period is taken.
+light/2000 ranks first, with the same turn-ons as light/2400 and a better
+raw efficiency, but its off-time in the deck was 351 ps and Mn did not
+turn on. light/2400 turned Mn on at -303 mV and was taken
+(doc/sizing/confirm.txt).
+
+.. literalinclude:: sizing/confirm.txt
+
+Its figures at every corner and load are given below. The chain pulse is
+the least off pulse of the chain bench, and the margin is the diode-mode
+off-time less that pulse. A negative margin means that Vp cannot reach its
+rail inside the off-time.
 
 .. include:: sizing/operating.rst
 
 The stretch row eff_raw (at least 45 %) is not reached by any candidate.
-At 20 mA and tt the chosen stage gives 36.5 % in the model, against the
+At 20 mA and tt the chosen stage gives 35.4 % in the model, against the
 plan's estimate of about 40 % at 1600 um. Widths of 1600 um and below
 with the light inverter do not hold row vout_high at ss_hot in the model,
 against the plan's least width of about 950 um, which left out the edges
 of Vp.
 
-With the reference buffer of section 6, Pin2 is 21.8 mW in the model at
-tt and 24.0 mW in the deck (section 6), against Pin1 of 23.8 mW at 10 mA
+With the reference buffer of section 6, Pin2 is 23.0 mW in the model at
+tt and 24.9 mW on the reference bench, against Pin1 of 24.8 mW at 10 mA
 in the model. For the narrower candidates Pin1 at 10 mA falls below Pin2,
 and the effective efficiency then has no value, which the plan's bench
 treats as a failed run. The sweep counts those cases apart and does not hold them against a
@@ -218,25 +241,25 @@ width of Mn. The summary of that file is given below.
      - ss corners, 30 mA
    * - 1
      - pfet_01v8 40/0.15
-     - 97
+     - 96
      - -73
-     - -302
+     - -303
      - no turn-on
      - no turn-on
      - no turn-on
    * - 1
      - pfet_01v8 80/0.15
-     - 242
+     - 241
      - 31
-     - -198
-     - -18
+     - -205
+     - -5
      - no turn-on
      - no turn-on
    * - 1
      - pfet_01v8_lvt 40/0.35
-     - 145
+     - 143
      - 70
-     - -252
+     - -258
      - no turn-on
      - no turn-on
      - no turn-on
@@ -244,46 +267,46 @@ width of Mn. The summary of that file is given below.
      - pfet_01v8_lvt 100/0.35
      - 399
      - 274
-     - -6
-     - 101
-     - 8
+     - -5
+     - 94
+     - 6
      - no turn-on
    * - 2
      - pfet_01v8 80/0.25
      - -25
-     - -145
+     - -144
      - no turn-on
      - no turn-on
      - no turn-on
      - no turn-on
    * - 2
      - pfet_01v8 160/0.35
-     - -22
-     - -124
+     - -23
+     - -121
      - no turn-on
      - no turn-on
      - no turn-on
      - no turn-on
    * - 2
      - pfet_01v8_lvt 100/0.5
-     - 187
+     - 186
      - 97
-     - -181
+     - -187
      - no turn-on
      - no turn-on
      - no turn-on
    * - 3
      - Mn 250 um, M1 pfet_01v8 40/0.15
-     - 178
+     - 177
      - -17
-     - -250
+     - -259
      - no turn-on
      - no turn-on
      - no turn-on
    * - 3
      - Mn 600 um, M1 pfet_01v8 40/0.15
-     - 28
-     - -111
+     - 27
+     - -110
      - no turn-on
      - no turn-on
      - no turn-on
@@ -292,13 +315,15 @@ width of Mn. The summary of that file is given below.
 No M1 holds the row at both ends. An M1 that turns Mn on at the slow
 corners (pfet_01v8_lvt 100/0.35) reads 274 mV to 399 mV at the fast
 corners, and one that holds the fast corners never turns Mn on at the
-slow ones. At 30 mA the slow corners leave an off pulse of 50 ps to 160 ps
-at Vp, against about 130 ps for the fall of LX alone, so no M1 can turn
-Mn on there within this topology. The runs at ss_hot and 30 mA do not
+slow ones. At 30 mA the slow corners leave an off pulse of 139 ps to
+188 ps at Vp, against about 130 ps for the fall of LX alone and 320 ps to
+380 ps that the chain and the Vp inverter need to reach the rail
+(doc/cells.rst, section 2), so no M1 can turn Mn on there within this
+topology. The runs at ss_hot and 30 mA do not
 settle: the off pulse is close to being swallowed by the chain, and the
 integrator swings between periods with and without it. M1 of pfet_01v8
 40/0.15 is kept, because it holds the row at the fast corners and at tt
-with the most margin (97 mV at ff_hot). Mn freewheels through its body
+with the most margin (96 mV at ff_hot). Mn freewheels through its body
 diode at the slow corners, and rows vclk_at_mn_on, _10ma and _30ma are
 expected to miss there. They stay pending, with these three attempts as
 their record.
@@ -307,14 +332,15 @@ their record.
 6  Reference clock buffer
 =========================
 
-ref_clock's output stage is the least one whose 10 % to 90 % edges on
-5 pF are both within 100 ps at tt, with a P:N ratio of 4.5 and a chain of
-eight stages (doc/sizing/reference.txt). In scratch runs of the same deck,
-which the project does not keep, six stages and a ratio of 3.5 left the
-rise at 109 ps with 500 um of nfet. The chosen stage
-is 450 um of nfet_01v8_lvt and 2032 um of pfet_01v8_lvt, and it draws
-Pin2 of about 24 mW at tt, more than three times the 7.2 mW of Cclk alone,
-because the gate of its own output stage is larger than Cclk.
+ref_clock's output stage is searched in the stage deck for the least one
+whose 10 % to 90 % edges on its own Cclk array are both within 100 ps at
+tt, with a P:N ratio of 4.5 and a chain by the chain rule
+(doc/sizing/reference.txt). The search gives 350 um of nfet_01v8_lvt,
+which read a 101 ps rise on the reference bench of doc/cells.rst, so
+400 um and 1800 um are drawn (finding 6.8 of the design review). It draws
+Pin2 of 24.9 mW at tt on that bench, more than three times the 7.2 mW of
+Cclk alone, because the gates of its output stage and chain are larger
+than Cclk.
 
 
 7  Row 6 and PWM targets
@@ -339,32 +365,32 @@ of the PWM pulse.
      - Mp on-time (%)
      - Stretch (points)
    * - ff_hot, 10 mA
-     - 24.4
-     - 25.8
-     - 1.4
+     - 23.4
+     - 25.7
+     - 2.3
    * - ff_cold, 10 mA
-     - 27.0
-     - 34.0
-     - 7.0
+     - 26.9
+     - 33.8
+     - 6.9
    * - tt, 20 mA
      - 51.3
-     - 62.3
-     - 11.0
+     - 62.0
+     - 10.7
    * - ss_hot, 10 mA
-     - 41.7
-     - 47.0
-     - 5.3
+     - 40.0
+     - 46.7
+     - 6.7
    * - ss_cold, 10 mA
-     - 41.8
-     - 55.3
-     - 13.5
+     - 40.3
+     - 55.1
+     - 14.8
    * - ss_cold, 30 mA
-     - 61.6
-     - 87.9
-     - 26.3
+     - 64.0
+     - 86.1
+     - 22.1
 
 So the PWM must reach about 34 % at ff_cold for the low end of row 6, and
-about 67 % at ss_hot for its high end, taking the stretch at 20 mA there
+about 66 % at ss_hot for its high end, taking the stretch at 20 mA there
 as that at 10 mA. The stretch grows with the on-time at the slow corners,
 so the high end at ss_cold needs less duty than the on-time suggests.
 
@@ -379,8 +405,13 @@ by a finding of the design review.
   (section 5), under ``buck:spec:vclk_at_mn_on*``.
 * Row eff_effective at 10 mA, whose value does not exist where Pin1 is
   below Pin2 (section 4, finding 5.1), under ``buck:spec:eff_effective*``.
-* Row vout_high at ss_hot holds in the model by 38 ps of off pulse, and
+* Row vout_high at ss_hot holds in the model by 57 ps of off pulse, and
   the model is optimistic about the off-time at the slow corners
   (section 3). The open-loop bench decides it (``buck:spec:vout_high*``).
-* The stretch row eff_raw is not reached (36.5 % in the model at tt and
+* The stretch row eff_raw is not reached (35.4 % in the model at tt and
   20 mA).
+* At ss_cold and ss_hot the diode-mode off-time at 20 mA and 30 mA is
+  shorter than the least off pulse of the chain and the Vp inverter, by
+  22 ps to 153 ps (section 4, finding 6.1). Rows vclk_at_mn_on and
+  shoot_through there wait on the stage and converter benches
+  (``buck:spec:vclk_at_mn_on*``, ``buck:spec:shoot_through*``).

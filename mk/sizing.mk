@@ -32,11 +32,36 @@ EVAL_DIR    := build/sizing/eval
 EVALS       := $(CORNERS:%=$(EVAL_DIR)/%.tcl)
 LOSS_DEPS   := sizing/loss.tcl sizing/model.tcl sizing/inputs.tcl $(GMID_DEPS)
 
-$(EVALS): $(EVAL_DIR)/%.tcl: $(GMID_DIR)/%.tcl $(GMID_DIR)/tt.tcl $(LOSS_DEPS)
-	tclsh sizing/loss.tcl evaluate $* $< $(GMID_DIR)/tt.tcl $@
+# The least off pulse of the drawn chain at each corner comes from the
+# chain bench, through make characterise.
+PULSES      := doc/cells/pulses.tcl
+
+$(EVALS): $(EVAL_DIR)/%.tcl: $(GMID_DIR)/%.tcl $(GMID_DIR)/tt.tcl $(LOSS_DEPS) $(PULSES)
+	tclsh sizing/loss.tcl evaluate $* $< $(GMID_DIR)/tt.tcl $@ -chain $(PULSES)
 
 study: $(EVALS)
-	tclsh sizing/loss.tcl choose $(EVALS) -typical $(GMID_DIR)/tt.tcl -sizes design/sizes.tcl
+	tclsh sizing/loss.tcl choose $(EVALS) -typical $(GMID_DIR)/tt.tcl -sizes design/sizes.tcl \
+	    -confirm doc/sizing/confirm.txt
 	tclsh sizing/report.tcl doc/sizing $(EVALS)
 	tclsh sizing/frontier.tcl design/sizes.tcl doc/sizing/frontier.txt
 	tclsh sizing/reference.tcl design/sizes.tcl doc/sizing/reference.txt
+
+# ------------------------------------------------------------------------
+# Characterisation of the cells
+# ------------------------------------------------------------------------
+
+# The cells on the schematic at every corner, through signoff sim. The
+# tables go to doc/cells and the chain's least pulses to the study.
+CHAR_DIR := build/characterise
+
+.PHONY: characterise
+characterise: netlist gmid
+	@mkdir -p $(CHAR_DIR)
+	signoff sim $(CONFIG) caps --schematic > $(CHAR_DIR)/caps.txt
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) chain --schematic --corner $$corner || exit 1; \
+	done > $(CHAR_DIR)/chain.txt
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) ref --schematic --corner $$corner || exit 1; \
+	done > $(CHAR_DIR)/ref.txt
+	tclsh benches/lib/datasheet.tcl $(CHAR_DIR) doc/cells

@@ -45,6 +45,12 @@ fail() {
 
 [ -s "$netlist" ] || fail "no netlist written, xschem exit status $status"
 [ "$status" -eq 0 ] || fail "xschem exit status $status, ERC errors are listed in the log"
+
+# An unescaped brace inside an attribute ends the instance's record, and
+# xschem then netlists the symbol's default sizes with exit status 0.
+if grep -q 'SKIPPING\|SKIP RECORD' "$log"; then
+    fail "xschem skipped part of a record, check the braces in the attributes"
+fi
 grep -q "^\.subckt $cell " "$netlist" || fail "no .subckt $cell in $netlist"
 grep -q '^\.ends' "$netlist" || fail "no .ends in $netlist"
 if grep -qi 'tcleval\|^\.include\|^\.lib' "$netlist"; then

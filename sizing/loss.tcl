@@ -45,6 +45,56 @@ proc study::chain {table load} {
         first_wn [format %.3f [expr {max(0.42, $first)}]] ratio $ratio]
 }
 
+# Reference buffer: output stage at the reference P:N ratio, and a chain
+# by the chain rule for the output stage's gate
+proc study::reference {typical wn} {
+    global reference
+    set ratio [dict get $reference ratio]
+    set wp [expr {8 * int(ceil($ratio * $wn / 8.0))}]
+    set n [list device nfet_01v8_lvt l 0.15]
+    set p [list device pfet_01v8_lvt l 0.35]
+    set load [expr {($wn * [loss::value $typical $n qg_w] + $wp * [loss::value $typical $p qg_w])
+        / [dict get $typical vdd]}]
+    return [dict create wn $wn wp $wp chain [chain $typical $load]]
+}
+
+# Cclk from the gate charge per width of each half at tt
+proc study::cclk {typical} {
+    global arrays
+    set cclk [dict get $arrays cclk]
+    set l [dict get $cclk l]
+    set n [dict get $cclk n]
+    set p [dict get $cclk p]
+    set per_w [expr {[loss::value $typical [list device $n l $l] qg_w]
+        + [loss::value $typical [list device $p l $l] qg_w]}]
+    set w [expr {[dict get $cclk charge] / $per_w}]
+    return [dict create n [device $n $w $l] p [device $p $w $l]]
+}
+
+proc study::cf {} {
+    global arrays
+    set cf [dict get $arrays cf]
+    return [device [dict get $cf device] [dict get $cf w] [dict get $cf l]]
+}
+
+# Width and fingers of each chain stage, for the schematics
+proc study::chain_stages {chain} {
+    global fingering
+    set result $chain
+    foreach key {wn wp nfn nfp} {
+        dict set result $key {}
+    }
+    foreach {wn wp} [loss::chain_widths $chain] {
+        foreach type {n p} device {nfet_01v8_lvt pfet_01v8_lvt} w [list $wn $wp] {
+            set finger [dict get $fingering $device finger]
+            set nf [expr {max(1, int(ceil($w / double($finger) - 1e-9)))}]
+            dict lappend result w$type [format %.2f $w]
+            dict lappend result nf$type $nf
+        }
+    }
+    return $result
+}
+
 # Sizes of one candidate, with the chain drawn for tt
 proc study::candidate {typical w_mp drivers} {
     global fixed_sizes reference
@@ -61,7 +111,9 @@ proc study::candidate {typical w_mp drivers} {
         + [dict get $sizes m2 w] * [loss::value $typical [dict get $sizes m2] qg_w])
         / [dict get $typical vdd]}]
     dict set sizes chain [chain $typical $load]
-    dict set sizes ref $reference
+    dict set sizes ref [reference $typical [dict get $reference wn]]
+    dict set sizes cclk [cclk $typical]
+    dict set sizes cf [cf]
     return $sizes
 }
 
@@ -107,6 +159,42 @@ proc study::evaluate {table sizes} {
     return $result
 }
 
+# The chain bench gives the least off pulse of the drawn chain and Vp
+# inverter at each corner. Other candidates scale it by their Vp
+# inverter's floor against the drawn one's, and a load keeps Mn's
+# turn-on only where the diode-mode off-time covers that pulse.
+proc study::apply_chain {results pulses corner} {
+    foreach key {candidate corners} {
+        if {![dict exists $pulses $key]} {
+            error "chain pulses have no $key"
+        }
+    }
+    set drawn [dict get $pulses candidate]
+    if {![dict exists $results $drawn]} {
+        error "chain pulses were measured on $drawn, which is not a candidate"
+    }
+    if {![dict exists $pulses corners $corner least_off_pulse_ps]} {
+        error "chain pulses have no least_off_pulse_ps at $corner"
+    }
+    set measured [dict get $pulses corners $corner least_off_pulse_ps]
+    if {![string is double -strict $measured] || $measured <= 0} {
+        error "least off pulse at $corner is not a positive number: '$measured'"
+    }
+    set scale [expr {$measured / [dict get $results $drawn floor_ps]}]
+    dict for {name result} $results {
+        set floor [expr {$scale * [dict get $result floor_ps]}]
+        dict set result chain_floor_ps $floor
+        dict for {load figures} [dict get $result load] {
+            set off [dict get $figures off_diode_ps]
+            dict set figures margin_ps [expr {$off eq "" ? "" : $off - $floor}]
+            dict set figures swallowed [expr {$off eq "" || $off < $floor}]
+            dict set result load $load $figures
+        }
+        dict set results $name $result
+    }
+    return $results
+}
+
 # ------------------------------------------------------------------------
 # Choice
 # ------------------------------------------------------------------------
@@ -138,7 +226,8 @@ proc study::score {results name limits} {
                 set holds 0
             }
             set worst [expr {min($worst, [dict get $figures eff_raw_pct])}]
-            if {![dict get $figures missed]} {
+            if {![dict get $figures missed]
+                    && !([dict exists $figures swallowed] && [dict get $figures swallowed])} {
                 incr turn_on
             }
         }
@@ -147,21 +236,66 @@ proc study::score {results name limits} {
 }
 
 proc study::choose {results limits} {
-    set best {}
-    set best_score {}
+    set order [ranking $results $limits]
+    if {[llength $order] == 0} {
+        error "no candidate holds rows 2 and 6 at every corner"
+    }
+    return [lindex $order 0]
+}
+
+# Candidates that hold rows 2 and 6, best first
+proc study::ranking {results limits} {
+    set scored {}
     set names [dict keys [dict get $results [lindex [dict keys $results] 0]]]
     foreach name $names {
         set score [score $results $name $limits]
-        if {![lindex $score 0]} continue
-        if {$best eq "" || [better $score $best_score]} {
-            set best $name
-            set best_score $score
+        if {[lindex $score 0]} {
+            lappend scored [list $name $score]
         }
     }
-    if {$best eq ""} {
-        error "no candidate holds rows 2 and 6 at every corner"
+    set order [lsort -command [list apply {{a b} {
+        if {[study::better [lindex $a 1] [lindex $b 1]]} {return -1}
+        if {[study::better [lindex $b 1] [lindex $a 1]]} {return 1}
+        return 0
+    }}] $scored]
+    return [lmap item $order {lindex $item 0}]
+}
+
+# The model reads the off-time long (finding 5.3 of the design review), so
+# the choice is confirmed in the stage deck at tt and 20 mA with the fixed
+# M1: the first candidate by rank whose settled run turns Mn on in every
+# measured period is taken. Returns the name and one line a run.
+proc study::confirm {results limits typical base} {
+    variable root
+    if {![namespace exists ::frontier]} {
+        namespace eval :: [list source [file join $root sizing frontier.tcl]]
     }
-    return $best
+    set corners [corners::load $limits]
+    set corner [dict merge [dict get $corners tt] {name tt}]
+    set lines {}
+    foreach name [ranking $results $limits] {
+        set sizes [dict remove [dict get [candidates $typical] $name] ref]
+        set case [dict create corner $corner sizes $sizes iload 0.02 vout 0.6 \
+            ctrl [frontier::start tt 0.02] periods $frontier::periods]
+        set result [lindex [frontier::pass [list $case] [file join $base $name] 1] 0]
+        if {![dict exists $result error] && ![frontier::settled $result 0.02]} {
+            set control [expr {min(0.95, max(0.05, [dict get $result ctrl_end]))}]
+            set result [lindex [frontier::pass [list [dict replace $case ctrl $control]] \
+                [file join $base $name again] 1] 0]
+        }
+        if {[dict exists $result error]} {
+            error "stage run of $name failed: [dict get $result error]"
+        }
+        set settled [frontier::settled $result 0.02]
+        set missed [dict get $result mn_missed_periods]
+        lappend lines [format "%-12s mp_off %4.0f ps  vclk_at_mn_on %5.0f mV  missed %d  %s" $name \
+            [dict get $result mp_off_ps] [dict get $result vclk_at_mn_on_mv] $missed \
+            [expr {$settled ? "settled" : "not settled"}]]
+        if {$settled && $missed == 0} {
+            return [list $name $lines]
+        }
+    }
+    error "no candidate turns Mn on at tt and 20 mA in the stage deck"
 }
 
 proc study::better {score other} {
@@ -209,18 +343,40 @@ proc study::sizes_text {sizes name} {
             [dict get $size device] [dict get $size w] [dict get $size l] \
             [dict get $size nf] [dict get $size rows]]
     }
-    foreach group {chain ref} {
-        set values {}
-        dict for {key value} [dict get $sizes $group] {
-            lappend values $key [expr {[llength $value] > 1 ? [list {*}$value] : $value}]
-        }
-        lappend lines [format "    %-5s \{%s\}" $group $values]
+    foreach half {n p} {
+        set size [dict get $sizes cclk $half]
+        lappend lines [format "    %-5s \{device %-14s w %-6g l %-5g nf %-4d rows %d\}" cclk$half \
+            [dict get $size device] [dict get $size w] [dict get $size l] \
+            [dict get $size nf] [dict get $size rows]]
     }
+    set size [dict get $sizes cf]
+    lappend lines [format "    %-5s \{device %-14s w %-6g l %-5g nf %-4d rows %d\}" cf \
+        [dict get $size device] [dict get $size w] [dict get $size l] \
+        [dict get $size nf] [dict get $size rows]]
+    lappend lines [format "    %-5s \{%s\}" chain [chain_stages [dict get $sizes chain]]]
+    global fingering
+    set ref [dict get $sizes ref]
+    foreach type {n p} device {nfet_01v8_lvt pfet_01v8_lvt} {
+        set finger [dict get $fingering $device finger]
+        dict set ref nf$type [expr {max(1, int(ceil([dict get $ref w$type] / double($finger) - 1e-9)))}]
+    }
+    dict set ref chain [chain_stages [dict get $ref chain]]
+    lappend lines [format "    %-5s \{%s\}" ref $ref]
     lappend lines "\}"
     lappend lines ""
     lappend lines "# Size lookup"
     lappend lines "proc size \{device key\} \{"
     lappend lines "    return \[dict get \$::sizes \$device \$key\]"
+    lappend lines "\}"
+    lappend lines ""
+    lappend lines "# Width or fingers of one stage of the chain or of the reference"
+    lappend lines "# buffer's chain, counted from 1 at the input"
+    lappend lines "proc stage_size \{group index key\} \{"
+    lappend lines "    set chain \[dict get \$::sizes \$group\]"
+    lappend lines "    if \{\$group eq \"ref\"\} \{"
+    lappend lines "        set chain \[dict get \$chain chain\]"
+    lappend lines "    \}"
+    lappend lines "    return \[lindex \[dict get \$chain \$key\] \[expr \{\$index - 1\}\]\]"
     lappend lines "\}"
     return [join $lines \n]\n
 }
@@ -244,9 +400,10 @@ proc study::main {arguments} {
     set command [lindex $arguments 0]
     switch -- $command {
         evaluate {
-            lassign [lrange $arguments 1 end] corner table_file typical_file out
-            if {$out eq ""} {
-                error "usage: loss.tcl evaluate CORNER TABLE TYPICAL OUT"
+            lassign [lrange $arguments 1 end] corner table_file typical_file out option pulses_file
+            if {$out eq "" || ($option ne "" && ($option ne "-chain" || $pulses_file eq ""))
+                    || [llength $arguments] > 7} {
+                error "usage: loss.tcl evaluate CORNER TABLE TYPICAL OUT ?-chain FILE?"
             }
             set table [gmid::read $table_file]
             if {[dict get $table corner] ne $corner} {
@@ -256,6 +413,15 @@ proc study::main {arguments} {
             set result [dict create]
             dict for {name sizes} [candidates $typical] {
                 dict set result $name [evaluate $table $sizes]
+            }
+            if {$option eq "-chain"} {
+                set channel [open $pulses_file]
+                set pulses [join [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*#}] \n]
+                close $channel
+                if {[catch {dict size $pulses}]} {
+                    error "$pulses_file is not a dictionary of chain pulses"
+                }
+                set result [apply_chain $result $pulses $corner]
             }
             write $out "corner $corner\nresult [list $result]\n"
         }
@@ -270,12 +436,20 @@ proc study::main {arguments} {
                 }
             }
             if {![dict exists $options -sizes] || ![dict exists $options -typical] || ![llength $files]} {
-                error "usage: loss.tcl choose OUT... -typical TABLE -sizes FILE"
+                error "usage: loss.tcl choose OUT... -typical TABLE -sizes FILE ?-confirm REPORT?"
             }
             set results [load_results $files]
             set limits [file join $::study::root [dict get $study limits]]
-            set name [choose $results $limits]
             set typical [gmid::read [dict get $options -typical]]
+            if {[dict exists $options -confirm]} {
+                set report [dict get $options -confirm]
+                set base [file join $::study::root build sizing confirm]
+                file delete -force $base
+                lassign [confirm $results $limits $typical $base] name lines
+                write $report "Written by sizing/loss.tcl (make study), do not edit.\n\n[join $lines \n]\n"
+            } else {
+                set name [choose $results $limits]
+            }
             set sizes [dict get [candidates $typical] $name]
             write [dict get $options -sizes] [sizes_text $sizes $name]
             puts "loss: chose $name, wrote [dict get $options -sizes]"
@@ -286,7 +460,11 @@ proc study::main {arguments} {
     }
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+# The stage and frontier scripts source this file again while it runs, so
+# the command line is taken only once.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]
+        && ![info exists ::study::started]} {
+    set ::study::started 1
     if {[catch {study::main $argv} message]} {
         puts stderr "loss: $message"
         exit 1

@@ -5,12 +5,8 @@
 namespace eval reference {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Output nfet widths tried, P:N ratio and chain of eight stages from
-    # a first stage of 0.84 um
-    variable widths {350 400 450 500 550}
-    variable ratio  4.5
-    variable stages 8
-    variable first  0.84
+    # Output nfet widths tried
+    variable widths {300 350 400 450 500}
     variable edge   100.0
     variable jobs   5
 }
@@ -19,18 +15,8 @@ foreach file {sizing/loss.tcl sizing/stage.tcl} {
     source [file join $reference::root $file]
 }
 
-# Chain fanout from the first stage's input to the output stage's gate
 proc reference::buffer {table wn} {
-    variable ratio
-    variable stages
-    variable first
-    set n [gmid::scalar $table nfet_01v8_lvt/0.15 qg_w]
-    set p [gmid::scalar $table pfet_01v8_lvt/0.35 qg_w]
-    set load [expr {$wn * ($n + $ratio * $p)}]
-    set input [expr {$first * ($n + $ratio * $p)}]
-    set fanout [expr {pow($load / $input, 1.0 / $stages)}]
-    return [dict create wn $wn wp [expr {8 * int(ceil($ratio * $wn / 8.0))}] \
-        chain [dict create stages $stages fanout [format %.2f $fanout] first_wn $first ratio $ratio]]
+    return [study::reference $table $wn]
 }
 
 # Least output nfet width whose rise and fall are both within the edge

@@ -70,6 +70,8 @@ proc report::operating {results name} {
             lappend rows [list $corner [format %.0f [expr {1000 * $load}]] \
                 [number [dict get $figures on_pct] %.1f] \
                 [number [dict get $figures off_diode_ps] %.0f] \
+                [number [expr {[dict exists $r chain_floor_ps] ? [dict get $r chain_floor_ps] : ""}] %.0f] \
+                [number [expr {[dict exists $figures margin_ps] ? [dict get $figures margin_ps] : ""}] %.0f] \
                 [number [dict get $figures t_on_ps] %.0f] \
                 [number [dict get $figures vclk_at_mn_on_mv] %.0f] \
                 [number [dict get $figures pin1_mw] %.1f] \
@@ -78,7 +80,8 @@ proc report::operating {results name} {
                 [number [dict get $figures eff_raw_pct] %.1f]]
         }
     }
-    table {corner "load (mA)" "on (%)" "off, diode (ps)" "Mn on at (ps)" "LX at Mn on (mV)" \
+    table {corner "load (mA)" "on (%)" "off, diode (ps)" "chain pulse (ps)" "margin (ps)" \
+        "Mn on at (ps)" "LX at Mn on (mV)" \
         "Pin1 (mW)" "Pin2 (mW)" "eff (%)" "raw eff (%)"} $rows
 }
 
@@ -113,7 +116,8 @@ proc report::devices {tables} {
     table {corner device "Vt (V)" "Ron W (ohm um)" "Idsat/W (uA/um)" "Qg/W (fC/um)" "Cdd off/W (fF/um)"} $rows
 }
 
-# report.tcl FOLDER EVAL...: one file a table, for the chosen candidate
+# report.tcl FOLDER EVAL...: one file a table, for the candidate of
+# design/sizes.tcl
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {$argc < 2} {
         puts stderr "usage: tclsh sizing/report.tcl FOLDER EVAL..."
@@ -123,7 +127,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set folder [lindex $argv 0]
         set results [study::load_results [lrange $argv 1 end]]
         set limits [file join $report::root signoff buck.limits.toml]
-        set name [study::choose $results $limits]
+        # The candidate is the one that design/sizes.tcl was written for,
+        # which the stage deck confirmed, not the model's first choice.
+        set channel [open [file join $report::root design sizes.tcl]]
+        set text [read $channel]
+        close $channel
+        if {![regexp {\(candidate ([^)]+)\)} $text -> name]} {
+            error "design/sizes.tcl names no candidate"
+        }
+        if {![dict exists $results tt $name]} {
+            error "candidate $name of design/sizes.tcl is not in the evaluations"
+        }
         set banner ".. Written by sizing/report.tcl from the runs of make study, do not edit.\n\n"
         study::write [file join $folder candidates.rst] "$banner[report::candidates $results $limits]\n"
         study::write [file join $folder operating.rst] \

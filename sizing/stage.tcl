@@ -184,13 +184,20 @@ proc stage::deck {case} {
     if {[dict exists $sizes ref]} {
         set ref [dict get $sizes ref]
         lappend text "vvref vref 0 {vdd}"
-        lappend text "vclk clk vss pulse(0 {vdd} 0 60p 60p {per/2-60p} {per})"
+        lappend text "vclk clk vss pulse(0 {vdd} 0 50p 50p {per/2-50p} {per})"
         lappend text [chain [dict get $ref chain] clk rin r vref]
         set wn [dict get $ref wn]
         set wp [dict get $ref wp]
         lappend text [device rn rout rin vss vss nfet_01v8_lvt 0.15 $wn [fingers $wn n]]
         lappend text [device rp rout rin vref vref pfet_01v8_lvt 0.35 $wp [fingers $wp p]]
-        lappend text "cref rout vss 5p"
+        foreach half {cclkn cclkp} rail {vss vref} {
+            if {![dict exists $sizes $half]} {
+                error "sizes have no $half"
+            }
+            set size [dict get $sizes $half]
+            lappend text [device r$half $rail rout $rail $rail [dict get $size device] \
+                [dict get $size l] [dict get $size w] [dict get $size nf]]
+        }
     }
     if {$hold} {
         lappend text "rhold vn vss 1"

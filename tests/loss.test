@@ -27,6 +27,9 @@ set base {
     m2    {device nfet_01v8_lvt  w 80    l 0.15  nf 16   rows 1}
     chain {stages 6 fanout 2.45 first_wn 1 ratio 2.5}
     ref   {wn 450 wp 2032 chain {stages 8 fanout 2.19 first_wn 0.84 ratio 4.5}}
+    cclk  {n {device nfet_01v8_lvt w 2400 l 0.15 nf 480 rows 12}
+           p {device pfet_01v8 w 2400 l 0.15 nf 480 rows 20}}
+    cf    {device pfet_01v8 w 17875 l 4 nf 3575 rows 143}
 }
 
 # A copy of the base sizes with one value changed
@@ -300,10 +303,73 @@ test loss-7.2 {the least width that holds is taken, both orders} -body {
     list [reference::least {{450 99 77} {500 95 72}}] [reference::least {{500 95 72} {450 99 77}}]
 } -result {450 450}
 
-test loss-7.3 {the chain fanout brings the first stage up to the output gate} -body {
+test loss-7.3 {the reference chain follows the chain rule up to the output gate} -body {
     set buffer [reference::buffer $tt 450]
-    set ratio [expr {450 / 0.84}]
-    list [dict get $buffer wp] [near [expr {pow([dict get $buffer chain fanout], 8)}] $ratio 0.03]
-} -result {2032 ok}
+    set chain [dict get $buffer chain]
+    set load [expr {(450 * [loss::value $tt {device nfet_01v8_lvt l 0.15} qg_w]
+        + 2032 * [loss::value $tt {device pfet_01v8_lvt l 0.35} qg_w]) / [dict get $tt vdd]}]
+    list [dict get $buffer wp] [expr {[dict get $chain fanout] <= 2.0}] [expr {[dict get $chain stages] % 2}] \
+        [near [expr {pow([dict get $chain fanout], [dict get $chain stages])}] [expr {$load / 10e-15}] 0.01]
+} -result {2032 1 0 ok}
+
+# ------------------------------------------------------------------------
+# Chain pulses from the chain bench
+# ------------------------------------------------------------------------
+
+# Two candidates whose Vp inverters carry 200 ps and 100 ps in the model,
+# each with one load whose diode-mode off-time is 300 ps
+set evaluated {
+    a/1 {floor_ps 200.0 load {0.02 {off_diode_ps 300.0 missed 0}}}
+    b/1 {floor_ps 100.0 load {0.02 {off_diode_ps 300.0 missed 0}}}
+}
+
+proc pulses {candidate value} {
+    return [dict create candidate $candidate corners [dict create tt [dict create least_off_pulse_ps $value]]]
+}
+
+test loss-8.1 {the drawn candidate takes the measured pulse, others scale by their floor} -body {
+    set r [study::apply_chain $evaluated [pulses a/1 280] tt]
+    list [dict get $r a/1 chain_floor_ps] [dict get $r b/1 chain_floor_ps]
+} -result {280.0 140.0}
+
+test loss-8.2 {the same with the other candidate drawn} -body {
+    set r [study::apply_chain $evaluated [pulses b/1 140] tt]
+    list [dict get $r a/1 chain_floor_ps] [dict get $r b/1 chain_floor_ps]
+} -result {280.0 140.0}
+
+test loss-8.3 {an off-time 1 ps short of the pulse is swallowed, 1 ps over is not} -body {
+    set short [study::apply_chain $evaluated [pulses a/1 301] tt]
+    set long [study::apply_chain $evaluated [pulses a/1 299] tt]
+    list [dict get $short a/1 load 0.02 swallowed] [dict get $long a/1 load 0.02 swallowed] \
+        [dict get $short a/1 load 0.02 margin_ps] [dict get $long a/1 load 0.02 margin_ps]
+} -result {1 0 -1.0 1.0}
+
+test loss-8.4 {a swallowed pulse takes the turn-on out of the score} -body {
+    set limits [file join $root signoff buck.limits.toml]
+    set results [dict create tt [study::apply_chain $evaluated [pulses a/1 301] tt]]
+    foreach name {a/1 b/1} {
+        dict set results tt $name row6 {high {off_ps 400.0}}
+        dict set results tt $name load 0.02 eff_effective_pct 60
+        dict set results tt $name load 0.02 eff_raw_pct 40
+    }
+    list [lindex [study::score $results a/1 $limits] 1] [lindex [study::score $results b/1 $limits] 1]
+} -result {0 1}
+
+test loss-8.5 {pulses without a candidate fail} -body {
+    study::apply_chain $evaluated {corners {tt {least_off_pulse_ps 280}}} tt
+} -returnCodes error -result {chain pulses have no candidate}
+
+test loss-8.6 {pulses of a candidate that is not in the sweep fail} -body {
+    study::apply_chain $evaluated [pulses c/1 280] tt
+} -returnCodes error -result {chain pulses were measured on c/1, which is not a candidate}
+
+test loss-8.7 {pulses without the corner fail} -body {
+    study::apply_chain $evaluated [pulses a/1 280] ss_hot
+} -returnCodes error -result {chain pulses have no least_off_pulse_ps at ss_hot}
+
+test loss-8.8 {a pulse that is not a positive number fails} -body {
+    list [catch {study::apply_chain $evaluated [pulses a/1 0] tt} m1] $m1 \
+        [catch {study::apply_chain $evaluated [pulses a/1 2x0] tt} m2] $m2
+} -result {1 {least off pulse at tt is not a positive number: '0'} 1 {least off pulse at tt is not a positive number: '2x0'}}
 
 cleanupTests

@@ -8,9 +8,11 @@ set root $env(OVATA_ROOT)
 set work [file join $env(OVATA_WORK) netlist]
 set cases [file join $root tests cases netlist]
 
-# Runs scripts/netlist.sh on one case schematic in a copy of the project's
-# netlist set-up, and returns its exit status and last line.
-proc netlist {case} {
+# Runs scripts/netlist.sh on one case in a copy of the project's netlist
+# set-up, and returns its exit status, whether a netlist is left and the
+# last line. With xschem set to stub, a script that only copies the case's
+# canned netlist is placed first on PATH in place of xschem.
+proc netlist {case {xschem real}} {
     set copy [file join $::work $case]
     file delete -force $copy
     file mkdir [file join $copy schem] [file join $copy scripts] [file join $copy design]
@@ -20,7 +22,19 @@ proc netlist {case} {
     if {[file exists [file join $::cases $case.sch]]} {
         file copy [file join $::cases $case.sch] [file join $copy schem]
     }
-    set status [catch {exec bash [file join $copy scripts netlist.sh] $case 2>@1} output]
+    set command [list bash [file join $copy scripts netlist.sh] $case]
+
+    # Stub xschem
+    if {$xschem eq "stub"} {
+        set bin [file join $copy bin]
+        file mkdir $bin
+        file copy [file join $::cases xschem_stub.sh] [file join $bin xschem]
+        file attributes [file join $bin xschem] -permissions 0755
+        set command [list env PATH=$bin:$::env(PATH) \
+            STUB_NETLIST=[file join $::cases $case.spice] {*}$command]
+    }
+
+    set status [catch {exec {*}$command 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     set spice [file join $copy build netlist $case.spice]
     list $status [file exists $spice] [lindex [split [string trim $output] \n] end]
@@ -41,5 +55,46 @@ test netlist-3 {a size key that design/sizes.tcl lacks fails} -body {
 test netlist-4 {a schematic that does not exist fails} -body {
     netlist no_such_cell
 } -match glob -result {1 0 {netlist.sh: no_such_cell: *}}
+
+# ------------------------------------------------------------------------
+# Canned netlists through a stub xschem
+# ------------------------------------------------------------------------
+
+# The stub has no schematic to read, so a pass here shows that the stub,
+# and not xschem, wrote the netlist.
+test netlist-5 {the stub's correct netlist passes} -body {
+    netlist stub_good stub
+} -result {0 1 {netlist.sh: wrote build/netlist/stub_good.spice}}
+
+test netlist-6 {a netlist whose .subckt names another cell fails} -body {
+    netlist no_subckt stub
+} -match glob -result {1 0 {netlist.sh: no_subckt: no .subckt no_subckt in *}}
+
+test netlist-7 {a netlist without .ends fails} -body {
+    netlist no_ends stub
+} -match glob -result {1 0 {netlist.sh: no_ends: no .ends in *}}
+
+test netlist-8 {a netlist holding tcleval( fails} -body {
+    netlist unevaluated stub
+} -match glob -result {1 0 {netlist.sh: unevaluated: unevaluated attribute or model include in *}}
+
+test netlist-9 {a netlist with a .lib line fails} -body {
+    netlist model_lib stub
+} -match glob -result {1 0 {netlist.sh: model_lib: unevaluated attribute or model include in *}}
+
+test netlist-10 {a netlist with an .include line fails} -body {
+    netlist model_include stub
+} -match glob -result {1 0 {netlist.sh: model_include: unevaluated attribute or model include in *}}
+
+# ------------------------------------------------------------------------
+# Braces inside tcleval
+# ------------------------------------------------------------------------
+
+# xschem 3.4.7 reads the unescaped braces as the end of the property block,
+# skips the rest of the device's attributes and netlists the symbol defaults
+# (W=1 nf=1) with exit status 0.
+test netlist-11 {a width whose tcleval holds unescaped braces fails} -body {
+    netlist brace_size
+} -match glob -result {1 0 {netlist.sh: brace_size: *}}
 
 cleanupTests

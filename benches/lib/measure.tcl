@@ -492,8 +492,12 @@ proc measure::format_value {value} {
     return $text
 }
 
-proc measure::parse {arguments} {
-    variable options
+# Options and defaults come from the caller or this script's own list.
+# The context names the bench in the error of an unknown option.
+proc measure::parse {arguments {options {}} {context {}}} {
+    if {[llength $options] == 0} {
+        set options $::measure::options
+    }
     set settings [dict create]
     foreach {name default} $options {
         dict set settings $name $default
@@ -501,7 +505,7 @@ proc measure::parse {arguments} {
     for {set i 0} {$i < [llength $arguments]} {incr i 2} {
         set name [lindex $arguments $i]
         if {![dict exists $options $name]} {
-            error "unknown option '$name'"
+            error "unknown option '$name'$context"
         }
         if {$i + 1 >= [llength $arguments] || [dict exists $options [lindex $arguments $i+1]]} {
             error "option $name has no value"

@@ -5,9 +5,9 @@ Candidate light/2400.
 =======  ======================  ======================  ========================  ====================
 corner   on-time for 0.45 V (%)  on-time for 0.70 V (%)  off pulse at 0.70 V (ps)  least off pulse (ps)
 =======  ======================  ======================  ========================  ====================
-tt       48.3                    67.1                    329                       145
-ss_cold  63.5                    75.1                    249                       193
-ss_hot   53.8                    72.5                    275                       237
-ff_cold  41.0                    62.2                    378                       98
-ff_hot   39.8                    58.7                    413                       130
+tt       48.0                    66.9                    331                       134
+ss_cold  62.8                    74.6                    254                       179
+ss_hot   53.4                    72.3                    277                       220
+ff_cold  40.8                    62.0                    380                       90
+ff_hot   39.7                    58.8                    412                       121
 =======  ======================  ======================  ========================  ====================

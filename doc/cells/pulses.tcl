@@ -1,0 +1,11 @@
+# Written by benches/lib/datasheet.tcl from the chain bench of make
+# characterise, do not edit.
+
+candidate light/2400
+corners {
+    tt       {least_off_pulse_ps 280}
+    ss_cold  {least_off_pulse_ps 320}
+    ss_hot   {least_off_pulse_ps 380}
+    ff_cold  {least_off_pulse_ps 210}
+    ff_hot   {least_off_pulse_ps 290}
+}

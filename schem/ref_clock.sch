@@ -1,0 +1,280 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ref_clock.sch   Island clock buffer without the converter} 130 -765 0 0 0.6 0.6 {}
+T {Chain and output stage widths come from design/sizes.tcl.} 130 -140 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 200 -680 0 0 {name=p1 lab=VDD}
+C {devices/ipin.sym} 200 -640 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 200 -600 0 0 {name=p3 lab=CLK}
+C {devices/iopin.sym} 200 -560 0 0 {name=p4 lab=OUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -500 0 0 {name=Mp1
+W="tcleval([stage_size ref 1 wp])"
+L="tcleval(0.35)"
+nf="tcleval([stage_size ref 1 nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -300 0 0 {name=Mn1
+W="tcleval([stage_size ref 1 wn])"
+L="tcleval(0.15)"
+nf="tcleval([stage_size ref 1 nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 -500 0 0 {name=l5 lab=CLK}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l6 lab=CLK}
+C {devices/lab_pin.sym} 520 -530 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 520 -500 0 1 {name=l8 lab=VDD}
+C {devices/lab_pin.sym} 520 -470 0 1 {name=l9 lab=S1}
+C {devices/lab_pin.sym} 520 -330 0 1 {name=l10 lab=S1}
+C {devices/lab_pin.sym} 520 -300 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 520 -270 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=Mp2
+W="tcleval([stage_size ref 2 wp])"
+L="tcleval(0.35)"
+nf="tcleval([stage_size ref 2 nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=Mn2
+W="tcleval([stage_size ref 2 wn])"
+L="tcleval(0.15)"
+nf="tcleval([stage_size ref 2 nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -500 0 0 {name=l13 lab=S1}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l14 lab=S1}
+C {devices/lab_pin.sym} 720 -530 0 1 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 720 -500 0 1 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} 720 -470 0 1 {name=l17 lab=S2}
+C {devices/lab_pin.sym} 720 -330 0 1 {name=l18 lab=S2}
+C {devices/lab_pin.sym} 720 -300 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 720 -270 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -500 0 0 {name=Mp3
+W="tcleval([stage_size ref 3 wp])"
+L="tcleval(0.35)"
+nf="tcleval([stage_size ref 3 nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=Mn3
+W="tcleval([stage_size ref 3 wn])"
+L="tcleval(0.15)"
+nf="tcleval([stage_size ref 3 nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 -500 0 0 {name=l21 lab=S2}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l22 lab=S2}
+C {devices/lab_pin.sym} 920 -530 0 1 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 920 -500 0 1 {name=l24 lab=VDD}
+C {devices/lab_pin.sym} 920 -470 0 1 {name=l25 lab=S3}
+C {devices/lab_pin.sym} 920 -330 0 1 {name=l26 lab=S3}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -500 0 0 {name=Mp4
+W="tcleval([stage_size ref 4 wp])"
+L="tcleval(0.35)"
+nf="tcleval([stage_size ref 4 nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -300 0 0 {name=Mn4
+W="tcleval([stage_size ref 4 wn])"
+L="tcleval(0.15)"
+nf="tcleval([stage_size ref 4 nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 -500 0 0 {name=l29 lab=S3}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=l30 lab=S3}
+C {devices/lab_pin.sym} 1120 -530 0 1 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} 1120 -500 0 1 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 1120 -470 0 1 {name=l33 lab=S4}
+C {devices/lab_pin.sym} 1120 -330 0 1 {name=l34 lab=S4}
+C {devices/lab_pin.sym} 1120 -300 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 1120 -270 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -500 0 0 {name=Mp5
+W="tcleval([stage_size ref 5 wp])"
+L="tcleval(0.35)"
+nf="tcleval([stage_size ref 5 nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -300 0 0 {name=Mn5
+W="tcleval([stage_size ref 5 wn])"
+L="tcleval(0.15)"
+nf="tcleval([stage_size ref 5 nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 -500 0 0 {name=l37 lab=S4}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l38 lab=S4}
+C {devices/lab_pin.sym} 1320 -530 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 1320 -500 0 1 {name=l40 lab=VDD}
+C {devices/lab_pin.sym} 1320 -470 0 1 {name=l41 lab=S5}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l42 lab=S5}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -500 0 0 {name=Mp6
+W="tcleval([stage_size ref 6 wp])"
+L="tcleval(0.35)"
+nf="tcleval([stage_size ref 6 nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -300 0 0 {name=Mn6
+W="tcleval([stage_size ref 6 wn])"
+L="tcleval(0.15)"
+nf="tcleval([stage_size ref 6 nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 -500 0 0 {name=l45 lab=S5}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l46 lab=S5}
+C {devices/lab_pin.sym} 1520 -530 0 1 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 1520 -500 0 1 {name=l48 lab=VDD}
+C {devices/lab_pin.sym} 1520 -470 0 1 {name=l49 lab=S6}
+C {devices/lab_pin.sym} 1520 -330 0 1 {name=l50 lab=S6}
+C {devices/lab_pin.sym} 1520 -300 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1520 -270 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -500 0 0 {name=Mp7
+W="tcleval([stage_size ref 7 wp])"
+L="tcleval(0.35)"
+nf="tcleval([stage_size ref 7 nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -300 0 0 {name=Mn7
+W="tcleval([stage_size ref 7 wn])"
+L="tcleval(0.15)"
+nf="tcleval([stage_size ref 7 nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 -500 0 0 {name=l53 lab=S6}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l54 lab=S6}
+C {devices/lab_pin.sym} 1720 -530 0 1 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 1720 -500 0 1 {name=l56 lab=VDD}
+C {devices/lab_pin.sym} 1720 -470 0 1 {name=l57 lab=S7}
+C {devices/lab_pin.sym} 1720 -330 0 1 {name=l58 lab=S7}
+C {devices/lab_pin.sym} 1720 -300 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 1720 -270 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -500 0 0 {name=Mp8
+W="tcleval([stage_size ref 8 wp])"
+L="tcleval(0.35)"
+nf="tcleval([stage_size ref 8 nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -300 0 0 {name=Mn8
+W="tcleval([stage_size ref 8 wn])"
+L="tcleval(0.15)"
+nf="tcleval([stage_size ref 8 nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 -500 0 0 {name=l61 lab=S7}
+C {devices/lab_pin.sym} 1880 -300 0 0 {name=l62 lab=S7}
+C {devices/lab_pin.sym} 1920 -530 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 1920 -500 0 1 {name=l64 lab=VDD}
+C {devices/lab_pin.sym} 1920 -470 0 1 {name=l65 lab=S8}
+C {devices/lab_pin.sym} 1920 -330 0 1 {name=l66 lab=S8}
+C {devices/lab_pin.sym} 1920 -300 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 1920 -270 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -500 0 0 {name=Mp9
+W="tcleval([stage_size ref 9 wp])"
+L="tcleval(0.35)"
+nf="tcleval([stage_size ref 9 nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -300 0 0 {name=Mn9
+W="tcleval([stage_size ref 9 wn])"
+L="tcleval(0.15)"
+nf="tcleval([stage_size ref 9 nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2080 -500 0 0 {name=l69 lab=S8}
+C {devices/lab_pin.sym} 2080 -300 0 0 {name=l70 lab=S8}
+C {devices/lab_pin.sym} 2120 -530 0 1 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 2120 -500 0 1 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 2120 -470 0 1 {name=l73 lab=S9}
+C {devices/lab_pin.sym} 2120 -330 0 1 {name=l74 lab=S9}
+C {devices/lab_pin.sym} 2120 -300 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 2120 -270 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -500 0 0 {name=Mp10
+W="tcleval([stage_size ref 10 wp])"
+L="tcleval(0.35)"
+nf="tcleval([stage_size ref 10 nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -300 0 0 {name=Mn10
+W="tcleval([stage_size ref 10 wn])"
+L="tcleval(0.15)"
+nf="tcleval([stage_size ref 10 nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2280 -500 0 0 {name=l77 lab=S9}
+C {devices/lab_pin.sym} 2280 -300 0 0 {name=l78 lab=S9}
+C {devices/lab_pin.sym} 2320 -530 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 2320 -500 0 1 {name=l80 lab=VDD}
+C {devices/lab_pin.sym} 2320 -470 0 1 {name=l81 lab=S10}
+C {devices/lab_pin.sym} 2320 -330 0 1 {name=l82 lab=S10}
+C {devices/lab_pin.sym} 2320 -300 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 2320 -270 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -500 0 0 {name=Mpout
+W="tcleval([size ref wp])"
+L="tcleval(0.35)"
+nf="tcleval([size ref nfp])"
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -300 0 0 {name=Mnout
+W="tcleval([size ref wn])"
+L="tcleval(0.15)"
+nf="tcleval([size ref nfn])"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2480 -500 0 0 {name=l85 lab=S10}
+C {devices/lab_pin.sym} 2480 -300 0 0 {name=l86 lab=S10}
+C {devices/lab_pin.sym} 2520 -530 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 2520 -500 0 1 {name=l88 lab=VDD}
+C {devices/lab_pin.sym} 2520 -470 0 1 {name=l89 lab=OUT}
+C {devices/lab_pin.sym} 2520 -330 0 1 {name=l90 lab=OUT}
+C {devices/lab_pin.sym} 2520 -300 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 2520 -270 0 1 {name=l92 lab=VSS}
+C {cclk_array.sym} 2800 -400 0 0 {name=xcclk}
+C {devices/lab_pin.sym} 2700 -400 0 0 {name=l93 lab=OUT}
+C {devices/lab_pin.sym} 2760 -480 0 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 2840 -480 0 1 {name=l95 lab=VSS}

@@ -29,7 +29,10 @@ Two commands do all of the work on a fresh machine.
 
 The sizing study is run apart with `make study`. It rewrites
 design/sizes.tcl and the tables under doc/sizing/, which are committed
-with their generators, and is not part of CI (section 5).
+with their generators, and is not part of CI (section 5). `make
+characterise` runs the cell benches on the schematics at every corner
+through `signoff sim` and rewrites the tables under doc/cells/, which the
+study reads for the chain's least pulses (section 5).
 
 `.ci/run` installs the Debian packages that it needs (tcl, make, patch,
 git), then runs `make test` and `make`, prints signoff/pending and fails
@@ -73,13 +76,20 @@ The tree is laid out as follows.
 | models/           | lumped model of the filter inductor                      |
 | benches/          | ngspice decks (review/ holds decks of the design review) and the waveform measurements (lib/) |
 | tests/            | tcltest files, test inputs (cases) and faults            |
-| doc/              | design review and sizing report                          |
+| doc/              | design review, sizing report and cell datasheet          |
 
 The cells built so far are listed below.
 
 | Cell        | Schematic             | Layout                       | Ports                        |
 |-------------|-----------------------|------------------------------|------------------------------|
 | switch_core | schem/switch_core.sch | layout/cells/switch_core.tcl | VIN VDD VSS PGND VDR LX      |
+| cclk_array  | schem/cclk_array.sch  | not yet                      | LX VDD VSS                   |
+| cf_array    | schem/cf_array.sch    | not yet                      | VOUT VSS                     |
+| taper_chain | schem/taper_chain.sch | not yet                      | VDD VSS IN OUT               |
+| ref_clock   | schem/ref_clock.sch   | not yet                      | VDD VSS CLK OUT              |
+
+doc/cells.rst gives the figures of the four cells without layout, from the
+benches benches/caps.sp, benches/chain.sp and benches/ref.sp.
 
 ## 4. Primitives
 
@@ -104,8 +114,12 @@ type at the five corners of the specification (sizing/gmid.tcl).
 `make -j5 study` sweeps Mp and its drivers through a model of one
 switching period (sizing/model.tcl, sizing/loss.tcl), writes the sizes and
 the report's tables, and runs the stage deck of sizing/stage.tcl at the
-bounding cases for M1 and for the reference clock buffer. The study's
-choices that are not computed are in sizing/inputs.tcl.
+bounding cases for M1 and for the reference clock buffer. The least off
+pulse of the taper chain at each corner comes from the chain bench through
+doc/cells/pulses.tcl, so after a change to the chain or the Vp inverter
+`make characterise` runs first. The study confirms its choice in the stage
+deck at tt and 20 mA. The study's choices that are not computed are in
+sizing/inputs.tcl.
 
 The study left the rows below expected to miss. They are held by
 signoff/pending and by section 5 of doc/design_review.rst.
@@ -113,6 +127,7 @@ signoff/pending and by section 5 of doc/design_review.rst.
 | Row                          | Case                                          |
 |------------------------------|-----------------------------------------------|
 | vclk_at_mn_on, _10ma, _30ma  | no Mn turn-on at ss_cold and ss_hot           |
+| shoot_through at ss corners  | off pulse shorter than the chain carries at 20 mA and 30 mA |
 | eff_effective                | Pin1 close to or below Pin2 at 10 mA          |
 | eff_raw (stretch)            | 36.5 % at tt and 20 mA in the model           |
 
