@@ -133,14 +133,16 @@ signoff/pending and by section 5 of doc/design_review.rst.
 
 ## 6. Figures
 
-The times below are wall times of single runs on an 8-core machine, taken
-with the switch_core cell, the fault mn_straps_open and the gm/ID tables of
-the five corners, built one after another by make. Each issue that adds a
-bench or a cell runs them again.
+The times below are wall times of single runs on an 8-core machine, with
+switch_core laid out, four cells on the schematic only (cclk_array,
+cf_array, taper_chain, ref_clock), the fault mn_straps_open and the gm/ID
+tables of the five corners. Each issue that adds a bench or a cell runs
+them again.
 
-| Run                                     | Time   |
-|-----------------------------------------|--------|
-| `signoff run signoff/buck.toml`         | 20 s   |
-| `make test` in a built tree             | 73 s   |
-| `.ci/run` on a clean clone, empty HOME  | 165 s  |
-| `make -j5 study` (not in CI)            | 9 min  |
+| Run                                     | Time    |
+|-----------------------------------------|---------|
+| `signoff run signoff/buck.toml`         | 19 s    |
+| `make test` in a built tree             | 108 s   |
+| `.ci/run` on a clean clone, empty HOME  | 250 s   |
+| `make characterise` (not in CI)         | 2.5 min |
+| `make -j5 study` (not in CI)            | 12 min  |
