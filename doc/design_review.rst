@@ -673,7 +673,7 @@ that document and in doc/sizing.rst.
        budget of 75,000 um2.
      - medium
      - None to the capacitance. The layout of cf_array will report its
-       area, and the budget is reviewed then.
+       area, and the area budget is taken up again then.
      - Capacitance bench (row cf_capacitance). Layout of cf_array
        (``unbuilt:layout:cf_array``).
    * - 6.5

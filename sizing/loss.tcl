@@ -13,18 +13,23 @@ foreach file {sizing/corners.tcl sizing/table.tcl sizing/model.tcl sizing/inputs
 # Candidates
 # ------------------------------------------------------------------------
 
-# Whole fingers in equal rows
-proc study::device {device w l} {
+# Fingers that a width needs at the device's finger width
+proc study::fingers {device w} {
     global fingering
     if {![dict exists $fingering $device]} {
         error "no fingering for $device"
     }
-    set finger [dict get $fingering $device finger]
+    return [expr {max(1, int(ceil($w / double([dict get $fingering $device finger]) - 1e-9)))}]
+}
+
+# Whole fingers in equal rows
+proc study::device {device w l} {
+    global fingering
+    set nf [fingers $device $w]
     set per_row [dict get $fingering $device per_row]
-    set nf [expr {max(1, int(ceil($w / double($finger) - 1e-9)))}]
     set rows [expr {int(ceil($nf / double($per_row)))}]
     set nf [expr {$rows * int(ceil($nf / double($rows)))}]
-    set w [expr {$nf * $finger}]
+    set w [expr {$nf * [dict get $fingering $device finger]}]
     return [dict create device $device w $w l $l nf $nf rows $rows]
 }
 
@@ -79,17 +84,14 @@ proc study::cf {} {
 
 # Width and fingers of each chain stage, for the schematics
 proc study::chain_stages {chain} {
-    global fingering
     set result $chain
     foreach key {wn wp nfn nfp} {
         dict set result $key {}
     }
     foreach {wn wp} [loss::chain_widths $chain] {
         foreach type {n p} device {nfet_01v8_lvt pfet_01v8_lvt} w [list $wn $wp] {
-            set finger [dict get $fingering $device finger]
-            set nf [expr {max(1, int(ceil($w / double($finger) - 1e-9)))}]
             dict lappend result w$type [format %.2f $w]
-            dict lappend result nf$type $nf
+            dict lappend result nf$type [fingers $device $w]
         }
     }
     return $result
@@ -337,28 +339,20 @@ proc study::sizes_text {sizes name} {
     lappend lines "# rows in the layout."
     lappend lines ""
     lappend lines "set sizes \{"
-    foreach device {mp mn vpp vpn m1 m2} {
-        set size [dict get $sizes $device]
-        lappend lines [format "    %-5s \{device %-14s w %-6g l %-5g nf %-4d rows %d\}" $device \
+    set devices {}
+    foreach name {mp mn vpp vpn m1 m2} {
+        lappend devices $name [dict get $sizes $name]
+    }
+    lappend devices cclkn [dict get $sizes cclk n] cclkp [dict get $sizes cclk p] cf [dict get $sizes cf]
+    foreach {name size} $devices {
+        lappend lines [format "    %-5s \{device %-14s w %-6g l %-5g nf %-4d rows %d\}" $name \
             [dict get $size device] [dict get $size w] [dict get $size l] \
             [dict get $size nf] [dict get $size rows]]
     }
-    foreach half {n p} {
-        set size [dict get $sizes cclk $half]
-        lappend lines [format "    %-5s \{device %-14s w %-6g l %-5g nf %-4d rows %d\}" cclk$half \
-            [dict get $size device] [dict get $size w] [dict get $size l] \
-            [dict get $size nf] [dict get $size rows]]
-    }
-    set size [dict get $sizes cf]
-    lappend lines [format "    %-5s \{device %-14s w %-6g l %-5g nf %-4d rows %d\}" cf \
-        [dict get $size device] [dict get $size w] [dict get $size l] \
-        [dict get $size nf] [dict get $size rows]]
     lappend lines [format "    %-5s \{%s\}" chain [chain_stages [dict get $sizes chain]]]
-    global fingering
     set ref [dict get $sizes ref]
     foreach type {n p} device {nfet_01v8_lvt pfet_01v8_lvt} {
-        set finger [dict get $fingering $device finger]
-        dict set ref nf$type [expr {max(1, int(ceil([dict get $ref w$type] / double($finger) - 1e-9)))}]
+        dict set ref nf$type [fingers $device [dict get $ref w$type]]
     }
     dict set ref chain [chain_stages [dict get $ref chain]]
     lappend lines [format "    %-5s \{%s\}" ref $ref]

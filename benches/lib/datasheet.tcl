@@ -12,9 +12,10 @@ namespace eval datasheet {
         nfet_01v8_lvt  {cox 8.325  overlap 0.259}
         pfet_01v8      {cox 8.163  overlap 0.055}
     }
-    variable corners {tt ss_cold ss_hot ff_cold ff_hot}
 }
 source [file join $datasheet::root sizing table.tcl]
+source [file join $datasheet::root sizing corners.tcl]
+set datasheet::corners [dict keys [corners::load [file join $datasheet::root signoff buck.limits.toml]]]
 
 # ------------------------------------------------------------------------
 # Reading
