@@ -357,22 +357,23 @@ proc study::sizes_text {sizes name} {
     dict set ref chain [chain_stages [dict get $ref chain]]
     lappend lines [format "    %-5s \{%s\}" ref $ref]
     lappend lines "\}"
-    lappend lines ""
-    lappend lines "# Size lookup"
-    lappend lines "proc size \{device key\} \{"
-    lappend lines "    return \[dict get \$::sizes \$device \$key\]"
-    lappend lines "\}"
-    lappend lines ""
-    lappend lines "# Width or fingers of one stage of the chain or of the reference"
-    lappend lines "# buffer's chain, counted from 1 at the input"
-    lappend lines "proc stage_size \{group index key\} \{"
-    lappend lines "    set chain \[dict get \$::sizes \$group\]"
-    lappend lines "    if \{\$group eq \"ref\"\} \{"
-    lappend lines "        set chain \[dict get \$chain chain\]"
-    lappend lines "    \}"
-    lappend lines "    return \[lindex \[dict get \$chain \$key\] \[expr \{\$index - 1\}\]\]"
-    lappend lines "\}"
-    return [join $lines \n]\n
+    append text [join $lines \n] \n {
+# Size lookup
+proc size {device key} {
+    return [dict get $::sizes $device $key]
+}
+
+# Width or fingers of one stage of the chain or of the reference
+# buffer's chain, counted from 1 at the input
+proc stage_size {group index key} {
+    set chain [dict get $::sizes $group]
+    if {$group eq "ref"} {
+        set chain [dict get $chain chain]
+    }
+    return [lindex [dict get $chain $key] [expr {$index - 1}]]
+}
+}
+    return $text
 }
 
 proc study::write {file text} {
