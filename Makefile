@@ -11,7 +11,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS   := switch_core
 CONFIG  := signoff/buck.toml
 
-.PHONY: all build layout test signoff study characterise clean
+.PHONY: all build layout test signoff study characterise state stage-tables clean
 all: signoff
 
 include mk/netlist.mk

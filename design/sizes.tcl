@@ -34,3 +34,23 @@ proc stage_size {group index key} {
     }
     return [lindex [dict get $chain $key] [expr {$index - 1}]]
 }
+
+# Width and junction figures of one finger, for schematics that draw each
+# finger as a device of its own. The model's body resistors are not scaled
+# by nf, so one wide instance would put 50 ohm in series with every body
+# current. The junctions are those of the whole device with shared
+# diffusions, split evenly over the fingers.
+proc finger {width fingers key} {
+    set unit [expr {double($width) / $fingers}]
+    set drains  [expr {($fingers + 1) / 2}]
+    set sources [expr {($fingers + 2) / 2}]
+    switch -- $key {
+        w  {set value $unit}
+        ad {set value [expr {$drains * $unit * 0.29 / $fingers}]}
+        as {set value [expr {$sources * $unit * 0.29 / $fingers}]}
+        pd {set value [expr {2.0 * $drains * ($unit + 0.29) / $fingers}]}
+        ps {set value [expr {2.0 * $sources * ($unit + 0.29) / $fingers}]}
+        default {error "unknown finger figure $key"}
+    }
+    return [format %.4f $value]
+}

@@ -13,7 +13,11 @@ taper_chain takes the PWM output to Vdr of the switch core, and ref_clock
 is the island's clock buffer without the converter, whose supply power is
 Pin2. Each cell is an xschem schematic under schem/, sized from
 design/sizes.tcl, and is listed in signoff/buck.toml with no layout yet,
-so signoff holds its rows on the schematic.
+so signoff holds its rows on the schematic. Every transistor is drawn as
+its fingers (nf = 1 and m fingers), each with its share of the drain and
+source junctions, because the kit's models keep one set of 50 ohm body
+resistors per instance whatever its nf (finding 7.1 of the design
+review).
 
 The tables below are written by ``make characterise``, which runs
 ``signoff sim`` on the schematics (benches/caps.sp, benches/chain.sp and
@@ -58,7 +62,7 @@ per um of each device at tt (1.42 fC/um and 1.10 fC/um from 0 V to
 1.2 V), which gives 2385 um and rounds to 480 fingers of 5 um. Cf is
 pfet_01v8 with a gate length of 4 um, so that the overlap is a small part
 of its capacitance. The n-type surface accumulates for any positive VOUT,
-so the capacitance rises only from 517 pF to 549 pF between 0.45 V and
+so the capacitance rises only from 520 pF to 553 pF between 0.45 V and
 0.70 V at tt.
 
 The capacitance bench ramps LX from 0 V to VDD in 2 ns and integrates the
@@ -100,20 +104,23 @@ on the widest low pulse. All times are in ps.
 
 .. include:: cells/chain.rst
 
-The least off pulse is 280 ps at tt and 320 ps to 380 ps at the slow
+The least off pulse is 290 ps at tt and 340 ps to 390 ps at the slow
 corners. Most of it is spent in the Vp inverter, whose 10-90 % rise on
-Mp's gate is 165 ps to 235 ps, while the chain alone passes a 300 ps pulse
+Mp's gate is 176 ps to 249 ps, while the chain alone passes a 300 ps pulse
 to Vdr almost whole at ss_cold. The sizing study takes these pulses as the
 floor on the off-time (doc/sizing.rst). At ss_cold and ss_hot they are
 longer than the diode-mode off-time at 20 mA and 30 mA, so Vp does not
 reach its rail in those cases (finding 6.1).
 
-Rise and fall delays differ by 9 ps at tt and by up to 18 ps at ff_hot,
+Rise and fall delays differ by 8 ps at tt and by up to 18 ps at ff_hot,
 so they do not match within the 10 ps that section 4.2 of the plan asks
 for at the hot corners. The fall is the slower one at every corner.
 
 The attempts below were made on the chain bench with the chain's netlist
-edited in scratch runs, which the project does not keep. The Vp inverter
+edited in scratch runs, which the project does not keep. They ran before
+the schematics were drawn as fingers with junction areas (finding 7.1 of
+the design review), which added 10 ps to 20 ps to every least pulse, so
+attempt 2 reads 10 ps to 20 ps below the table above. The Vp inverter
 is the sizing study's choice except in attempt 4. Attempt 2 was taken.
 
 .. list-table:: Chain attempts, least off pulse (ps)
@@ -193,7 +200,7 @@ the mean power from VDD over the last 5 periods.
 
 .. include:: cells/ref.rst
 
-Pin2 at tt is 24.9 mW, of which Cclk is about 7.2 mW. The rest is the
+Pin2 at tt is 25.9 mW, of which Cclk is about 7.2 mW. The rest is the
 gate of the output stage and the chain, which are larger than Cclk
 itself. tests/cells.test holds Pin2 at tt within 20 % of the sizing
 model, which counts Cclk as 5 pF.

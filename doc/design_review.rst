@@ -46,8 +46,12 @@ items.
        10 mA, ss_cold at 30 mA), and remedies that keep the topology are
        tried and recorded before any change to it.
      - Sizing study, transient runs at the bounding cases (section 5 of
-       doc/sizing.rst, finding 5.2). Converter bench rows vclk_at_mn_on, _10ma
-       and _30ma at every corner (``buck:spec:vclk_at_mn_on*``).
+       doc/sizing.rst, finding 5.2). Stage rows stage_vclk_at_mn_on, _10ma
+       and _30ma of ``signoff run`` at every corner, with five attempts on
+       M1, Mp and the Vp pull-up (doc/stage.rst, section 3; the rows miss
+       at tt and the slow corners, ``buck:spec:stage_vclk_at_mn_on*``).
+       Converter bench rows vclk_at_mn_on, _10ma and _30ma at every corner
+       (``buck:spec:vclk_at_mn_on*``).
    * - 2
      - The PWM polarity was inconsistent. With the NAND falling at the fixed
        edge, either LX rose on the moving edge or duty_pct measured the
@@ -98,9 +102,12 @@ items.
      - No bench voids itself on drift. The drift is printed and held by the
        binding rows settled and settled_openloop, so a faulted run still
        prints the row that it must fail.
-     - Fault runs dead_time_zvs and mp_eighth
-       (``unbuilt:fault:dead_time_zvs``, ``unbuilt:fault:mp_eighth``). Rows
-       settled and settled_openloop (``buck:spec:settled*``).
+     - The stage bench prints drift_mv and never voids on it. Under the
+       stage dead-time faults of ``signoff run`` every run printed its
+       rows (doc/stage.rst, section 3). Fault runs dead_time_zvs and
+       mp_eighth (``unbuilt:fault:dead_time_zvs``,
+       ``unbuilt:fault:mp_eighth``). Rows settled and settled_openloop
+       (``buck:spec:settled*``).
    * - 6
      - With M1 gated from Vdr, Mp is already off before M1 conducts, so the
        fault gives no overlap of Mp and Mn. The earlier measure,
@@ -111,10 +118,13 @@ items.
      - Shoot-through is counted only while Vp is below VIN - 0.3 V and Vn is
        above 0.3 V. If the fault then does not fail row shoot_through, the
        miss is listed with this analysis and the design is not changed.
-     - Measurement tests with synthetic overlapping and non-overlapping
-       pulses, written with the converter bench (``buck:spec:shoot_through*``).
-       Fault run dead_time_shoot (``unbuilt:fault:dead_time_shoot``). A miss
-       would stand under ``buck:faults:*``.
+     - tests/figures.test, cases of overlapping and separate current
+       pulses inside and outside the gate window. Fault run
+       stage_dead_time_shoot of ``signoff run``: not caught, 0 fC gated
+       against 465 fC ungated at ff_hot and 20 mA, with the analysis in
+       doc/stage.rst, section 3 (``buck:faults:stage_dead_time_shoot``).
+       Fault run dead_time_shoot on the converter
+       (``unbuilt:fault:dead_time_shoot``).
    * - 7
      - Cf is made of accumulated pfet_01v8 gates and takes its charge
        through the n-well (1700 ohm/sq). With taps only at the edge of the
@@ -180,8 +190,10 @@ items.
        on this machine, which brings the total to about 70 core-minutes, or
        35 minutes on 2 cores. Each issue that adds a bench times it.
      - The time of each signoff run, recorded in the closing note of each
-       issue and in the figures of the README. This is a record and has no
-       pending item.
+       issue and in the figures of the README. With the stage bench, one
+       stage run at ss_cold took 13.6 s on one core and the whole
+       ``signoff run`` 73 s on 8 cores (doc/stage.rst, section 5). This is
+       a record and has no pending item.
 
 
 2  Second review of the plan
@@ -330,8 +342,9 @@ five corners).
      - Lock check of ``signoff run`` in CI. ``buck:spec:cclk_charge`` and
        ``buck:spec:cf_capacitance`` are narrowed to exact keys in
        signoff/pending, so their schematic items gate CI (``signoff lock``
-       passes). ``buck:spec:stage*`` is narrowed when the stage rows are
-       written.
+       passes). ``buck:spec:stage*`` is narrowed to one key a stage row,
+       exact where the schematic item passes and ``ROW*`` where it misses,
+       and ``signoff lock`` passes on that list.
    * - 13
      - The window of line A could not meet its own rule. A 75 % window made
        wholly of starved delay that moves by 20 % is 600 ps at the fast
@@ -356,8 +369,8 @@ five corners).
      - high
      - The stage bench lists vclk_at_mn_on_mv under as_printed as well.
      - Stage rows stage_vclk_at_mn_on, _10ma and _30ma on the schematic
-       (``buck:spec:stage*`` in the locked pending list,
-       ``unbuilt:schematic:buck_stage``).
+       in ``signoff run``: the readings of -393 mV to -109 mV at ff_cold
+       and ff_hot pass (doc/stage.rst, section 2).
    * - 15
      - The dead-time and mp_eighth faults could not be caught before step 7
        of that plan, because their rows already fail as 'no layout yet' and
@@ -371,8 +384,11 @@ five corners).
      - Converter faults dead_time_zvs, dead_time_shoot and mp_eighth on the
        schematic items (``unbuilt:fault:dead_time_zvs``,
        ``unbuilt:fault:dead_time_shoot``, ``unbuilt:fault:mp_eighth``).
-       The stage faults stage_dead_time_zvs and stage_dead_time_shoot are
-       not built, and they have no pending key of their own.
+       Stage faults stage_dead_time_zvs and stage_dead_time_shoot on
+       spec:stage_vclk_at_mn_on/schematic and
+       spec:stage_shoot_through/schematic in ``signoff run``, 5 runs each
+       (``buck:faults:stage_dead_time_zvs``,
+       ``buck:faults:stage_dead_time_shoot``).
    * - 16
      - A stage efficiency limit of 55 % credited the PWM with 5 points at
        every load. With row eff_effective met exactly, Pin1 - Pin2 = 2 Pout.
@@ -382,8 +398,9 @@ five corners).
      - medium
      - The stage row holds 50 %, which is a necessary condition, and row
        eff_effective binds on the converter.
-     - Stage row stage_eff_effective (``buck:spec:stage*`` in the locked
-       pending list). Converter row eff_effective
+     - Stage row stage_eff_effective in ``signoff run``: 76 % to 166 % at
+       20 mA and 30 mA, void at ff_cold and ff_hot with 10 mA (finding 7.5,
+       ``buck:spec:stage_eff_effective*``). Converter row eff_effective
        (``buck:spec:eff_effective*``).
    * - 17
      - The plan assumed that Mn always turns on once M1 trips, and sized M1
@@ -405,9 +422,11 @@ five corners).
        that no sizing within the topology can hold stay pending with three
        recorded attempts.
      - Sizing study (sections 4 and 5 of doc/sizing.rst), for the off-time at
-       every corner and load. Stage rows stage_vclk_at_mn_on, _10ma and
-       _30ma (``buck:spec:stage*`` in the locked pending list,
-       ``unbuilt:schematic:buck_stage``). Converter rows vclk_at_mn_on
+       every corner and load. The stage bench prints mp_off_ps at every
+       corner and load, and rows stage_vclk_at_mn_on, _10ma and _30ma miss
+       at tt and the slow corners with five attempts recorded
+       (doc/stage.rst, sections 2 and 3, ``buck:spec:stage_vclk_at_mn_on*``).
+       Converter rows vclk_at_mn_on
        (``buck:spec:vclk_at_mn_on*``).
    * - 18
      - The FO4 figures in section 2 of the plan were about three times too
@@ -425,9 +444,10 @@ five corners).
        pull-ups) and sizes the Vp pull-up for the off-time.
      - Chain bench at every corner (``make characterise``, doc/cells.rst
        section 2). Its Vp edges are 120 ps to 235 ps and its least
-       off pulse 210 ps to 380 ps. Stage bench at ss_cold and ss_hot, with
-       mp_off_ps and every stage row (``buck:spec:stage*`` in the locked
-       pending list, ``unbuilt:schematic:buck_stage``). PWM bench at the
+       off pulse 210 ps to 380 ps. Stage bench at ss_cold and ss_hot in
+       ``signoff run``: mp_off_ps of 146 ps to 541 ps, and Mn does not
+       turn on (doc/stage.rst, ``buck:spec:stage_vclk_at_mn_on*``). PWM
+       bench at the
        same corners (``unbuilt:schematic:pwm``). See finding 6.1.
    * - 19
      - The converter bench starts from a stored steady state and cannot see
@@ -456,11 +476,13 @@ five corners).
      - A period without a crossing counts as VIN for vclk_at_mn_on_mv, so
        row vclk_at_mn_on fails with a figure and the other figures of the
        run stand. mn_missed_periods is printed.
-     - Measurement tests with a Vn that never crosses, written with the
-       converter bench (``buck:spec:vclk_at_mn_on*``,
-       ``unbuilt:schematic:buck``). Dead-time faults caught by a row and
-       not by a crash (``unbuilt:fault:dead_time_zvs``,
-       ``unbuilt:fault:dead_time_shoot``).
+     - tests/figures.test, cases with a Vn that never crosses in one and
+       in every measured period. tests/stage_bench.test, cases
+       stage_bench-3.*, with the Vn probe on VSS. In ``signoff run`` the
+       stage runs at tt and the slow corners read VIN with five missed
+       periods while their other rows stand, and the stage dead-time
+       faults ran as rows, not crashes (doc/stage.rst). Converter bench
+       (``buck:spec:vclk_at_mn_on*``, ``unbuilt:schematic:buck``).
    * - 21
      - The start-up bench, which ran from rest, could not find the trap.
        From Vctrl = 0 the off-time is at least 650 ps, Mn turns on and a
@@ -584,8 +606,9 @@ runs are those of ``make -j5 study`` named in that report.
      - The study reports those runs as undecided, never as a pass. The
        stage and converter benches will meet the same case, where the
        settled rows fail them.
-     - Stage rows (``buck:spec:stage*``, in the locked pending list) and
-       rows settled and settled_vout (``buck:spec:settled*``).
+     - Stage rows stage_settled and stage_vout, which ``make state`` now
+       meets from trimmed starts (finding 7.3), and rows settled and
+       settled_vout (``buck:spec:settled*``).
    * - 5.5
      - The chain and the Vp inverter stretch the Mp on-time beyond the duty
        of the PWM pulse by 1.4 points at ff_hot and 10 mA, 11 points at tt
@@ -642,7 +665,8 @@ that document and in doc/sizing.rst.
        counts a turn-on only where the off-time covers the measured pulse,
        and rows that miss stay pending.
      - Chain bench (``make characterise``), doc/sizing/operating.rst
-       (margin column). Stage rows (``buck:spec:stage*``) and converter
+       (margin column). Stage rows in ``signoff run``, which miss at the
+       slow corners (``buck:spec:stage_vclk_at_mn_on*``) and converter
        rows vclk_at_mn_on and shoot_through at the slow corners
        (``buck:spec:vclk_at_mn_on*``, ``buck:spec:shoot_through*``).
    * - 6.2
@@ -656,7 +680,9 @@ that document and in doc/sizing.rst.
        takes the first candidate by rank whose settled run turns Mn on in
        every measured period (doc/sizing/confirm.txt). 2400 um is kept.
      - ``make -j5 study`` (doc/sizing/confirm.txt). Stage row
-       stage_vclk_at_mn_on at tt (``buck:spec:stage*``).
+       stage_vclk_at_mn_on at tt in ``signoff run``, where the stage bench
+       reads no turn-on for 2400 um either (finding 7.4,
+       ``buck:spec:stage_vclk_at_mn_on*``).
    * - 6.3
      - The chain's fall delay is longer than its rise delay at every corner,
        by 9 ps at tt and up to 18 ps at ff_hot. P:N ratios of 3.0 and 4.0
@@ -677,16 +703,17 @@ that document and in doc/sizing.rst.
      - Capacitance bench (row cf_capacitance). Layout of cf_array
        (``unbuilt:layout:cf_array``).
    * - 6.5
-     - The schematic netlists are written for LVS and carry no junction
-       areas, so every schematic item of signoff runs without drain
-       junction capacitance. The study's stage decks include it. The
-       extracted netlists will include it.
+     - The schematic netlists were written for LVS and carried no junction
+       areas, so every schematic item of signoff ran without drain
+       junction capacitance or body diodes.
      - medium
-     - None yet. The schematic figures of the chain and the reference
-       buffer may read a few percent fast. The rows on extracted layouts
-       are the ones that sign off.
-     - Rows on the extracted cells, once laid out
-       (``unbuilt:layout:cclk_array``, ``unbuilt:layout:ref_clock``).
+     - Fixed with finding 7.1. Each device now has an lvs_format of its own
+       that writes ad, as, pd and ps for each finger, from the kit's shared
+       diffusions of the whole device. netgen's kit set-up ignores them, and
+       LVS of switch_core passes. The least pulses of the chain rose by
+       10 ps to 20 ps and Pin2 at tt from 24.9 mW to 25.9 mW.
+     - tests/cells.test, case cells-1.3. ``make characterise``
+       (doc/cells.rst). ``signoff run``, lvs:switch_core.
    * - 6.6
      - The study's decks load the kit's sky130.lib.spice, while signoff
        loads its combined continuous models. A first version of the second
@@ -709,6 +736,111 @@ that document and in doc/sizing.rst.
      - The reference search of the study found 350 um of nfet within 100 ps
        at tt, while the reference bench gave a 101 ps rise for it.
      - low
-     - 400 um is taken (93 ps on the bench).
+     - 400 um is taken (93 ps on the bench, 96 ps since finding 7.1).
      - Reference bench, stretch row ref_edges at tt. tests/cells.test,
        case cells-5.2.
+
+7  Findings of the power stage
+==============================
+
+The findings below came up while buck_stage and its bench were drawn and
+run (doc/stage.rst). Their runs are those of ``signoff run`` and
+``make state`` named in that document.
+
+.. list-table:: Findings of the power stage
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 7.1
+     - The kit's models set rbodymod = 1 with 50 ohm body resistors per
+       instance, which nf does not scale. cf_array drawn as one instance
+       with nf = 3575 had 24.7 ohm in series at every frequency and fell
+       from 541 pF at 1 MHz to 11 pF at 1.35 GHz, so Vout swung 0.6 V peak
+       to peak in the first stage run. Mp, Mn and cclk_array had the same
+       50 ohm in their body and junction paths.
+     - high
+     - Every transistor of the schematics is drawn as its fingers (W of one
+       finger, nf = 1, m fingers), which is what extraction gives. An AC
+       run of cf_array then read 541 pF and 6.9 mohm, flat to 3 GHz. The
+       sizing study's decks (sizing/stage.tcl) still draw one instance
+       with nf, so its stage figures carry the error.
+     - tests/cells.test, case cells-1.3. Stage rows stage_ripple and
+       stage_vout in ``signoff run``. The study's decks are not changed
+       yet.
+   * - 7.2
+     - A netlist of a cell depended only on its own schematic, while
+       xschem writes each subcell's .subckt into the netlist of every cell
+       that uses it. Under the dead-time patch make rebuilt
+       switch_core.spice but kept the old switch_core inside
+       buck_stage.spice, so the first fault runs simulated the correct M1
+       and reported no catch.
+     - high
+     - Every netlist depends on every schematic (mk/netlist.mk).
+     - tests/netlist.test, cases netlist-12 and netlist-13. Fault runs
+       stage_dead_time_zvs and stage_dead_time_shoot, whose figures now
+       differ from the design's (+630 mV against -109 mV at ff_hot).
+   * - 7.3
+     - The stage bench cannot start from a DC operating point. The chain
+       holds 0.5 ns to 1 ns of PWM history, so the first periods kick Vout
+       by up to 60 mV, and the stage's output resistance in the diode mode
+       (about 30 ohm at tt and 20 mA) lets the kick decay over tens of ns.
+       From states stored at the end of 120 ns runs, the drift over the
+       measured periods was 2.4 mV to 7.5 mV at every corner.
+     - high
+     - ``make state`` adds start rounds that run the bench itself and trim
+       the stored start Vout and duty. The drift is at most 0.09 mV and
+       Vout 0.5994 V to 0.6003 V wherever the run stands.
+     - Stage rows stage_settled and stage_vout in ``signoff run``
+       (doc/stage.rst, section 2).
+   * - 7.4
+     - Mn never turns on at tt with 20 mA and 30 mA and at ss_cold and
+       ss_hot at every load. The off-time is 368 ps at tt and 20 mA, where
+       M1 of pfet_01v8 40/0.15 lifts Vn to about 0.4 V only, and 146 ps
+       to 319 ps at the slow corners with 20 mA and 30 mA, shorter than the
+       chain's least off pulse (340 ps and 390 ps). The study predicted a
+       turn-on at tt (-300 mV) from a deck without MOS loads, junctions or
+       finger-drawn devices.
+     - high
+     - Five attempts within the topology are recorded in doc/stage.rst,
+       section 3. An M1 of pfet_01v8_lvt 60/0.35 holds the row in 10 of 15
+       cases, including tt, against 7 of 15 for the drawn M1, and is
+       proposed for the next sizing run. No attempt turns Mn on at the slow
+       corners with 20 mA or 30 mA. The rows stay pending.
+     - Stage rows stage_vclk_at_mn_on, _10ma and _30ma in ``signoff run``
+       (``buck:spec:stage_vclk_at_mn_on*``).
+   * - 7.5
+     - At ff_cold and ff_hot with 10 mA the stage draws less than the
+       reference buffer (Pin1 - Pin2 = -0.8 mW and -5.5 mW), so the bench
+       prints no efficiency, signoff voids the run and every 10 mA stage
+       row has no figure at those corners. Pin2 is 19.5 mW to 35.6 mW,
+       three to five times the 7.2 mW of Cclk, because the output stage of
+       ref_clock (pull-up 1800 um at 0.35 um) carries more gate than Cclk
+       and its chain conducts through its slow edges at the fast corners.
+     - high
+     - None in this change. A leaner reference buffer would lower Pin2 and
+       make row eff_effective bind, and it changes ref_clock and the
+       study's reference, which needs its own review.
+     - Stage rows at 10 mA in ``signoff run`` (doc/stage.rst, section 4,
+       ``buck:spec:stage_*`` rows with a 10 mA condition).
+   * - 7.6
+     - The stage's operating point made a plain op stall in gmin stepping
+       under the dead-time patch at ff_cold, because the integrator node
+       has no DC path without its .ic. One fault run ran 13 minutes before
+       it was stopped.
+     - medium
+     - The bench reads the corner from the first point of a 2 ps transient,
+       which takes the .ic, in place of an op. The run then took 13.7 s.
+     - Fault runs of ``signoff run`` at every corner.
+   * - 7.7
+     - At ff_hot and 10 mA the duty that holds 0.6 V is 23.7 %, a PWM pulse
+       of 237 ps against the chain's least on pulse of 240 ps, so Mp is on
+       for 199 ps only, and the off-time is 32 % above the study's.
+     - low
+     - None yet. The PWM rows will read the same narrow pulse at the low
+       end of the duty range.
+     - Stage bench at ff_hot and 10 mA (doc/stage.rst, section 4).

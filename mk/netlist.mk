@@ -3,9 +3,11 @@
 # ------------------------------------------------------------------------
 
 NETLIST_DIR   := build/netlist
-NETLIST_CELLS := switch_core cclk_array cf_array taper_chain ref_clock
+NETLIST_CELLS := switch_core cclk_array cf_array taper_chain ref_clock buck_stage
 NETLISTS      := $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice)
-NETLIST_DEPS  := scripts/netlist.sh schem/xschemrc design/sizes.tcl $(wildcard schem/*.sym)
+# xschem writes each subcell's .subckt into the netlist of every cell
+# that uses it, so a netlist depends on every schematic.
+NETLIST_DEPS  := scripts/netlist.sh schem/xschemrc design/sizes.tcl $(wildcard schem/*.sym schem/*.sch)
 
 .PHONY: netlist
 netlist: $(NETLISTS)

@@ -65,3 +65,24 @@ characterise: netlist gmid
 	    signoff sim $(CONFIG) ref --schematic --corner $$corner || exit 1; \
 	done > $(CHAR_DIR)/ref.txt
 	tclsh benches/lib/datasheet.tcl $(CHAR_DIR) doc/cells
+
+# ------------------------------------------------------------------------
+# Stored state and tables of the stage bench
+# ------------------------------------------------------------------------
+
+# make state rewrites benches/stage_state.inc, which is committed with its
+# generator: two settle rounds of 120 ns and eight start rounds of the
+# bench, about 11 minutes on 8 cores. It is not part of CI.
+STATE_DIR := build/state
+
+.PHONY: state stage-tables
+state: netlist
+	tclsh benches/lib/state.tcl $(CONFIG) benches/stage_state.inc $(STATE_DIR) \
+	    -mode settle -rounds 2 -jobs 8
+	tclsh benches/lib/state.tcl $(CONFIG) benches/stage_state.inc $(STATE_DIR) \
+	    -mode start -rounds 8 -jobs 8
+
+# Tables of doc/stage.rst from the stage runs of the last signoff run
+stage-tables:
+	test -d build/signoff/buck/spec/stage
+	tclsh benches/lib/stage_sheet.tcl build/signoff/buck doc/stage

@@ -10,18 +10,28 @@ C {devices/iopin.sym} 200 -680 0 0 {name=p1 lab=LX}
 C {devices/ipin.sym} 200 -640 0 0 {name=p2 lab=VDD}
 C {devices/ipin.sym} 200 -600 0 0 {name=p3 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -500 0 0 {name=Mp
-W="tcleval([size cclkp w])"
+W="tcleval([finger [size cclkp w] [size cclkp nf] w])"
 L="tcleval([size cclkp l])"
-nf="tcleval([size cclkp nf])"
-mult=1
+nf=1
+mult="tcleval([size cclkp nf])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [size cclkp w] [size cclkp nf] ad])"
+as="tcleval([finger [size cclkp w] [size cclkp nf] as])"
+pd="tcleval([finger [size cclkp w] [size cclkp nf] pd])"
+ps="tcleval([finger [size cclkp w] [size cclkp nf] ps])"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -300 0 0 {name=Mn
-W="tcleval([size cclkn w])"
+W="tcleval([finger [size cclkn w] [size cclkn nf] w])"
 L="tcleval([size cclkn l])"
-nf="tcleval([size cclkn nf])"
-mult=1
+nf=1
+mult="tcleval([size cclkn nf])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [size cclkn w] [size cclkn nf] ad])"
+as="tcleval([finger [size cclkn w] [size cclkn nf] as])"
+pd="tcleval([finger [size cclkn w] [size cclkn nf] pd])"
+ps="tcleval([finger [size cclkn w] [size cclkn nf] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }

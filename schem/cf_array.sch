@@ -9,10 +9,15 @@ T {Width comes from design/sizes.tcl (cf).} 130 -140 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 200 -680 0 0 {name=p1 lab=VOUT}
 C {devices/ipin.sym} 200 -640 0 0 {name=p2 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=Mcf
-W="tcleval([size cf w])"
+W="tcleval([finger [size cf w] [size cf nf] w])"
 L="tcleval([size cf l])"
-nf="tcleval([size cf nf])"
-mult=1
+nf=1
+mult="tcleval([size cf nf])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [size cf w] [size cf nf] ad])"
+as="tcleval([finger [size cf w] [size cf nf] as])"
+pd="tcleval([finger [size cf w] [size cf nf] pd])"
+ps="tcleval([finger [size cf w] [size cf nf] ps])"
 model=pfet_01v8
 spiceprefix=X
 }

@@ -56,50 +56,80 @@ C {devices/ipin.sym} 200 -520 0 0 {name=p4 lab=PGND}
 C {devices/ipin.sym} 260 -400 0 0 {name=p5 lab=VDR}
 C {devices/iopin.sym} 1400 -400 0 0 {name=p6 lab=LX}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=Mvpp
-W="tcleval([size vpp w])"
+W="tcleval([finger [size vpp w] [size vpp nf] w])"
 L="tcleval([size vpp l])"
-nf="tcleval([size vpp nf])"
-mult=1
+nf=1
+mult="tcleval([size vpp nf])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [size vpp w] [size vpp nf] ad])"
+as="tcleval([finger [size vpp w] [size vpp nf] as])"
+pd="tcleval([finger [size vpp w] [size vpp nf] pd])"
+ps="tcleval([finger [size vpp w] [size vpp nf] ps])"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=Mvpn
-W="tcleval([size vpn w])"
+W="tcleval([finger [size vpn w] [size vpn nf] w])"
 L="tcleval([size vpn l])"
-nf="tcleval([size vpn nf])"
-mult=1
+nf=1
+mult="tcleval([size vpn nf])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [size vpn w] [size vpn nf] ad])"
+as="tcleval([finger [size vpn w] [size vpn nf] as])"
+pd="tcleval([finger [size vpn w] [size vpn nf] pd])"
+ps="tcleval([finger [size vpn w] [size vpn nf] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=M1
-W="tcleval([size m1 w])"
+W="tcleval([finger [size m1 w] [size m1 nf] w])"
 L="tcleval([size m1 l])"
-nf="tcleval([size m1 nf])"
-mult=1
+nf=1
+mult="tcleval([size m1 nf])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [size m1 w] [size m1 nf] ad])"
+as="tcleval([finger [size m1 w] [size m1 nf] as])"
+pd="tcleval([finger [size m1 w] [size m1 nf] pd])"
+ps="tcleval([finger [size m1 w] [size m1 nf] ps])"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=M2
-W="tcleval([size m2 w])"
+W="tcleval([finger [size m2 w] [size m2 nf] w])"
 L="tcleval([size m2 l])"
-nf="tcleval([size m2 nf])"
-mult=1
+nf=1
+mult="tcleval([size m2 nf])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [size m2 w] [size m2 nf] ad])"
+as="tcleval([finger [size m2 w] [size m2 nf] as])"
+pd="tcleval([finger [size m2 w] [size m2 nf] pd])"
+ps="tcleval([finger [size m2 w] [size m2 nf] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -500 0 0 {name=Mp
-W="tcleval([size mp w])"
+W="tcleval([finger [size mp w] [size mp nf] w])"
 L="tcleval([size mp l])"
-nf="tcleval([size mp nf])"
-mult=1
+nf=1
+mult="tcleval([size mp nf])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [size mp w] [size mp nf] ad])"
+as="tcleval([finger [size mp w] [size mp nf] as])"
+pd="tcleval([finger [size mp w] [size mp nf] pd])"
+ps="tcleval([finger [size mp w] [size mp nf] ps])"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -300 0 0 {name=Mn
-W="tcleval([size mn w])"
+W="tcleval([finger [size mn w] [size mn nf] w])"
 L="tcleval([size mn l])"
-nf="tcleval([size mn nf])"
-mult=1
+nf=1
+mult="tcleval([size mn nf])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [size mn w] [size mn nf] ad])"
+as="tcleval([finger [size mn w] [size mn nf] as])"
+pd="tcleval([finger [size mn w] [size mn nf] pd])"
+ps="tcleval([finger [size mn w] [size mn nf] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }

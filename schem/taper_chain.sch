@@ -11,18 +11,28 @@ C {devices/ipin.sym} 200 -640 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 200 -600 0 0 {name=p3 lab=IN}
 C {devices/opin.sym} 200 -560 0 0 {name=p4 lab=OUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -500 0 0 {name=Mp1
-W="tcleval([stage_size chain 1 wp])"
+W="tcleval([finger [stage_size chain 1 wp] [stage_size chain 1 nfp] w])"
 L="tcleval(0.35)"
-nf="tcleval([stage_size chain 1 nfp])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 1 nfp])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 1 wp] [stage_size chain 1 nfp] ad])"
+as="tcleval([finger [stage_size chain 1 wp] [stage_size chain 1 nfp] as])"
+pd="tcleval([finger [stage_size chain 1 wp] [stage_size chain 1 nfp] pd])"
+ps="tcleval([finger [stage_size chain 1 wp] [stage_size chain 1 nfp] ps])"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -300 0 0 {name=Mn1
-W="tcleval([stage_size chain 1 wn])"
+W="tcleval([finger [stage_size chain 1 wn] [stage_size chain 1 nfn] w])"
 L="tcleval(0.15)"
-nf="tcleval([stage_size chain 1 nfn])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 1 nfn])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 1 wn] [stage_size chain 1 nfn] ad])"
+as="tcleval([finger [stage_size chain 1 wn] [stage_size chain 1 nfn] as])"
+pd="tcleval([finger [stage_size chain 1 wn] [stage_size chain 1 nfn] pd])"
+ps="tcleval([finger [stage_size chain 1 wn] [stage_size chain 1 nfn] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -35,18 +45,28 @@ C {devices/lab_pin.sym} 520 -330 0 1 {name=l10 lab=S1}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=Mp2
-W="tcleval([stage_size chain 2 wp])"
+W="tcleval([finger [stage_size chain 2 wp] [stage_size chain 2 nfp] w])"
 L="tcleval(0.35)"
-nf="tcleval([stage_size chain 2 nfp])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 2 nfp])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 2 wp] [stage_size chain 2 nfp] ad])"
+as="tcleval([finger [stage_size chain 2 wp] [stage_size chain 2 nfp] as])"
+pd="tcleval([finger [stage_size chain 2 wp] [stage_size chain 2 nfp] pd])"
+ps="tcleval([finger [stage_size chain 2 wp] [stage_size chain 2 nfp] ps])"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=Mn2
-W="tcleval([stage_size chain 2 wn])"
+W="tcleval([finger [stage_size chain 2 wn] [stage_size chain 2 nfn] w])"
 L="tcleval(0.15)"
-nf="tcleval([stage_size chain 2 nfn])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 2 nfn])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 2 wn] [stage_size chain 2 nfn] ad])"
+as="tcleval([finger [stage_size chain 2 wn] [stage_size chain 2 nfn] as])"
+pd="tcleval([finger [stage_size chain 2 wn] [stage_size chain 2 nfn] pd])"
+ps="tcleval([finger [stage_size chain 2 wn] [stage_size chain 2 nfn] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -59,18 +79,28 @@ C {devices/lab_pin.sym} 720 -330 0 1 {name=l18 lab=S2}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -500 0 0 {name=Mp3
-W="tcleval([stage_size chain 3 wp])"
+W="tcleval([finger [stage_size chain 3 wp] [stage_size chain 3 nfp] w])"
 L="tcleval(0.35)"
-nf="tcleval([stage_size chain 3 nfp])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 3 nfp])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 3 wp] [stage_size chain 3 nfp] ad])"
+as="tcleval([finger [stage_size chain 3 wp] [stage_size chain 3 nfp] as])"
+pd="tcleval([finger [stage_size chain 3 wp] [stage_size chain 3 nfp] pd])"
+ps="tcleval([finger [stage_size chain 3 wp] [stage_size chain 3 nfp] ps])"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=Mn3
-W="tcleval([stage_size chain 3 wn])"
+W="tcleval([finger [stage_size chain 3 wn] [stage_size chain 3 nfn] w])"
 L="tcleval(0.15)"
-nf="tcleval([stage_size chain 3 nfn])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 3 nfn])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 3 wn] [stage_size chain 3 nfn] ad])"
+as="tcleval([finger [stage_size chain 3 wn] [stage_size chain 3 nfn] as])"
+pd="tcleval([finger [stage_size chain 3 wn] [stage_size chain 3 nfn] pd])"
+ps="tcleval([finger [stage_size chain 3 wn] [stage_size chain 3 nfn] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -83,18 +113,28 @@ C {devices/lab_pin.sym} 920 -330 0 1 {name=l26 lab=S3}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -500 0 0 {name=Mp4
-W="tcleval([stage_size chain 4 wp])"
+W="tcleval([finger [stage_size chain 4 wp] [stage_size chain 4 nfp] w])"
 L="tcleval(0.35)"
-nf="tcleval([stage_size chain 4 nfp])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 4 nfp])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 4 wp] [stage_size chain 4 nfp] ad])"
+as="tcleval([finger [stage_size chain 4 wp] [stage_size chain 4 nfp] as])"
+pd="tcleval([finger [stage_size chain 4 wp] [stage_size chain 4 nfp] pd])"
+ps="tcleval([finger [stage_size chain 4 wp] [stage_size chain 4 nfp] ps])"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -300 0 0 {name=Mn4
-W="tcleval([stage_size chain 4 wn])"
+W="tcleval([finger [stage_size chain 4 wn] [stage_size chain 4 nfn] w])"
 L="tcleval(0.15)"
-nf="tcleval([stage_size chain 4 nfn])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 4 nfn])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 4 wn] [stage_size chain 4 nfn] ad])"
+as="tcleval([finger [stage_size chain 4 wn] [stage_size chain 4 nfn] as])"
+pd="tcleval([finger [stage_size chain 4 wn] [stage_size chain 4 nfn] pd])"
+ps="tcleval([finger [stage_size chain 4 wn] [stage_size chain 4 nfn] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -107,18 +147,28 @@ C {devices/lab_pin.sym} 1120 -330 0 1 {name=l34 lab=S4}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -500 0 0 {name=Mp5
-W="tcleval([stage_size chain 5 wp])"
+W="tcleval([finger [stage_size chain 5 wp] [stage_size chain 5 nfp] w])"
 L="tcleval(0.35)"
-nf="tcleval([stage_size chain 5 nfp])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 5 nfp])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 5 wp] [stage_size chain 5 nfp] ad])"
+as="tcleval([finger [stage_size chain 5 wp] [stage_size chain 5 nfp] as])"
+pd="tcleval([finger [stage_size chain 5 wp] [stage_size chain 5 nfp] pd])"
+ps="tcleval([finger [stage_size chain 5 wp] [stage_size chain 5 nfp] ps])"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -300 0 0 {name=Mn5
-W="tcleval([stage_size chain 5 wn])"
+W="tcleval([finger [stage_size chain 5 wn] [stage_size chain 5 nfn] w])"
 L="tcleval(0.15)"
-nf="tcleval([stage_size chain 5 nfn])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 5 nfn])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 5 wn] [stage_size chain 5 nfn] ad])"
+as="tcleval([finger [stage_size chain 5 wn] [stage_size chain 5 nfn] as])"
+pd="tcleval([finger [stage_size chain 5 wn] [stage_size chain 5 nfn] pd])"
+ps="tcleval([finger [stage_size chain 5 wn] [stage_size chain 5 nfn] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -131,18 +181,28 @@ C {devices/lab_pin.sym} 1320 -330 0 1 {name=l42 lab=S5}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -500 0 0 {name=Mp6
-W="tcleval([stage_size chain 6 wp])"
+W="tcleval([finger [stage_size chain 6 wp] [stage_size chain 6 nfp] w])"
 L="tcleval(0.35)"
-nf="tcleval([stage_size chain 6 nfp])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 6 nfp])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 6 wp] [stage_size chain 6 nfp] ad])"
+as="tcleval([finger [stage_size chain 6 wp] [stage_size chain 6 nfp] as])"
+pd="tcleval([finger [stage_size chain 6 wp] [stage_size chain 6 nfp] pd])"
+ps="tcleval([finger [stage_size chain 6 wp] [stage_size chain 6 nfp] ps])"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -300 0 0 {name=Mn6
-W="tcleval([stage_size chain 6 wn])"
+W="tcleval([finger [stage_size chain 6 wn] [stage_size chain 6 nfn] w])"
 L="tcleval(0.15)"
-nf="tcleval([stage_size chain 6 nfn])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 6 nfn])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 6 wn] [stage_size chain 6 nfn] ad])"
+as="tcleval([finger [stage_size chain 6 wn] [stage_size chain 6 nfn] as])"
+pd="tcleval([finger [stage_size chain 6 wn] [stage_size chain 6 nfn] pd])"
+ps="tcleval([finger [stage_size chain 6 wn] [stage_size chain 6 nfn] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -155,18 +215,28 @@ C {devices/lab_pin.sym} 1520 -330 0 1 {name=l50 lab=S6}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -500 0 0 {name=Mp7
-W="tcleval([stage_size chain 7 wp])"
+W="tcleval([finger [stage_size chain 7 wp] [stage_size chain 7 nfp] w])"
 L="tcleval(0.35)"
-nf="tcleval([stage_size chain 7 nfp])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 7 nfp])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 7 wp] [stage_size chain 7 nfp] ad])"
+as="tcleval([finger [stage_size chain 7 wp] [stage_size chain 7 nfp] as])"
+pd="tcleval([finger [stage_size chain 7 wp] [stage_size chain 7 nfp] pd])"
+ps="tcleval([finger [stage_size chain 7 wp] [stage_size chain 7 nfp] ps])"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -300 0 0 {name=Mn7
-W="tcleval([stage_size chain 7 wn])"
+W="tcleval([finger [stage_size chain 7 wn] [stage_size chain 7 nfn] w])"
 L="tcleval(0.15)"
-nf="tcleval([stage_size chain 7 nfn])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 7 nfn])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 7 wn] [stage_size chain 7 nfn] ad])"
+as="tcleval([finger [stage_size chain 7 wn] [stage_size chain 7 nfn] as])"
+pd="tcleval([finger [stage_size chain 7 wn] [stage_size chain 7 nfn] pd])"
+ps="tcleval([finger [stage_size chain 7 wn] [stage_size chain 7 nfn] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -179,18 +249,28 @@ C {devices/lab_pin.sym} 1720 -330 0 1 {name=l58 lab=S7}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1720 -270 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -500 0 0 {name=Mp8
-W="tcleval([stage_size chain 8 wp])"
+W="tcleval([finger [stage_size chain 8 wp] [stage_size chain 8 nfp] w])"
 L="tcleval(0.35)"
-nf="tcleval([stage_size chain 8 nfp])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 8 nfp])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 8 wp] [stage_size chain 8 nfp] ad])"
+as="tcleval([finger [stage_size chain 8 wp] [stage_size chain 8 nfp] as])"
+pd="tcleval([finger [stage_size chain 8 wp] [stage_size chain 8 nfp] pd])"
+ps="tcleval([finger [stage_size chain 8 wp] [stage_size chain 8 nfp] ps])"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -300 0 0 {name=Mn8
-W="tcleval([stage_size chain 8 wn])"
+W="tcleval([finger [stage_size chain 8 wn] [stage_size chain 8 nfn] w])"
 L="tcleval(0.15)"
-nf="tcleval([stage_size chain 8 nfn])"
-mult=1
+nf=1
+mult="tcleval([stage_size chain 8 nfn])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+ad="tcleval([finger [stage_size chain 8 wn] [stage_size chain 8 nfn] ad])"
+as="tcleval([finger [stage_size chain 8 wn] [stage_size chain 8 nfn] as])"
+pd="tcleval([finger [stage_size chain 8 wn] [stage_size chain 8 nfn] pd])"
+ps="tcleval([finger [stage_size chain 8 wn] [stage_size chain 8 nfn] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }

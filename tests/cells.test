@@ -54,6 +54,32 @@ test cells-1.2 {the reference buffer has its chain and an output inverter} -body
     expr {[devices ref_clock] == 2 * [dict get [size ref chain] stages] + 2}
 } -result 1
 
+# The model's body resistors are not scaled by nf, so a wide device must
+# be drawn as fingers with m, each with its share of the junctions.
+proc wide_instances {cell} {
+    set channel [open [file join $::root build netlist $cell.spice]]
+    set text [read $channel]
+    close $channel
+    set wrong {}
+    foreach line [split $text \n] {
+        if {![string match "XM*" $line]} continue
+        if {![regexp {nf=1 } $line] || ![regexp { ad=[0-9.]+ as=[0-9.]+ pd=[0-9.]+ ps=[0-9.]+ m=[0-9]+} $line]} {
+            lappend wrong [lindex $line 0]
+        }
+    }
+    return $wrong
+}
+
+test cells-1.3 {every transistor of the schematics is a finger with junctions and m} -body {
+    set wrong {}
+    foreach cell {switch_core cclk_array cf_array taper_chain ref_clock buck_stage} {
+        foreach name [wide_instances $cell] {
+            lappend wrong $cell/$name
+        }
+    }
+    set wrong
+} -result {}
+
 # ------------------------------------------------------------------------
 # Capacitance bench against the hand figures
 # ------------------------------------------------------------------------

@@ -97,4 +97,38 @@ test netlist-11 {a width whose tcleval holds unescaped braces fails} -body {
     netlist brace_size
 } -match glob -result {1 0 {netlist.sh: brace_size: *}}
 
+# ------------------------------------------------------------------------
+# Subcells in the built netlists
+# ------------------------------------------------------------------------
+
+# Body of one .subckt in a netlist file, with the comment lines dropped
+proc subckt {cell name} {
+    set channel [open [file join $::root build netlist $cell.spice]]
+    set text [read $channel]
+    close $channel
+    set start [string first "\n.subckt $name " $text]
+    set end [string first "\n.ends" $text $start]
+    if {$start < 0 || $end < 0} {
+        error "no .subckt $name in the netlist of $cell"
+    }
+    set lines {}
+    foreach line [split [string range $text $start $end] \n] {
+        if {[string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# A fault that edits switch_core.sch must reach the stage bench, which
+# reads the copy of switch_core inside the netlist of buck_stage.
+test netlist-12 {buck_stage carries the switch_core and taper_chain of their own netlists} -body {
+    list [expr {[subckt buck_stage switch_core] eq [subckt switch_core switch_core]}] \
+        [expr {[subckt buck_stage taper_chain] eq [subckt taper_chain taper_chain]}]
+} -result {1 1}
+
+test netlist-13 {a missing subcircuit is an error, not a match} -body {
+    subckt buck_stage nokit_cell
+} -returnCodes error -match glob -result {no .subckt nokit_cell*}
+
 cleanupTests

@@ -205,6 +205,12 @@ proc datasheet::main {arguments} {
         chain.rst   $header[chain $chain] \
         ref.rst     $header[ref $ref] \
         pulses.tcl  "# Written by benches/lib/datasheet.tcl from the chain bench of make\n# characterise, do not edit.\n\n[pulses $chain $sizes_file]"]
+    write_outputs $out $outputs
+}
+
+# Each text of a dict name -> text into its file under a folder, through a
+# part file so that a failed run leaves the last table whole
+proc datasheet::write_outputs {out outputs} {
     file mkdir $out
     dict for {name text} $outputs {
         set channel [open [file join $out $name.part] w]

@@ -3,9 +3,9 @@
 =======  ==========  ==========  ====  ========  ========  =======  =======  ===============  ==============
 corner   rise delay  fall delay  skew  Vdr rise  Vdr fall  Vp rise  Vp fall  least off pulse  least on pulse
 =======  ==========  ==========  ====  ========  ========  =======  =======  ===============  ==============
-tt       690         699         9     122       91        163      119      280              220
-ss_cold  802         807         5     130       93        168      116      320              250
-ss_hot   968         982         14    171       135       235      173      380              320
-ff_cold  506         512         6     90        67        119      87       210              170
-ff_hot   663         682         18    138       104       205      130      290              240
+tt       717         726         8     125       90        176      109      290              230
+ss_cold  846         852         6     132       90        181      100      340              250
+ss_hot   1013        1026        13    176       137       249      166      390              330
+ff_cold  522         529         7     92        65        131      79       220              170
+ff_hot   682         700         18    141       105       211      129      300              240
 =======  ==========  ==========  ====  ========  ========  =======  =======  ===============  ==============

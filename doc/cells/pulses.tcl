@@ -3,9 +3,9 @@
 
 candidate light/2400
 corners {
-    tt       {least_off_pulse_ps 280}
-    ss_cold  {least_off_pulse_ps 320}
-    ss_hot   {least_off_pulse_ps 380}
-    ff_cold  {least_off_pulse_ps 210}
-    ff_hot   {least_off_pulse_ps 290}
+    tt       {least_off_pulse_ps 290}
+    ss_cold  {least_off_pulse_ps 340}
+    ss_hot   {least_off_pulse_ps 390}
+    ff_cold  {least_off_pulse_ps 220}
+    ff_hot   {least_off_pulse_ps 300}
 }

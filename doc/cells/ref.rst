@@ -3,9 +3,9 @@
 =======  =========  =========  =========
 corner   rise (ps)  fall (ps)  Pin2 (mW)
 =======  =========  =========  =========
-tt       93         84         24.9
-ss_cold  104        92         18.7
-ss_hot   133        125        23.1
-ff_cold  68         59         27.6
-ff_hot   101        93         34.6
+tt       96         82         25.9
+ss_cold  107        88         19.5
+ss_hot   136        126        24.0
+ff_cold  70         59         28.7
+ff_hot   104        93         35.6
 =======  =========  =========  =========

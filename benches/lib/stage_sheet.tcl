@@ -1,0 +1,182 @@
+# ------------------------------------------------------------------------
+# stage_sheet.tcl   Stage tables from the stage runs of signoff
+# ------------------------------------------------------------------------
+
+namespace eval stage_sheet {
+    variable root   [file normalize [file join [file dirname [info script]] .. ..]]
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable loads  {10 20 30}
+}
+source [file join $stage_sheet::root benches lib datasheet.tcl]
+
+# ------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------
+
+# Figures of one run log, the last value of each name. A run voided by an
+# error keeps the error, which the tables print in place of figures.
+proc stage_sheet::run {log} {
+    variable number
+    if {![file isfile $log]} {
+        error "$log: no such log"
+    }
+    set channel [open $log]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result [dict create]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {^Error: measure\s+vn_cross\s} $line]} {
+            incr i
+            continue
+        }
+        if {[regexp {^Error: (.*)$} $line -> message]} {
+            dict set result error [string trim $message]
+            continue
+        }
+        if {[regexp "^(\\w+)\\s*=\\s*($number)" $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# Runs of the stage bench under a signoff folder, as CORNER -> LOAD -> figures
+proc stage_sheet::runs {folder} {
+    variable loads
+    set result [dict create]
+    foreach corner $datasheet::corners {
+        foreach load $loads {
+            set log [file join $folder spec stage ${corner}_iload_${load}m run.log]
+            dict set result $corner $load [run $log]
+        }
+    }
+    return $result
+}
+
+# The study's columns of one corner and load (doc/sizing/operating.rst)
+proc stage_sheet::study {file} {
+    variable number
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] in $datasheet::corners && [string is integer -strict [lindex $fields 1]]} {
+            lassign $fields corner load on off pulse margin when lx pin1 pin2 eff raw
+            dict set result $corner $load [dict create on $on off $off lx $lx pin2 $pin2 eff $eff]
+        }
+    }
+    if {[dict size $result] == 0} {
+        error "$file holds no operating rows"
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------
+
+proc stage_sheet::value {figures name format} {
+    if {[dict exists $figures $name]} {
+        return [format $format [dict get $figures $name]]
+    }
+    if {[dict exists $figures error]} {
+        return "void"
+    }
+    error "no $name in a run that printed no error"
+}
+
+proc stage_sheet::rows_table {runs} {
+    variable loads
+    set rows {}
+    foreach corner $datasheet::corners {
+        foreach load $loads {
+            set figures [dict get $runs $corner $load]
+            lappend rows [list $corner $load \
+                [value $figures vout_v %.4f] \
+                [value $figures drift_mv %.2f] \
+                [value $figures ripple_pct %.2f] \
+                [value $figures vclk_at_mn_on_mv %.0f] \
+                [value $figures mn_missed_periods %.0f] \
+                [value $figures shoot_through_pct %.2f] \
+                [value $figures eff_effective_pct %.0f]]
+        }
+    }
+    datasheet::table {corner "load (mA)" "Vout (V)" "drift (mV)" "ripple (%)" \
+        "LX at Mn on (mV)" "missed" "shoot-through (%)" "eff (%)"} $rows
+}
+
+proc stage_sheet::timing_table {runs study} {
+    variable loads
+    set rows {}
+    foreach corner $datasheet::corners {
+        foreach load $loads {
+            set figures [dict get $runs $corner $load]
+            set predicted [dict get $study $corner $load]
+            set on "void"
+            if {[dict exists $figures duty_pct]} {
+                set on [format %.1f [expr {[dict get $figures duty_pct]
+                    + [dict get $figures stretch_ps] / 10.0}]]
+            }
+            lappend rows [list $corner $load \
+                [value $figures duty_pct %.1f] \
+                [value $figures stretch_ps %.0f] \
+                $on [dict get $predicted on] \
+                [value $figures mp_off_ps %.0f] [dict get $predicted off] \
+                [value $figures vclk_at_mn_on_mv %.0f] [dict get $predicted lx] \
+                [value $figures lx_min_mv %.0f] \
+                [value $figures pin1_mw %.1f] \
+                [value $figures pin2_mw %.1f] [dict get $predicted pin2]]
+        }
+    }
+    datasheet::table {corner "load (mA)" "duty (%)" "stretch (ps)" "Mp on (%)" "study on (%)" \
+        "Mp off (ps)" "study off (ps)" "LX at Mn on (mV)" "study LX (mV)" "LX min (mV)" \
+        "Pin1 (mW)" "Pin2 (mW)" "study Pin2 (mW)"} $rows
+}
+
+proc stage_sheet::voids {runs} {
+    variable loads
+    set lines {}
+    foreach corner $datasheet::corners {
+        foreach load $loads {
+            set figures [dict get $runs $corner $load]
+            if {[dict exists $figures error]} {
+                lappend lines "* $corner, $load mA: [dict get $figures error]"
+            }
+        }
+    }
+    if {[llength $lines] == 0} {
+        return "No run was voided.\n"
+    }
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------
+
+# stage_sheet.tcl SIGNOFF_FOLDER OUT
+proc stage_sheet::main {arguments} {
+    variable root
+    if {[llength $arguments] != 2} {
+        error "usage: stage_sheet.tcl SIGNOFF_FOLDER OUT"
+    }
+    lassign $arguments folder out
+    set runs [runs $folder]
+    set study [study [file join $root doc sizing operating.rst]]
+    set header ".. Written by benches/lib/stage_sheet.tcl from the stage runs of signoff run, do not edit.\n\n"
+    set outputs [dict create \
+        rows.rst    $header[rows_table $runs] \
+        timing.rst  $header[timing_table $runs $study] \
+        voids.rst   $header[voids $runs]]
+    datasheet::write_outputs $out $outputs
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {stage_sheet::main $argv} message]} {
+        puts stderr "stage_sheet.tcl: $message"
+        exit 1
+    }
+}

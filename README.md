@@ -32,7 +32,11 @@ design/sizes.tcl and the tables under doc/sizing/, which are committed
 with their generators, and is not part of CI (section 5). `make
 characterise` runs the cell benches on the schematics at every corner
 through `signoff sim` and rewrites the tables under doc/cells/, which the
-study reads for the chain's least pulses (section 5).
+study reads for the chain's least pulses (section 5). `make state`
+rewrites the stored start states of the stage bench
+(benches/stage_state.inc), and `make stage-tables` rewrites the tables
+under doc/stage/ from the last `signoff run`. Both are committed with
+their generators and are not part of CI.
 
 `.ci/run` installs the Debian packages that it needs (tcl, make, patch,
 git), then runs `make test` and `make`, prints signoff/pending and fails
@@ -87,9 +91,16 @@ The cells built so far are listed below.
 | cf_array    | schem/cf_array.sch    | not yet                      | VOUT VSS                     |
 | taper_chain | schem/taper_chain.sch | not yet                      | VDD VSS IN OUT               |
 | ref_clock   | schem/ref_clock.sch   | not yet                      | VDD VSS CLK OUT              |
+| buck_stage  | schem/buck_stage.sch  | not yet                      | VIN VDD VSS PGND PWM LX      |
 
-doc/cells.rst gives the figures of the four cells without layout, from the
-benches benches/caps.sp, benches/chain.sp and benches/ref.sp.
+doc/cells.rst gives the figures of the capacitor arrays, the chain and the
+reference buffer, from the benches benches/caps.sp, benches/chain.sp and
+benches/ref.sp. doc/stage.rst gives those of buck_stage from the stage
+bench benches/stage.sp, whose figures come from the ngspice include
+benches/lib/figures.inc that the converter bench will share. Mn does
+not turn on at tt with 20 mA and 30 mA or at the slow corners, and the
+10 mA runs at the fast corners are void because Pin1 - Pin2 is not
+positive, so those stage rows stay in signoff/pending (doc/stage.rst).
 
 ## 4. Primitives
 
@@ -134,15 +145,18 @@ signoff/pending and by section 5 of doc/design_review.rst.
 ## 6. Figures
 
 The times below are wall times of single runs on an 8-core machine, with
-switch_core laid out, four cells on the schematic only (cclk_array,
-cf_array, taper_chain, ref_clock), the fault mn_straps_open and the gm/ID
-tables of the five corners. Each issue that adds a bench or a cell runs
-them again.
+switch_core laid out, five cells on the schematic only (cclk_array,
+cf_array, taper_chain, ref_clock, buck_stage), 15 stage runs, the faults
+mn_straps_open, stage_dead_time_zvs and stage_dead_time_shoot, and the
+gm/ID tables of the five corners. Each issue that adds a bench or a cell
+runs them again.
 
 | Run                                     | Time    |
 |-----------------------------------------|---------|
-| `signoff run signoff/buck.toml`         | 19 s    |
-| `make test` in a built tree             | 108 s   |
-| `.ci/run` on a clean clone, empty HOME  | 250 s   |
-| `make characterise` (not in CI)         | 2.5 min |
+| `signoff run signoff/buck.toml`         | 73 s    |
+| one stage run at ss_cold, one core      | 13.6 s  |
+| `make test` in a built tree             | 155 s   |
+| `.ci/run` on a clean clone, empty HOME  | CI_TIME |
+| `make characterise` (not in CI)         | 2.3 min |
+| `make state` (not in CI)                | 11 min  |
 | `make -j5 study` (not in CI)            | 12 min  |
