@@ -265,7 +265,9 @@ its limit, and missing probes or a Vp that never switches. tests/
 stage_bench.test runs the bench at tt and 20 mA and holds the
 efficiencies to the printed powers, Mp's on-time within 8 points and the
 off-time within 15 % of the study, the ripple within 30 % of the triangle
-of the inductor current on 537 pF, and Pin2 within 20 % of the study. It
+of the inductor current on 537 pF, and Pin2 and the raw efficiency within
+20 % of the study. The shoot-through charge is held to hand values on the
+synthetic pulses only, because the stage reads 0 fC at every corner. It
 also moves the Vn probe onto VSS, as the moved VN label of
 ``draw:switch_core:vn_label`` would, and the bench then reads VIN with
 five missed periods while Vout and the off-time stand.

@@ -154,6 +154,10 @@ test stage_bench-2.4 {Pin2 is within 20 % of the study's reference power} -body 
     within [figure $nominal pin2_mw] [study tt 20 9] 0.2
 } -result ok
 
+test stage_bench-2.5 {raw efficiency is within 20 % of the study at tt, 20 mA} -body {
+    within [figure $nominal eff_raw_pct] [study tt 20 11] 0.2
+} -result ok
+
 # ------------------------------------------------------------------------
 # Probe of Vn
 # ------------------------------------------------------------------------

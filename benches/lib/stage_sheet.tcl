@@ -34,6 +34,10 @@ proc stage_sheet::run {log} {
             dict set result error [string trim $message]
             continue
         }
+        if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small} $line]} {
+            dict set result error [string trim $line]
+            continue
+        }
         if {[regexp "^(\\w+)\\s*=\\s*($number)" $line -> name value]} {
             dict set result $name $value
         }
@@ -64,7 +68,15 @@ proc stage_sheet::study {file} {
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[lindex $fields 0] in $datasheet::corners && [string is integer -strict [lindex $fields 1]]} {
+            if {[llength $fields] != 12} {
+                error "$file: '$line' is not a row of 12 fields"
+            }
             lassign $fields corner load on off pulse margin when lx pin1 pin2 eff raw
+            foreach value [list $on $off $lx $pin2] {
+                if {![string is double -strict $value]} {
+                    error "$file: '$value' in '$line' is not a number"
+                }
+            }
             dict set result $corner $load [dict create on $on off $off lx $lx pin2 $pin2 eff $eff]
         }
     }

@@ -19,7 +19,7 @@ source [file join $state::root sizing corners.tcl]
 # ------------------------------------------------------------------------
 
 proc state::amps {load} {
-    if {![regexp {^([0-9.]+)m$} $load -> milli]} {
+    if {![regexp {^([0-9]+(?:\.[0-9]+)?)m$} $load -> milli]} {
         error "load '$load' is not in mA (such as 20m)"
     }
     return [expr {$milli / 1000.0}]
@@ -43,6 +43,9 @@ proc state::read {file} {
             error "$file: '$line' is not a state line"
         }
         dict set states "$corner $load" [dict create d0 $d0 i0 $i0 v0 $v0]
+    }
+    if {[dict size $states] == 0} {
+        error "$file holds no state"
     }
     return $states
 }
@@ -182,10 +185,10 @@ proc state::finish {channel index} {
 # A settle round runs long from the stored state and stores the state at
 # its end. A start round runs the bench as it is, moves the stored Vout by
 # the error of Vout over periods 3 to 5, and moves the duty by half the
-# error of Vout over the measured periods, taken at VIN volts a unit duty. The operating point at
-# t = 0 cannot hold the chain's 0.5 ns to 1 ns of PWM history, so the
-# first periods kick Vout, and the stage's output resistance lets that
-# kick decay over tens of ns.
+# error of Vout over the measured periods, taken at VIN volts a unit duty.
+# The operating point at t = 0 cannot hold the chain's 0.5 ns to 1 ns of
+# PWM history, so the first periods kick Vout, and the stage's output
+# resistance lets that kick decay over tens of ns.
 #
 # state.tcl CONFIG STATE_FILE WORK ?-mode settle|start? ?-rounds N? ?-stop T? ?-jobs J?
 proc state::main {arguments} {

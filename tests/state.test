@@ -1,0 +1,234 @@
+# ------------------------------------------------------------------------
+# state.test   Stage states and stage tables from canned runs
+# ------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root $env(OVATA_ROOT)
+set work [file join $env(OVATA_WORK) state]
+set cases [file join $root tests cases state]
+file delete -force $work
+file mkdir $work
+
+source [file join $root benches lib state.tcl]
+source [file join $root benches lib stage_sheet.tcl]
+
+set corners_of_limits {tt ss_cold ss_hot ff_cold ff_hot}
+
+# Named figures of a run, with none for each that is absent
+proc pick {figures args} {
+    set result {}
+    foreach name $args {
+        if {[dict exists $figures $name]} {
+            lappend result $name [dict get $figures $name]
+        } else {
+            lappend result $name none
+        }
+    }
+    return $result
+}
+
+# Signoff folder holding settled.log as the stage run of every corner and
+# load except the one named missing
+proc signoff_folder {name missing} {
+    set folder [file join $::work $name]
+    file delete -force $folder
+    foreach corner $::corners_of_limits {
+        foreach load {10 20 30} {
+            set run [file join $folder spec stage ${corner}_iload_${load}m]
+            file mkdir $run
+            if {"$corner $load" ne $missing} {
+                file copy [file join $::cases settled.log] [file join $run run.log]
+            }
+        }
+    }
+    return $folder
+}
+
+proc log {name} {
+    file join $::cases $name
+}
+
+# ------------------------------------------------------------------------
+# Figures of a run for the stored state
+# ------------------------------------------------------------------------
+
+test state-1.1 {the last value of a name wins} -body {
+    pick [state::figures [log settled.log] {vn_cross}] state_vout state_d0 state_v0 state_i0_ma start_vout
+} -result {state_vout 5.957935e-01 state_d0 5.236288e-01 state_v0 5.9929018000e-01 state_i0_ma 2.2614052000e+01 start_vout 6.0128770000e-01}
+
+# The first failed Vn crossing is followed at once by frame_off_share, so
+# that figure is read only if exactly two lines are passed over.
+test state-1.2 {the two lines of an allowed failed measure are passed over} -body {
+    pick [state::figures [log settled.log] {vn_cross}] frame_off_share frame_high vn_cross
+} -result {frame_off_share 3.813814e-01 frame_high 5.225225e-01 vn_cross none}
+
+test state-1.3 {the same failed measure voids the run where it is not allowed} -body {
+    state::figures [log settled.log] {}
+} -returnCodes error -result "[log settled.log]: Error: measure  vn_cross  when(WHEN) : out of interval"
+
+test state-1.4 {a failed measure of another name voids the run} -body {
+    state::figures [log frame_off_failed.log] {vn_cross}
+} -returnCodes error -result "[log frame_off_failed.log]: Error: measure  frame_off  when(WHEN) : out of interval"
+
+test state-1.5 {the bench's own error for a missing state voids the run} -body {
+    state::figures [log no_state.log] {vn_cross}
+} -returnCodes error -result "[log no_state.log]: Error: no stored state of the stage bench for this corner and load"
+
+test state-1.6 {a line with error in lower case voids the run} -body {
+    state::figures [log lower_case.log] {vn_cross}
+} -returnCodes error -result "[log lower_case.log]: Syntax error in meas line"
+
+test state-1.7 {the Pin1 - Pin2 error line is passed over and the state is read} -body {
+    pick [state::figures [log pin_negative.log] {vn_cross}] state_d0 state_v0 state_i0_ma eff_effective_pct
+} -result {state_d0 2.711415e-01 state_v0 6.1805526000e-01 state_i0_ma 2.2000458000e+01 eff_effective_pct none}
+
+test state-1.8 {a missing log is an error} -body {
+    state::figures [log no_such.log] {vn_cross}
+} -returnCodes error -result "[log no_such.log]: no such log"
+
+# ------------------------------------------------------------------------
+# Loads
+# ------------------------------------------------------------------------
+
+test state-2.1 {10m is 0.01 A} -body {
+    list [state::amps 10m] [state::amps 30m]
+} -result {0.01 0.03}
+
+test state-2.2 {a load without the m suffix is an error} -body {
+    state::amps 20
+} -returnCodes error -result {load '20' is not in mA (such as 20m)}
+
+test state-2.3 {a garbled load is an error} -body {
+    state::amps 2o0m
+} -returnCodes error -result {load '2o0m' is not in mA (such as 20m)}
+
+# ------------------------------------------------------------------------
+# State file
+# ------------------------------------------------------------------------
+
+set corners {
+    tt       {process tt vdd 1.20 temp 27}
+    ss_cold  {process ss vdd 1.14 temp -40}
+}
+set states [dict create \
+    "tt 20m"       {d0 0.5236288 i0 0.022614052 v0 0.59929018} \
+    "ss_cold 10m"  {d0 0.4532187 i0 0.0131406   v0 0.6014932}]
+
+proc lines_of {text pattern} {
+    lsearch -all -inline -regexp [split $text \n] $pattern
+}
+
+test state-3.1 {a round trip keeps each state to its printed digits} -body {
+    set file [file join $work round_trip.inc]
+    state::write $file [state::text $states $corners]
+    set read [state::read $file]
+    list [lsort [dict keys $read]] [dict get $read "tt 20m"] [dict get $read "ss_cold 10m"]
+} -result {{{ss_cold 10m} {tt 20m}} {d0 0.52363 i0 0.022614 v0 0.59929} {d0 0.45322 i0 0.013141 v0 0.60149}}
+
+test state-3.2 {each state sets d0, i0 and v0 once} -body {
+    set text [state::text $states $corners]
+    list [lines_of $text {^  alterparam d0 }] [lines_of $text {^  alterparam i0 }] \
+        [lines_of $text {^  alterparam v0 }]
+} -result {{{  alterparam d0 = 0.453219} {  alterparam d0 = 0.523629}} {{  alterparam i0 = 0.0131406} {  alterparam i0 = 0.0226141}} {{  alterparam v0 = 0.601493} {  alterparam v0 = 0.59929}}}
+
+test state-3.3 {a state is picked by supply, temperature and load in A} -body {
+    lines_of [state::text $states $corners] {^if abs}
+} -result {{if abs(corner_vdd - 1.14) lt 1e-3 & abs(corner_temp - (-40)) lt 0.5 & abs(corner_load - 0.01) lt 1e-6} {if abs(corner_vdd - 1.2) lt 1e-3 & abs(corner_temp - (27)) lt 0.5 & abs(corner_load - 0.02) lt 1e-6}}
+
+test state-3.4 {a run without a stored state prints an error} -body {
+    set text [state::text $states $corners]
+    list [lindex [lines_of $text {state_found = 0}] 0] \
+        [string range $text [string first "if state_found eq 0" $text] end]
+} -result [list {let state_found = 0} "if state_found eq 0\n  echo \"Error: no stored state of the stage bench for this corner and load\"\nend\n"]
+
+test state-3.5 {a state of an unknown corner is an error} -body {
+    state::text [dict create "nokit 20m" {d0 0.5 i0 0.02 v0 0.6}] $corners
+} -returnCodes error -result {state of unknown corner nokit}
+
+test state-3.6 {a garbled state line is an error} -body {
+    state::read [log garbled_state.inc]
+} -returnCodes error -result "[log garbled_state.inc]: '* state tt 20m d0 0.52363 i0 v0 0.59929' is not a state line"
+
+test state-3.7 {a missing state file is an error} -body {
+    state::read [log no_such.inc]
+} -returnCodes error -result "state file [log no_such.inc] not found"
+
+test state-3.8 {a state file that holds no state is an error} -body {
+    state::read [log empty_state.inc]
+} -returnCodes error -result "[log empty_state.inc] holds no state"
+
+# ------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------
+
+test state-4.1 {a settle run passes its stop time} -body {
+    state::command signoff/buck.toml ss_cold 10m 120n build/state/ss_cold_10m
+} -result {signoff sim signoff/buck.toml stage --schematic --corner ss_cold --at iload=10m --at tstop=120n --out build/state/ss_cold_10m}
+
+test state-4.2 {a start run keeps the bench's stop time} -body {
+    state::command signoff/buck.toml ss_cold 10m "" build/state/ss_cold_10m
+} -result {signoff sim signoff/buck.toml stage --schematic --corner ss_cold --at iload=10m --out build/state/ss_cold_10m}
+
+# ------------------------------------------------------------------------
+# Stage tables
+# ------------------------------------------------------------------------
+
+test state-5.1 {a run's figures are read past the failed Vn crossings} -body {
+    pick [stage_sheet::run [log settled.log]] vout_v drift_mv frame_off_share error
+} -result {vout_v 6.0394930000e-01 drift_mv 7.5173000000e+00 frame_off_share 3.813814e-01 error none}
+
+test state-5.2 {the Pin1 - Pin2 error line is kept as the run's error} -body {
+    pick [stage_sheet::run [log pin_negative.log]] error pin1_mw eff_effective_pct
+} -result {error {Pin1 - Pin2 is not positive, so no efficiency is printed} pin1_mw 2.7234410000e+01 eff_effective_pct none}
+
+test state-5.3 {a failed measure other than vn_cross is kept as the run's error} -body {
+    pick [stage_sheet::run [log frame_off_failed.log]] error vout_v
+} -result {error {measure  frame_off  when(WHEN) : out of interval} vout_v 6.0011200000e-01}
+
+test state-5.4 {a missing run log is an error} -body {
+    stage_sheet::run [log no_such.log]
+} -returnCodes error -result "[log no_such.log]: no such log"
+
+test state-5.5 {printed figures are formatted in voided runs too} -body {
+    list [stage_sheet::value [stage_sheet::run [log settled.log]] vout_v %.4f] \
+        [stage_sheet::value [stage_sheet::run [log pin_negative.log]] pin1_mw %.1f]
+} -result {0.6039 27.2}
+
+test state-5.6 {a missing figure of a voided run reads void} -body {
+    stage_sheet::value [stage_sheet::run [log pin_negative.log]] eff_effective_pct %.0f
+} -result void
+
+test state-5.7 {a missing figure of a run without error is an error} -body {
+    stage_sheet::value [stage_sheet::run [log settled.log]] lx_at_cross %.0f
+} -returnCodes error -result {no lx_at_cross in a run that printed no error}
+
+test state-5.8 {the study's operating rows are read} -body {
+    set study [stage_sheet::study [log operating.rst]]
+    list [dict keys $study] [dict get $study tt 20] [dict get $study ss_cold 10 lx] \
+        [dict get $study ff_hot 30]
+} -result {{tt ss_cold ff_hot} {on 59.7 off 383 lx -300 pin2 23.0 eff 110} 1140 {on 60.1 off 397 lx -104 pin2 27.3 eff 84}}
+
+test state-5.9 {a table without operating rows is an error} -body {
+    stage_sheet::study [log no_rows.rst]
+} -returnCodes error -result "[log no_rows.rst] holds no operating rows"
+
+test state-5.10 {an operating row cut short is an error} -body {
+    stage_sheet::study [log short_row.rst]
+} -returnCodes error -match glob -result "*[log short_row.rst]*"
+
+test state-5.11 {a missing operating table is an error} -body {
+    stage_sheet::study [log no_such.rst]
+} -returnCodes error -match glob -result {couldn't open*}
+
+test state-5.12 {every corner and load of a signoff folder is read} -body {
+    set runs [stage_sheet::runs [signoff_folder complete ""]]
+    list [dict keys $runs] [dict keys [dict get $runs ff_hot]] [dict get $runs ff_hot 30 vout_v]
+} -result {{tt ss_cold ss_hot ff_cold ff_hot} {10 20 30} 6.0394930000e-01}
+
+test state-5.13 {a folder without one corner's log is an error} -body {
+    set folder [signoff_folder one_missing "ss_hot 30"]
+    stage_sheet::runs $folder
+} -returnCodes error -result "[file join $work one_missing spec stage ss_hot_iload_30m run.log]: no such log"
+
+cleanupTests
