@@ -358,54 +358,54 @@ test figures-1.4 {a may_fail list over several lines fails} -body {
 } -returnCodes error -match glob -result {*split_list.toml line 6: may_fail is not a one-line list}
 
 test figures-1.5 {the failed measure of an allowed name leaves the run standing} -body {
-    set values [judge [file join $cases allowed_miss.log] {vn_cross}]
+    set values [judge [file join $cases allowed_miss.txt] {vn_cross}]
     list [figure $values vclk_at_mn_on_mv] [figure $values mn_missed_periods]
 } -result {1.200000e+03 1.000000e+00}
 
 test figures-1.6 {the same log with the name not allowed is voided} -body {
-    judge [file join $cases allowed_miss.log] {other_cross}
+    judge [file join $cases allowed_miss.txt] {other_cross}
 } -returnCodes error -result {run voided by line 3: Error: measure  vn_cross  when(WHEN) : out of interval}
 
 test figures-1.7 {a failed measure of another name voids the run} -body {
-    judge [file join $cases frame_miss.log] {vn_cross}
+    judge [file join $cases frame_miss.txt] {vn_cross}
 } -returnCodes error -result {run voided by line 3: Error: measure  frame_off  when(WHEN) : out of interval}
 
 test figures-1.8 {an error line in lower case voids the run} -body {
-    judge [file join $cases lower_case.log] {vn_cross}
+    judge [file join $cases lower_case.txt] {vn_cross}
 } -returnCodes error -result {run voided by line 4: Syntax error in meas line}
 
 test figures-1.9 {a missing vector voids the run} -body {
-    judge [file join $cases checkvalid.log] {vn_cross}
+    judge [file join $cases checkvalid.txt] {vn_cross}
 } -returnCodes error -match glob -result {run voided by line 3: Warning from checkvalid: vector probe_vn *}
 
 test figures-1.10 {an unknown command voids the run} -body {
-    judge [file join $cases no_command.log] {vn_cross}
+    judge [file join $cases no_command.txt] {vn_cross}
 } -returnCodes error -result {run voided by line 3: mesure: no such command available in ngspice}
 
 test figures-1.11 {a figure missing from the log is an error} -body {
-    figure [judge [file join $cases allowed_miss.log] {vn_cross}] mp_off_ps
+    figure [judge [file join $cases allowed_miss.txt] {vn_cross}] mp_off_ps
 } -returnCodes error -result {figure mp_off_ps is missing from the log}
 
 test figures-1.12 {a garbled number fails} -body {
-    judge [file join $cases garbled.log] {vn_cross}
-} -returnCodes error -match glob -result {*garbled.log line 4: '6.0O0000e-01' of vout_v is not a number}
+    judge [file join $cases garbled.txt] {vn_cross}
+} -returnCodes error -match glob -result {*garbled.txt line 4: '6.0O0000e-01' of vout_v is not a number}
 
 test figures-1.13 {a figure printed twice fails} -body {
-    figure [judge [file join $cases twice.log] {vn_cross}] vout_v
+    figure [judge [file join $cases twice.txt] {vn_cross}] vout_v
 } -returnCodes error -result {figure vout_v is printed 2 times}
 
 test figures-1.14 {a missing or empty log fails} -body {
     list [catch {judge [file join $cases no_such.log] {}} message] [string match *no_such.log:* $message] \
-        [catch {judge [file join $cases empty.log] {}} message] [string match {*empty.log: empty log} $message]
+        [catch {judge [file join $cases empty.txt] {}} message] [string match {*empty.txt: empty log} $message]
 } -result {1 1 1 1}
 
 test figures-1.15 {a nan figure fails} -body {
-    judge [file join $cases nan.log] {vn_cross}
-} -returnCodes error -match glob -result {*nan.log line 3: 'nan' of mp_off_ps is not a number}
+    judge [file join $cases nan.txt] {vn_cross}
+} -returnCodes error -match glob -result {*nan.txt line 3: 'nan' of mp_off_ps is not a number}
 
 test figures-1.16 {a log without transient data fails} -body {
-    judge [file join $cases no_rows.log] {vn_cross}
-} -returnCodes error -match glob -result {*no_rows.log: no transient data rows}
+    judge [file join $cases no_rows.txt] {vn_cross}
+} -returnCodes error -match glob -result {*no_rows.txt: no transient data rows}
 
 test figures-1.17 {the default waveforms give every hand figure} -body {
     compare [run defaults {}] $expected

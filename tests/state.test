@@ -28,7 +28,7 @@ proc pick {figures args} {
     return $result
 }
 
-# Signoff folder holding settled.log as the stage run of every corner and
+# Signoff folder holding settled.txt as the stage run of every corner and
 # load except the one named missing
 proc signoff_folder {name missing} {
     set folder [file join $::work $name]
@@ -38,7 +38,7 @@ proc signoff_folder {name missing} {
             set run [file join $folder spec stage ${corner}_iload_${load}m]
             file mkdir $run
             if {"$corner $load" ne $missing} {
-                file copy [file join $::cases settled.log] [file join $run run.log]
+                file copy [file join $::cases settled.txt] [file join $run run.log]
             }
         }
     }
@@ -54,33 +54,33 @@ proc log {name} {
 # ------------------------------------------------------------------------
 
 test state-1.1 {the last value of a name wins} -body {
-    pick [state::figures [log settled.log] {vn_cross}] state_vout state_d0 state_v0 state_i0_ma start_vout
+    pick [state::figures [log settled.txt] {vn_cross}] state_vout state_d0 state_v0 state_i0_ma start_vout
 } -result {state_vout 5.957935e-01 state_d0 5.236288e-01 state_v0 5.9929018000e-01 state_i0_ma 2.2614052000e+01 start_vout 6.0128770000e-01}
 
 # The first failed Vn crossing is followed at once by frame_off_share, so
 # that figure is read only if exactly two lines are passed over.
 test state-1.2 {the two lines of an allowed failed measure are passed over} -body {
-    pick [state::figures [log settled.log] {vn_cross}] frame_off_share frame_high vn_cross
+    pick [state::figures [log settled.txt] {vn_cross}] frame_off_share frame_high vn_cross
 } -result {frame_off_share 3.813814e-01 frame_high 5.225225e-01 vn_cross none}
 
 test state-1.3 {the same failed measure voids the run where it is not allowed} -body {
-    state::figures [log settled.log] {}
-} -returnCodes error -result "[log settled.log]: Error: measure  vn_cross  when(WHEN) : out of interval"
+    state::figures [log settled.txt] {}
+} -returnCodes error -result "[log settled.txt]: Error: measure  vn_cross  when(WHEN) : out of interval"
 
 test state-1.4 {a failed measure of another name voids the run} -body {
-    state::figures [log frame_off_failed.log] {vn_cross}
-} -returnCodes error -result "[log frame_off_failed.log]: Error: measure  frame_off  when(WHEN) : out of interval"
+    state::figures [log frame_off_failed.txt] {vn_cross}
+} -returnCodes error -result "[log frame_off_failed.txt]: Error: measure  frame_off  when(WHEN) : out of interval"
 
 test state-1.5 {the bench's own error for a missing state voids the run} -body {
-    state::figures [log no_state.log] {vn_cross}
-} -returnCodes error -result "[log no_state.log]: Error: no stored state of the stage bench for this corner and load"
+    state::figures [log no_state.txt] {vn_cross}
+} -returnCodes error -result "[log no_state.txt]: Error: no stored state of the stage bench for this corner and load"
 
 test state-1.6 {a line with error in lower case voids the run} -body {
-    state::figures [log lower_case.log] {vn_cross}
-} -returnCodes error -result "[log lower_case.log]: Syntax error in meas line"
+    state::figures [log lower_case.txt] {vn_cross}
+} -returnCodes error -result "[log lower_case.txt]: Syntax error in meas line"
 
 test state-1.7 {the Pin1 - Pin2 error line is passed over and the state is read} -body {
-    pick [state::figures [log pin_negative.log] {vn_cross}] state_d0 state_v0 state_i0_ma eff_effective_pct
+    pick [state::figures [log pin_negative.txt] {vn_cross}] state_d0 state_v0 state_i0_ma eff_effective_pct
 } -result {state_d0 2.711415e-01 state_v0 6.1805526000e-01 state_i0_ma 2.2000458000e+01 eff_effective_pct none}
 
 test state-1.8 {a missing log is an error} -body {
@@ -175,15 +175,15 @@ test state-4.2 {a start run keeps the bench's stop time} -body {
 # ------------------------------------------------------------------------
 
 test state-5.1 {a run's figures are read past the failed Vn crossings} -body {
-    pick [stage_sheet::run [log settled.log]] vout_v drift_mv frame_off_share error
+    pick [stage_sheet::run [log settled.txt]] vout_v drift_mv frame_off_share error
 } -result {vout_v 6.0394930000e-01 drift_mv 7.5173000000e+00 frame_off_share 3.813814e-01 error none}
 
 test state-5.2 {the Pin1 - Pin2 error line is kept as the run's error} -body {
-    pick [stage_sheet::run [log pin_negative.log]] error pin1_mw eff_effective_pct
+    pick [stage_sheet::run [log pin_negative.txt]] error pin1_mw eff_effective_pct
 } -result {error {Pin1 - Pin2 is not positive, so no efficiency is printed} pin1_mw 2.7234410000e+01 eff_effective_pct none}
 
 test state-5.3 {a failed measure other than vn_cross is kept as the run's error} -body {
-    pick [stage_sheet::run [log frame_off_failed.log]] error vout_v
+    pick [stage_sheet::run [log frame_off_failed.txt]] error vout_v
 } -result {error {measure  frame_off  when(WHEN) : out of interval} vout_v 6.0011200000e-01}
 
 test state-5.4 {a missing run log is an error} -body {
@@ -191,16 +191,16 @@ test state-5.4 {a missing run log is an error} -body {
 } -returnCodes error -result "[log no_such.log]: no such log"
 
 test state-5.5 {printed figures are formatted in voided runs too} -body {
-    list [stage_sheet::value [stage_sheet::run [log settled.log]] vout_v %.4f] \
-        [stage_sheet::value [stage_sheet::run [log pin_negative.log]] pin1_mw %.1f]
+    list [stage_sheet::value [stage_sheet::run [log settled.txt]] vout_v %.4f] \
+        [stage_sheet::value [stage_sheet::run [log pin_negative.txt]] pin1_mw %.1f]
 } -result {0.6039 27.2}
 
 test state-5.6 {a missing figure of a voided run reads void} -body {
-    stage_sheet::value [stage_sheet::run [log pin_negative.log]] eff_effective_pct %.0f
+    stage_sheet::value [stage_sheet::run [log pin_negative.txt]] eff_effective_pct %.0f
 } -result void
 
 test state-5.7 {a missing figure of a run without error is an error} -body {
-    stage_sheet::value [stage_sheet::run [log settled.log]] lx_at_cross %.0f
+    stage_sheet::value [stage_sheet::run [log settled.txt]] lx_at_cross %.0f
 } -returnCodes error -result {no lx_at_cross in a run that printed no error}
 
 test state-5.8 {the study's operating rows are read} -body {
