@@ -806,11 +806,11 @@ run (doc/stage.rst). Their runs are those of ``signoff run`` and
        turn-on at tt (-300 mV) from a deck without MOS loads, junctions or
        finger-drawn devices.
      - high
-     - Five attempts within the topology are recorded in doc/stage.rst,
+     - Six attempts within the topology are recorded in doc/stage.rst,
        section 3. An M1 of pfet_01v8_lvt 60/0.35 holds the row in 10 of 15
-       cases, including tt, against 7 of 15 for the drawn M1, and is
-       proposed for the next sizing run. No attempt turns Mn on at the slow
-       corners with 20 mA or 30 mA. The rows stay pending.
+       cases, including tt, against 7 of 15 for the drawn M1 (finding
+       7.8). No attempt turns Mn on at the slow corners with 20 mA or
+       30 mA. The rows stay pending.
      - Stage rows stage_vclk_at_mn_on, _10ma and _30ma in ``signoff run``
        (``buck:spec:stage_vclk_at_mn_on*``).
    * - 7.5
@@ -844,3 +844,18 @@ run (doc/stage.rst). Their runs are those of ``signoff run`` and
      - None yet. The PWM rows will read the same narrow pulse at the low
        end of the duty range.
      - Stage bench at ff_hot and 10 mA (doc/stage.rst, section 4).
+   * - 7.8
+     - Taking the M1 of attempt 2 (pfet_01v8_lvt 60/0.35) into the sizing
+       study, with the study's stage deck drawn in fingers, makes the study
+       choose Mp of 2000 um with the strong Vp inverter and a ten-stage
+       chain (12 turn-ons of 15 in the model, worst raw efficiency 16.6 %
+       against 19.4 % for the drawn light/2400). On the stage bench that
+       design held row stage_vclk_at_mn_on in 10 of 15 cases, the same as
+       attempt 2 alone, with 6 mW to 8 mW more Pin1.
+     - medium
+     - None in this change. Either design moves the study's inputs, and
+       the study's choice moves Mp, its drivers, the chain and the layout
+       of switch_core, so it is left to the review with these figures.
+       The study's deck change of finding 7.1 comes with it.
+     - Attempts 2 and 6 in doc/stage.rst, section 3, run in scratch copies
+       of the tree that the project does not keep.

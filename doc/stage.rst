@@ -143,7 +143,7 @@ is long enough for Vp, but M1 of pfet_01v8 40/0.15 trips only once LX is
 about 0.1 V below 0 V and lifts Vn to about 0.4 V before Vp falls again.
 LX then freewheels on Mn's drain junction at -0.38 V to -0.47 V.
 
-Five attempts within the topology were run with design/sizes.tcl and the
+Six attempts within the topology were run with design/sizes.tcl and the
 schematic of switch_core edited in scratch copies of the tree. Each is one
 settle round of 120 ns from the drawn design's stored state, so Vout sat
 within 0.597 V to 0.601 V except where noted. The drawn design's figures
@@ -202,6 +202,13 @@ Mn never turned on.
      - -121 / -298 / -386
      - 112 / -97 / -205
      - 7 of 15
+   * - 6: the study's choice with the M1 of attempt 2 (Vout 0.578 V and 0.586 V at the slow corners and 30 mA)
+     - 53 / -109 / -167
+     - -77 / none / none
+     - 54 / none / none
+     - 128 / -4 / -117
+     - 278 / 101 / -40
+     - 10 of 15
 
 A wider Mp and a stronger Vp pull-up buy no turn-on. Mp of 3200 um
 lengthens the off-time by about 25 ps at tt and 20 mA but loads the Vp
@@ -210,11 +217,22 @@ by slower edges. A stronger or lower-threshold M1 trips earlier and turns
 Mn on at tt at every load and at the slow corners with 10 mA, but reads
 +113 mV to +409 mV at the fast corners with 10 mA and 20 mA, which are
 the plan's bounding cases. Attempt 2 holds the most cases, 10 of 15,
-including tt. No attempt turns Mn on at ss_cold or ss_hot with 20 mA or
+including tt.
+
+Attempt 6 takes the M1 of attempt 2 into the sizing study, with the
+study's stage deck drawn in fingers as the schematics are (finding 7.1).
+The study then chooses Mp of 2000 um with the strong Vp inverter
+(1288/320 um), a ten-stage chain and M1 of 64/0.35 um, which turns Mn on
+in 12 of 15 cases in its model. The scratch copy for the attempt carried
+sizes file and a ten-stage taper_chain schematic. On the
+stage bench it held the row in 10 of 15 cases, as attempt 2 does, with
+6 mW to 8 mW more Pin1, so its effective efficiency at 20 mA and 30 mA is
+62 % to 79 %. Its Pin1 stays above Pin2 at 10 mA everywhere. No attempt turns Mn on at ss_cold or ss_hot with 20 mA or
 30 mA, where the off-time of 146 ps to 319 ps is shorter than the chain's
-least off pulse. These rows stay pending with their best figure. Attempt
-2 is proposed for the next sizing run, which must take it through the
-sizing study's inputs, because design/sizes.tcl is written by the study.
+least off pulse. These rows stay pending with their best figure. Neither
+attempt 2 nor attempt 6 is drawn in this change, because design/sizes.tcl
+is written by the study and attempt 6 moves Mp, its drivers, the chain and
+the layout of switch_core (finding 7.8 of the design review).
 
 The dead-time fault (tests/faults/dead_time.patch) gates M1 from Vdr in
 the schematic and in the layout script. Under it LX at Mn on reads
