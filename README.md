@@ -155,8 +155,8 @@ runs them again.
 |-----------------------------------------|---------|
 | `signoff run signoff/buck.toml`         | 73 s    |
 | one stage run at ss_cold, one core      | 13.6 s  |
-| `make test` in a built tree             | 155 s   |
-| `.ci/run` on a clean clone, empty HOME  | 316 s   |
+| `make test` in a built tree             | 159 s   |
+| `.ci/run` on a clean clone, empty HOME  | 309 s   |
 | `make characterise` (not in CI)         | 2.3 min |
 | `make state` (not in CI)                | 11 min  |
 | `make -j5 study` (not in CI)            | 12 min  |
