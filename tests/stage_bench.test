@@ -10,34 +10,20 @@ file delete -force $work
 file mkdir $work
 cd $root
 set config signoff/buck.toml
-set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+source [file join $root benches lib stage_sheet.tcl]
 
 # ------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------
 
-# Figures of a bench log, the last value of each name. Any error voids the
-# run, except the failed Vn crossings that the bench lets fail.
+# Figures of a bench log. Any error voids the run, except the failed Vn
+# crossings that the bench lets fail.
 proc read_log {log} {
-    global number
-    set channel [open $log]
-    set lines [split [read $channel] \n]
-    close $channel
-    set result [dict create]
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [lindex $lines $i]
-        if {[regexp {^Error: measure\s+vn_cross\s} $line]} {
-            incr i
-            continue
-        }
-        if {[regexp -nocase {error} $line]} {
-            error "$log: $line"
-        }
-        if {[regexp "^(\\w+)\\s*=\\s*($number)" $line -> name value]} {
-            dict set result $name $value
-        }
+    set run [state::log $log {vn_cross}]
+    if {[llength [dict get $run errors]]} {
+        error "$log: [lindex [dict get $run errors] 0]"
     }
-    return $result
+    return [dict get $run figures]
 }
 
 proc figure {figures name} {
@@ -78,18 +64,12 @@ proc rerun {name pattern replacement} {
 }
 
 # Study's figures at one corner and load, from its operating table
-proc study {corner load column} {
-    global root number
-    set channel [open [file join $root doc sizing operating.rst]]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] eq $corner && [lindex $fields 1] eq $load} {
-            return [lindex $fields $column]
-        }
+proc study {corner load key} {
+    set table [stage_sheet::study [file join $::root doc sizing operating.rst]]
+    if {![dict exists $table $corner $load]} {
+        error "the study has no row for $corner at $load mA"
     }
-    error "the study has no row for $corner at $load mA"
+    return [dict get $table $corner $load $key]
 }
 
 proc within {value expected tolerance} {
@@ -132,12 +112,12 @@ test stage_bench-1.2 {the efficiencies follow from the printed powers} -body {
 # stretch from the PWM input to Mp.
 test stage_bench-2.1 {Mp on-time is within 8 points of the study at tt, 20 mA} -body {
     set on [expr {[figure $nominal duty_pct] + [figure $nominal stretch_ps] / 10.0}]
-    set predicted [study tt 20 2]
+    set predicted [study tt 20 on]
     expr {abs($on - $predicted) <= 8 ? "ok" : "on-time $on % against the study's $predicted %"}
 } -result ok
 
 test stage_bench-2.2 {Mp off-time is within 15 % of the study's diode-mode figure} -body {
-    within [figure $nominal mp_off_ps] [study tt 20 3] 0.15
+    within [figure $nominal mp_off_ps] [study tt 20 off] 0.15
 } -result ok
 
 # Triangle ripple current into Cf: (VIN - Vout - I R) t_on / L peak to
@@ -151,11 +131,11 @@ test stage_bench-2.3 {ripple is within 30 % of the hand figure} -body {
 } -result ok
 
 test stage_bench-2.4 {Pin2 is within 20 % of the study's reference power} -body {
-    within [figure $nominal pin2_mw] [study tt 20 9] 0.2
+    within [figure $nominal pin2_mw] [study tt 20 pin2] 0.2
 } -result ok
 
 test stage_bench-2.5 {raw efficiency is within 20 % of the study at tt, 20 mA} -body {
-    within [figure $nominal eff_raw_pct] [study tt 20 11] 0.2
+    within [figure $nominal eff_raw_pct] [study tt 20 raw] 0.2
 } -result ok
 
 # ------------------------------------------------------------------------

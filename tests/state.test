@@ -207,7 +207,7 @@ test state-5.8 {the study's operating rows are read} -body {
     set study [stage_sheet::study [log operating.rst]]
     list [dict keys $study] [dict get $study tt 20] [dict get $study ss_cold 10 lx] \
         [dict get $study ff_hot 30]
-} -result {{tt ss_cold ff_hot} {on 59.7 off 383 lx -300 pin2 23.0 eff 110} 1140 {on 60.1 off 397 lx -104 pin2 27.3 eff 84}}
+} -result {{tt ss_cold ff_hot} {on 59.7 off 383 lx -300 pin2 23.0 eff 110 raw 35.4} 1140 {on 60.1 off 397 lx -104 pin2 27.3 eff 84 raw 36.9}}
 
 test state-5.9 {a table without operating rows is an error} -body {
     stage_sheet::study [log no_rows.rst]

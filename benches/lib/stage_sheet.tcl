@@ -4,43 +4,24 @@
 
 namespace eval stage_sheet {
     variable root   [file normalize [file join [file dirname [info script]] .. ..]]
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable loads  {10 20 30}
 }
 source [file join $stage_sheet::root benches lib datasheet.tcl]
+source [file join $stage_sheet::root benches lib state.tcl]
 
 # ------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------
 
 # Figures of one run log, the last value of each name. A run voided by an
-# error keeps the error, which the tables print in place of figures.
+# error keeps its first error, which the tables print in place of figures.
 proc stage_sheet::run {log} {
-    variable number
-    if {![file isfile $log]} {
-        error "$log: no such log"
-    }
-    set channel [open $log]
-    set lines [split [read $channel] \n]
-    close $channel
-    set result [dict create]
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [lindex $lines $i]
-        if {[regexp {^Error: measure\s+vn_cross\s} $line]} {
-            incr i
-            continue
-        }
-        if {[regexp {^Error: (.*)$} $line -> message]} {
-            dict set result error [string trim $message]
-            continue
-        }
-        if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small} $line]} {
-            dict set result error [string trim $line]
-            continue
-        }
-        if {[regexp "^(\\w+)\\s*=\\s*($number)" $line -> name value]} {
-            dict set result $name $value
-        }
+    set run [state::log $log {vn_cross}]
+    set result [dict get $run figures]
+    set errors [dict get $run errors]
+    if {[llength $errors]} {
+        regsub {^Error:\s*} [lindex $errors 0] {} message
+        dict set result error $message
     }
     return $result
 }
@@ -60,7 +41,6 @@ proc stage_sheet::runs {folder} {
 
 # The study's columns of one corner and load (doc/sizing/operating.rst)
 proc stage_sheet::study {file} {
-    variable number
     set channel [open $file]
     set text [read $channel]
     close $channel
@@ -72,12 +52,12 @@ proc stage_sheet::study {file} {
                 error "$file: '$line' is not a row of 12 fields"
             }
             lassign $fields corner load on off pulse margin when lx pin1 pin2 eff raw
-            foreach value [list $on $off $lx $pin2] {
+            foreach value [list $on $off $lx $pin2 $raw] {
                 if {![string is double -strict $value]} {
                     error "$file: '$value' in '$line' is not a number"
                 }
             }
-            dict set result $corner $load [dict create on $on off $off lx $lx pin2 $pin2 eff $eff]
+            dict set result $corner $load [dict create on $on off $off lx $lx pin2 $pin2 eff $eff raw $raw]
         }
     }
     if {[dict size $result] == 0} {

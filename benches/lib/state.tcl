@@ -98,37 +98,47 @@ proc state::write {file text} {
 # Runs
 # ------------------------------------------------------------------------
 
-# Figures of one ngspice log, the last value of each name. A run that
-# printed an error, other than a measure that the bench lets fail, has
-# no figures.
-proc state::figures {log allowed} {
+# Figures of one log of the stage bench, the last value of each name, and
+# its error lines. The two lines of a failed measure whose name is allowed
+# are passed over. Shared with stage_sheet.tcl and the tests.
+proc state::log {file allowed} {
     variable number
-    if {![file isfile $log]} {
-        error "$log: no such log"
+    if {![file isfile $file]} {
+        error "$file: no such log"
     }
-    set channel [open $log]
-    set text [::read $channel]
+    set channel [open $file]
+    set lines [split [::read $channel] \n]
     close $channel
-    set result [dict create]
-    set lines [split $text \n]
+    set figures [dict create]
+    set errors {}
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set line [lindex $lines $i]
         if {[regexp {^Error: measure\s+(\w+)\s} $line -> name] && $name in $allowed} {
             incr i
             continue
         }
-
-        # The stored state does not depend on the efficiency, which the
-        # bench leaves out where Pin1 - Pin2 is not positive.
-        if {[string match "Error: Pin1 - Pin2 is not positive*" $line]} continue
-        if {[regexp -nocase {error} $line]} {
-            error "$log: $line"
+        if {[regexp -nocase {error|fatal|simulation\(s\) aborted|timestep too small} $line]} {
+            lappend errors [string trim $line]
+            continue
         }
         if {[regexp "^(\\w+)\\s*=\\s*($number)" $line -> name value]} {
-            dict set result $name $value
+            dict set figures $name $value
         }
     }
-    return $result
+    return [dict create figures $figures errors $errors]
+}
+
+# Figures of one run. A run that printed an error has none, except that
+# the stored state does not depend on the efficiency, which the bench
+# leaves out where Pin1 - Pin2 is not positive.
+proc state::figures {file allowed} {
+    set run [log $file $allowed]
+    foreach line [dict get $run errors] {
+        if {![string match "Error: Pin1 - Pin2 is not positive*" $line]} {
+            error "$file: $line"
+        }
+    }
+    return [dict get $run figures]
 }
 
 proc state::command {config corner load stop out} {
