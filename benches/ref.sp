@@ -12,9 +12,11 @@ xref vdd vss clk out ref_clock
 set num_threads=1
 tran 1p 8n
 let iref = -i(vvdd)
+* allv writes every node, which takes in the chain's stages whatever
+* their number, so the supply current is typed as a voltage to join them.
+settype voltage iref
 set wr_singlescale
 set wr_vecnames
-let out = v(out)
-wrdata ref.txt out iref
+wrdata ref.txt allv
 .endc
 .end

@@ -41,6 +41,14 @@ iout load vss {iload}
 * Reference buffer from the same clock
 xref vref vss clk rout ref_clock
 
+* The array inside ref_clock takes no ammeter, so a replica driven by a
+* copy of rout gives its charge. The copy leaves rout unloaded, and the
+* replica's own VDD source keeps it out of Pin2.
+efloor floor_copy 0 rout 0 1
+vifloor floor_copy floor 0
+vvfloor vfloor 0 {vdd}
+xfloor floor vfloor vss cclk_array
+
 .control
 set num_threads=1
 * A plain op finds no DC path for trim and can stall in gmin stepping,
@@ -64,6 +72,8 @@ let probe_iin = -i(vvin)
 let probe_ipgnd = i(vpgnd)
 let probe_pin1 = v(vin) * probe_iin - v(vdd) * i(vvdd)
 let probe_pin2 = -v(vref) * i(vvref)
+let probe_ref = v(rout)
+let probe_ifloor = i(vifloor)
 let period = 1e-9
 let vin_level = mean(v(vin))
 let vdd_level = mean(v(vdd))

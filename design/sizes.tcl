@@ -17,7 +17,7 @@ set sizes {
     cclkp {device pfet_01v8      w 2400   l 0.15  nf 480  rows 20}
     cf    {device pfet_01v8      w 17875  l 4     nf 3575 rows 143}
     chain {stages 8 fanout 1.887 first_wn 1.256 ratio 3.5 wn {1.26 2.37 4.47 8.44 15.92 30.05 56.70 107.00} wp {4.40 8.30 15.65 29.54 55.74 105.18 198.47 374.51} nfn {1 1 1 2 4 7 12 22} nfp {1 2 2 4 7 14 25 47}}
-    ref   {wn 400 wp 1800 chain {stages 10 fanout 1.819 first_wn 1.256 ratio 3.5 wn {1.26 2.28 4.16 7.56 13.75 25.01 45.50 82.76 150.54 273.83} wp {4.40 8.00 14.55 26.46 48.13 87.54 159.24 289.66 526.89 958.41} nfn {1 1 1 2 3 6 10 17 31 55} nfp {1 1 2 4 7 11 20 37 66 120}} nfn 80 nfp 225}
+    ref   {wn 165 wp 2095 nfn 33 nfp 419 chain {stages 5 fanout 2.918 first_wn 1.256 ratio 3.5 wn {1.26 3.67 10.70 31.23 91.12} wp {4.40 12.83 37.45 109.29 318.93} nfn {1 1 3 7 19} nfp {1 2 5 14 40}}}
 }
 
 # Size lookup

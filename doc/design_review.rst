@@ -859,3 +859,112 @@ run (doc/stage.rst). Their runs are those of ``signoff run`` and
        The study's deck change of finding 7.1 comes with it.
      - Attempts 2 and 6 in doc/stage.rst, section 3, run in scratch copies
        of the tree that the project does not keep.
+
+
+8  Third review of the plan
+===========================
+
+Findings 25 to 32 keep their own numbers. They came from the third review
+of the plan, which read the stage bench and ran reference buffers and the
+stage's LX edges beside it (schematic decks at the five corners on the
+sign-off models), and from the review of the plan as revised for them.
+
+.. list-table:: Findings of the third review
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - The reference buffer flattered row eff_effective. It was asked only
+       for 100 ps edges, so ref_clock drew 25.9 mW at tt, 3.6 times the
+       7.2 mW of Cclk itself, where the buffer of the reference design drew
+       1.1 times. Its edges were 96 ps and 82 ps against LX's 77 ps and
+       191 ps. The stage read 76 % to 166 % effective at 20 mA and 30 mA,
+       and Pin1 - Pin2 was negative at ff_cold and ff_hot with 10 mA, which
+       voided every stage row there.
+     - high
+     - The reference gives the island's rising edge and the stage's own
+       fall, in a fixed topology, with the least Pin2 among designs that
+       pass. The stage bench prints pin2_floor_mw and eff_floor_pct.
+     - RUN25
+   * - 26
+     - The plan gave no figure for the room that M1 and Mn have at the slow
+       corners and let the study pick M1 by the number of cases held. At
+       ss_hot and 30 mA an ideal Mp leaves an off-time of 386 ps, the drawn
+       stage 199 ps, and its LX fall alone takes about 240 ps.
+     - high
+     - The plan gives the sum with the measured figures, and M1 is chosen
+       row by row (finding 29).
+     - RUN26
+   * - 27
+     - The study's decks loaded the kit's sky130.lib.spice and drew each
+       switch as one instance with nf fingers, while signoff loads the
+       combined continuous models and the schematics draw fingers with
+       junctions. Chain delays differed by 30 ps to 45 ps at tt, and the
+       study predicted a turn-on at tt with 20 mA and 30 mA that the stage
+       bench did not see.
+     - medium
+     - The study's decks load signoff's models and draw every device as
+       its fingers with junctions and the MOS clock load.
+     - RUN27
+   * - 28
+     - "No faster than LX, then least power" has no answer, because slower
+       edges always cost less. A buffer with 400 ps edges draws about
+       10 mW and row eff_effective reads 37 % at tt and 10 mA, while the
+       first reference with its pull-down weakened to a 191 ps fall met the
+       same rule and read far above 100 %.
+     - high
+     - The topology is fixed and only the output widths are free. The rise
+       at tt lies within 54 ps to 60 ps (the island's requirement), the
+       fall at tt within 5 % of LX's, and rows hold both. LX's own rise is
+       held to the island's requirement at tt.
+     - RUN28
+   * - 29
+     - Row vclk_at_mn_on at 20 mA has about 20 ps left at ss_hot after the
+       measured fall, so no M1 on the bench held a whole row-3 row, and the
+       dead-time faults named the 20 mA row, which fails without the fault.
+       Counting cases held (7 against 10 of 15) does not follow the rows,
+       which pass only at all five corners.
+     - high
+     - M1 is chosen row by row with the 10 mA row first. Row 3 must hold at
+       tt at every load (row stage_vclk_at_mn_on_tt of the project's own),
+       and the dead-time faults point at the row-3 row that holds without
+       them.
+     - RUN29
+   * - 30
+     - The sum of the plan's section 4.1 subtracted the ideal 128 ps fall
+       where the measured fall is about 240 ps, timed the off-time from
+       VIN/2 where Mp conducts until about VIN - 0.3 V, gave three
+       different diode-mode penalties and used 3.4 mV/ps for a fall of
+       2.8 mV/ps at ff_hot and 10 mA.
+     - medium
+     - The sum is rewritten with the measured figures and one penalty.
+     - RUN30
+   * - 31
+     - lx_fall_ps was not defined. Against VIN the 90 % level lies inside
+       the sag of LX across Mp (112 mV to 128 mV at tt and 20 mA, 178 mV
+       at ss_hot and 30 mA), so the fall could read about 420 ps, and
+       against LX's extremes the undershoot moved it by about 12 % with M1
+       alone.
+     - medium
+     - Edges are timed between 20 % and 70 % of the supply. LX's fall is
+       the first falling pass after Vp rises through VIN/2, its rise the
+       first rising pass after Vp falls through VIN/2, and the undershoot
+       is printed apart.
+     - RUN31
+   * - 32
+     - A fanout-4 reference with pfet_01v8 pull-ups cannot carry the clock
+       at ss_cold (FO4 rise 543 ps against a 500 ps half-period), and
+       pfet_01v8_lvt at a fanout of 4 failed at ss_hot (a stage reached
+       0.91 V), so row eff_effective at those corners would be judged
+       against a buffer that the island could not use.
+     - medium
+     - The reference's chain uses pfet_01v8_lvt pull-ups at a fanout of 3
+       and a pfet_01v8 output pull-up, and every stage must swing fully
+       within a 500 ps half-period at all five corners. A run without an
+       output crossing fails.
+     - RUN32

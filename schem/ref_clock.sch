@@ -180,179 +180,9 @@ C {devices/lab_pin.sym} 1320 -470 0 1 {name=l41 lab=S5}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l42 lab=S5}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -500 0 0 {name=Mp6
-W="tcleval([finger [stage_size ref 6 wp] [stage_size ref 6 nfp] w])"
-L="tcleval(0.35)"
-nf=1
-mult="tcleval([stage_size ref 6 nfp])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size ref 6 wp] [stage_size ref 6 nfp] ad])"
-as="tcleval([finger [stage_size ref 6 wp] [stage_size ref 6 nfp] as])"
-pd="tcleval([finger [stage_size ref 6 wp] [stage_size ref 6 nfp] pd])"
-ps="tcleval([finger [stage_size ref 6 wp] [stage_size ref 6 nfp] ps])"
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -300 0 0 {name=Mn6
-W="tcleval([finger [stage_size ref 6 wn] [stage_size ref 6 nfn] w])"
-L="tcleval(0.15)"
-nf=1
-mult="tcleval([stage_size ref 6 nfn])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size ref 6 wn] [stage_size ref 6 nfn] ad])"
-as="tcleval([finger [stage_size ref 6 wn] [stage_size ref 6 nfn] as])"
-pd="tcleval([finger [stage_size ref 6 wn] [stage_size ref 6 nfn] pd])"
-ps="tcleval([finger [stage_size ref 6 wn] [stage_size ref 6 nfn] ps])"
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1480 -500 0 0 {name=l45 lab=S5}
-C {devices/lab_pin.sym} 1480 -300 0 0 {name=l46 lab=S5}
-C {devices/lab_pin.sym} 1520 -530 0 1 {name=l47 lab=VDD}
-C {devices/lab_pin.sym} 1520 -500 0 1 {name=l48 lab=VDD}
-C {devices/lab_pin.sym} 1520 -470 0 1 {name=l49 lab=S6}
-C {devices/lab_pin.sym} 1520 -330 0 1 {name=l50 lab=S6}
-C {devices/lab_pin.sym} 1520 -300 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 1520 -270 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -500 0 0 {name=Mp7
-W="tcleval([finger [stage_size ref 7 wp] [stage_size ref 7 nfp] w])"
-L="tcleval(0.35)"
-nf=1
-mult="tcleval([stage_size ref 7 nfp])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size ref 7 wp] [stage_size ref 7 nfp] ad])"
-as="tcleval([finger [stage_size ref 7 wp] [stage_size ref 7 nfp] as])"
-pd="tcleval([finger [stage_size ref 7 wp] [stage_size ref 7 nfp] pd])"
-ps="tcleval([finger [stage_size ref 7 wp] [stage_size ref 7 nfp] ps])"
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -300 0 0 {name=Mn7
-W="tcleval([finger [stage_size ref 7 wn] [stage_size ref 7 nfn] w])"
-L="tcleval(0.15)"
-nf=1
-mult="tcleval([stage_size ref 7 nfn])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size ref 7 wn] [stage_size ref 7 nfn] ad])"
-as="tcleval([finger [stage_size ref 7 wn] [stage_size ref 7 nfn] as])"
-pd="tcleval([finger [stage_size ref 7 wn] [stage_size ref 7 nfn] pd])"
-ps="tcleval([finger [stage_size ref 7 wn] [stage_size ref 7 nfn] ps])"
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1680 -500 0 0 {name=l53 lab=S6}
-C {devices/lab_pin.sym} 1680 -300 0 0 {name=l54 lab=S6}
-C {devices/lab_pin.sym} 1720 -530 0 1 {name=l55 lab=VDD}
-C {devices/lab_pin.sym} 1720 -500 0 1 {name=l56 lab=VDD}
-C {devices/lab_pin.sym} 1720 -470 0 1 {name=l57 lab=S7}
-C {devices/lab_pin.sym} 1720 -330 0 1 {name=l58 lab=S7}
-C {devices/lab_pin.sym} 1720 -300 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 1720 -270 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -500 0 0 {name=Mp8
-W="tcleval([finger [stage_size ref 8 wp] [stage_size ref 8 nfp] w])"
-L="tcleval(0.35)"
-nf=1
-mult="tcleval([stage_size ref 8 nfp])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size ref 8 wp] [stage_size ref 8 nfp] ad])"
-as="tcleval([finger [stage_size ref 8 wp] [stage_size ref 8 nfp] as])"
-pd="tcleval([finger [stage_size ref 8 wp] [stage_size ref 8 nfp] pd])"
-ps="tcleval([finger [stage_size ref 8 wp] [stage_size ref 8 nfp] ps])"
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -300 0 0 {name=Mn8
-W="tcleval([finger [stage_size ref 8 wn] [stage_size ref 8 nfn] w])"
-L="tcleval(0.15)"
-nf=1
-mult="tcleval([stage_size ref 8 nfn])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size ref 8 wn] [stage_size ref 8 nfn] ad])"
-as="tcleval([finger [stage_size ref 8 wn] [stage_size ref 8 nfn] as])"
-pd="tcleval([finger [stage_size ref 8 wn] [stage_size ref 8 nfn] pd])"
-ps="tcleval([finger [stage_size ref 8 wn] [stage_size ref 8 nfn] ps])"
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1880 -500 0 0 {name=l61 lab=S7}
-C {devices/lab_pin.sym} 1880 -300 0 0 {name=l62 lab=S7}
-C {devices/lab_pin.sym} 1920 -530 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 1920 -500 0 1 {name=l64 lab=VDD}
-C {devices/lab_pin.sym} 1920 -470 0 1 {name=l65 lab=S8}
-C {devices/lab_pin.sym} 1920 -330 0 1 {name=l66 lab=S8}
-C {devices/lab_pin.sym} 1920 -300 0 1 {name=l67 lab=VSS}
-C {devices/lab_pin.sym} 1920 -270 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -500 0 0 {name=Mp9
-W="tcleval([finger [stage_size ref 9 wp] [stage_size ref 9 nfp] w])"
-L="tcleval(0.35)"
-nf=1
-mult="tcleval([stage_size ref 9 nfp])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size ref 9 wp] [stage_size ref 9 nfp] ad])"
-as="tcleval([finger [stage_size ref 9 wp] [stage_size ref 9 nfp] as])"
-pd="tcleval([finger [stage_size ref 9 wp] [stage_size ref 9 nfp] pd])"
-ps="tcleval([finger [stage_size ref 9 wp] [stage_size ref 9 nfp] ps])"
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -300 0 0 {name=Mn9
-W="tcleval([finger [stage_size ref 9 wn] [stage_size ref 9 nfn] w])"
-L="tcleval(0.15)"
-nf=1
-mult="tcleval([stage_size ref 9 nfn])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size ref 9 wn] [stage_size ref 9 nfn] ad])"
-as="tcleval([finger [stage_size ref 9 wn] [stage_size ref 9 nfn] as])"
-pd="tcleval([finger [stage_size ref 9 wn] [stage_size ref 9 nfn] pd])"
-ps="tcleval([finger [stage_size ref 9 wn] [stage_size ref 9 nfn] ps])"
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2080 -500 0 0 {name=l69 lab=S8}
-C {devices/lab_pin.sym} 2080 -300 0 0 {name=l70 lab=S8}
-C {devices/lab_pin.sym} 2120 -530 0 1 {name=l71 lab=VDD}
-C {devices/lab_pin.sym} 2120 -500 0 1 {name=l72 lab=VDD}
-C {devices/lab_pin.sym} 2120 -470 0 1 {name=l73 lab=S9}
-C {devices/lab_pin.sym} 2120 -330 0 1 {name=l74 lab=S9}
-C {devices/lab_pin.sym} 2120 -300 0 1 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 2120 -270 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -500 0 0 {name=Mp10
-W="tcleval([finger [stage_size ref 10 wp] [stage_size ref 10 nfp] w])"
-L="tcleval(0.35)"
-nf=1
-mult="tcleval([stage_size ref 10 nfp])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size ref 10 wp] [stage_size ref 10 nfp] ad])"
-as="tcleval([finger [stage_size ref 10 wp] [stage_size ref 10 nfp] as])"
-pd="tcleval([finger [stage_size ref 10 wp] [stage_size ref 10 nfp] pd])"
-ps="tcleval([finger [stage_size ref 10 wp] [stage_size ref 10 nfp] ps])"
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -300 0 0 {name=Mn10
-W="tcleval([finger [stage_size ref 10 wn] [stage_size ref 10 nfn] w])"
-L="tcleval(0.15)"
-nf=1
-mult="tcleval([stage_size ref 10 nfn])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size ref 10 wn] [stage_size ref 10 nfn] ad])"
-as="tcleval([finger [stage_size ref 10 wn] [stage_size ref 10 nfn] as])"
-pd="tcleval([finger [stage_size ref 10 wn] [stage_size ref 10 nfn] pd])"
-ps="tcleval([finger [stage_size ref 10 wn] [stage_size ref 10 nfn] ps])"
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2280 -500 0 0 {name=l77 lab=S9}
-C {devices/lab_pin.sym} 2280 -300 0 0 {name=l78 lab=S9}
-C {devices/lab_pin.sym} 2320 -530 0 1 {name=l79 lab=VDD}
-C {devices/lab_pin.sym} 2320 -500 0 1 {name=l80 lab=VDD}
-C {devices/lab_pin.sym} 2320 -470 0 1 {name=l81 lab=S10}
-C {devices/lab_pin.sym} 2320 -330 0 1 {name=l82 lab=S10}
-C {devices/lab_pin.sym} 2320 -300 0 1 {name=l83 lab=VSS}
-C {devices/lab_pin.sym} 2320 -270 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -500 0 0 {name=Mpout
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=Mpout
 W="tcleval([finger [size ref wp] [size ref nfp] w])"
-L="tcleval(0.35)"
+L="tcleval(0.15)"
 nf=1
 mult="tcleval([size ref nfp])"
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
@@ -360,10 +190,10 @@ ad="tcleval([finger [size ref wp] [size ref nfp] ad])"
 as="tcleval([finger [size ref wp] [size ref nfp] as])"
 pd="tcleval([finger [size ref wp] [size ref nfp] pd])"
 ps="tcleval([finger [size ref wp] [size ref nfp] ps])"
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -300 0 0 {name=Mnout
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -300 0 0 {name=Mnout
 W="tcleval([finger [size ref wn] [size ref nfn] w])"
 L="tcleval(0.15)"
 nf=1
@@ -376,15 +206,15 @@ ps="tcleval([finger [size ref wn] [size ref nfn] ps])"
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2480 -500 0 0 {name=l85 lab=S10}
-C {devices/lab_pin.sym} 2480 -300 0 0 {name=l86 lab=S10}
-C {devices/lab_pin.sym} 2520 -530 0 1 {name=l87 lab=VDD}
-C {devices/lab_pin.sym} 2520 -500 0 1 {name=l88 lab=VDD}
-C {devices/lab_pin.sym} 2520 -470 0 1 {name=l89 lab=OUT}
-C {devices/lab_pin.sym} 2520 -330 0 1 {name=l90 lab=OUT}
-C {devices/lab_pin.sym} 2520 -300 0 1 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 2520 -270 0 1 {name=l92 lab=VSS}
-C {cclk_array.sym} 2800 -400 0 0 {name=xcclk}
-C {devices/lab_pin.sym} 2700 -400 0 0 {name=l93 lab=OUT}
-C {devices/lab_pin.sym} 2760 -480 0 0 {name=l94 lab=VDD}
-C {devices/lab_pin.sym} 2840 -480 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 1480 -500 0 0 {name=l45 lab=S5}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l46 lab=S5}
+C {devices/lab_pin.sym} 1520 -530 0 1 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 1520 -500 0 1 {name=l48 lab=VDD}
+C {devices/lab_pin.sym} 1520 -470 0 1 {name=l49 lab=OUT}
+C {devices/lab_pin.sym} 1520 -330 0 1 {name=l50 lab=OUT}
+C {devices/lab_pin.sym} 1520 -300 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1520 -270 0 1 {name=l52 lab=VSS}
+C {cclk_array.sym} 1800 -400 0 0 {name=xcclk}
+C {devices/lab_pin.sym} 1700 -400 0 0 {name=l53 lab=OUT}
+C {devices/lab_pin.sym} 1760 -480 0 0 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 1840 -480 0 1 {name=l55 lab=VSS}

@@ -91,7 +91,7 @@ ad="tcleval([finger [size m1 w] [size m1 nf] ad])"
 as="tcleval([finger [size m1 w] [size m1 nf] as])"
 pd="tcleval([finger [size m1 w] [size m1 nf] pd])"
 ps="tcleval([finger [size m1 w] [size m1 nf] ps])"
-model=pfet_01v8
+model="tcleval([size m1 device])"
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=M2

@@ -7,7 +7,8 @@ namespace eval corners {
     variable required {name process vdd temp}
 }
 
-# Corners of a limits file as a dict: name -> {process P vdd V temp T}.
+# Corners of a limits file as a dict: name -> {process P vdd V temp T},
+# with res and cap where the table gives them.
 # Only [[corner]] tables are read, and they are read strictly.
 proc corners::load {file} {
     variable keys
@@ -80,7 +81,16 @@ proc corners::load {file} {
         if {[dict exists $corners $name]} {
             error "corners: $where: corner $name given twice"
         }
-        dict set corners $name [dict create process $process vdd $vdd temp $temp]
+        set corner [dict create process $process vdd $vdd temp $temp]
+        foreach key {res cap} {
+            if {[dict exists $table $key]} {
+                if {[dict get $table $key] ni {nom high low}} {
+                    error "corners: $where: $key '[dict get $table $key]' is none of nom, high and low"
+                }
+                dict set corner $key [dict get $table $key]
+            }
+        }
+        dict set corners $name $corner
     }
     if {[dict size $corners] == 0} {
         error "corners: $file has no \[\[corner\]\] table"

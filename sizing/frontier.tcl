@@ -1,41 +1,22 @@
 # ------------------------------------------------------------------------
-# frontier.tcl   Transient runs of M1 at the bounding cases
+# frontier.tcl   Attempts on the chosen stage at every case
 # ------------------------------------------------------------------------
 
 namespace eval frontier {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Bounding cases. Mn turns on earliest at the fast corners and 10 mA,
-    # and the off-time is shortest at the slow corners and 30 mA. The slow
-    # corners are also run at 10 mA, where their off-time is longest.
-    variable cases {
-        ff_hot   0.01
-        ff_cold  0.01
-        tt       0.02
-        ss_hot   0.01
-        ss_hot   0.03
-        ss_cold  0.01
-        ss_cold  0.03
-    }
-
-    # Attempts that keep the topology: the device of M1, its length, and
-    # the load on Vn through the width of Mn
+    # Attempts that the study does not choose among, as changes to the
+    # chosen sizes. M1 is tried at two lengths and as a pfet_01v8 and a
+    # pfet_01v8_lvt in parallel, half the chosen width each. Mn sets the
+    # load on Vn. The last attempt widens Mp by a third and its Vp
+    # pull-up by two thirds with the chain kept.
     variable attempts {
-        1 {
-            p40        {m1 {device pfet_01v8      w 40   l 0.15}}
-            p80        {m1 {device pfet_01v8      w 80   l 0.15}}
-            lvt40      {m1 {device pfet_01v8_lvt  w 40   l 0.35}}
-            lvt100     {m1 {device pfet_01v8_lvt  w 100  l 0.35}}
-        }
-        2 {
-            p80_l25    {m1 {device pfet_01v8      w 80   l 0.25}}
-            p160_l35   {m1 {device pfet_01v8      w 160  l 0.35}}
-            lvt100_l50 {m1 {device pfet_01v8_lvt  w 100  l 0.5}}
-        }
-        3 {
-            mn250      {mn {device nfet_01v8_lvt  w 250  l 0.15}}
-            mn600      {mn {device nfet_01v8_lvt  w 600  l 0.15}}
-        }
+        m1_l45      {m1 {l 0.45}}
+        m1_l70      {m1 {l 0.7}}
+        m1_parallel {m1 {device pfet_01v8_lvt l 0.35 share 0.5} m1b {device pfet_01v8 l 0.15 share 0.5}}
+        mn250       {mn {w 250}}
+        mn600       {mn {w 600}}
+        mp_vpp      {mp {scale 1.333} vpp {scale 1.667}}
     }
 
     # A run has settled when the mean inductor current is within this of
@@ -43,7 +24,7 @@ namespace eval frontier {
     # measured periods
     variable settle {current 0.5e-3 control 0.005}
     variable periods 50
-    variable jobs 6
+    variable jobs 3
 }
 
 foreach file {sizing/corners.tcl sizing/table.tcl sizing/stage.tcl sizing/loss.tcl} {
@@ -59,6 +40,24 @@ proc frontier::apply {sizes changes} {
     return $sizes
 }
 
+# One attempt on the chosen sizes. A change holds the keys it moves:
+# device, w, l, scale (of the width) or share (of M1's width).
+proc frontier::variant {sizes changes} {
+    set full {}
+    dict for {name change} $changes {
+        set from [expr {[dict exists $sizes $name] ? $name : "m1"}]
+        set size [dict merge [dict get $sizes $from] $change]
+        if {[dict exists $change scale]} {
+            dict set size w [expr {[dict get $sizes $from w] * [dict get $change scale]}]
+        }
+        if {[dict exists $change share]} {
+            dict set size w [expr {[dict get $sizes m1 w] * [dict get $change share]}]
+        }
+        dict set full $name [dict filter $size key device w l]
+    }
+    return [apply $sizes $full]
+}
+
 # Starting duty of the PWM pulse from the load, corner and the previous
 # run where there is one
 proc frontier::start {corner load} {
@@ -72,53 +71,64 @@ proc frontier::settled {figures load} {
         && abs([dict get $figures ctrl_change]) <= [dict get $settle control]}
 }
 
-# Runs every attempt at every case. A run that has not settled is run
-# once more from the duty where it ended.
-proc frontier::run {sizes corners base} {
-    variable cases
-    variable attempts
-    variable periods
-    variable jobs
-    set rows {}
-    set runs {}
-    dict for {attempt variants} $attempts {
-        dict for {name changes} $variants {
-            # The reference buffer only adds Pin2, which these runs do
-            # not need
-            set variant [dict remove [apply $sizes $changes] ref]
-            foreach {corner load} $cases {
-                set values [dict merge [dict get $corners $corner] [dict create name $corner]]
-                set case [dict create corner $values sizes $variant iload $load vout 0.6 \
-                    ctrl [start $corner $load] periods $periods]
-                lappend rows [list $attempt $name $corner $load]
-                lappend runs $case
-            }
-        }
-    }
+# Runs the cases and returns their figures, each with its settled flag,
+# and the number of stage runs. A run that has not settled is run once
+# more from the duty where it ended.
+proc frontier::run_cases {runs base jobs} {
     set results [pass $runs [file join $base first] $jobs]
+    set count [llength $runs]
 
-    # Second pass for the runs that did not settle
     set again {}
     set index {}
-    foreach case $runs result $results i [lsearch -all $runs *] {
-        if {[dict exists $result error] || [settled $result [dict get $case iload]]} continue
-        set control [expr {min(0.95, max(0.05, [dict get $result ctrl_end]))}]
-        lappend again [dict replace $case ctrl $control]
-        lappend index $i
+    set i 0
+    foreach case $runs result $results {
+        if {![dict exists $result error] && ![settled $result [dict get $case iload]]} {
+            set control [expr {min(0.95, max(0.05, [dict get $result ctrl_end]))}]
+            lappend again [dict replace $case ctrl $control]
+            lappend index $i
+        }
+        incr i
     }
     if {[llength $again]} {
         foreach i $index result [pass $again [file join $base second] $jobs] {
             lset results $i $result
         }
+        incr count [llength $again]
     }
-    set table {}
-    foreach row $rows case $runs result $results {
+    set final {}
+    foreach case $runs result $results {
         if {![dict exists $result error]} {
             dict set result settled [settled $result [dict get $case iload]]
         }
+        lappend final $result
+    }
+    return [list $final $count]
+}
+
+# Every attempt at every corner and load
+proc frontier::run {sizes corners loads base} {
+    variable attempts
+    variable periods
+    variable jobs
+    set rows {}
+    set runs {}
+    dict for {name changes} $attempts {
+        set variant [variant $sizes $changes]
+        dict for {corner values} $corners {
+            foreach load $loads {
+                set case [dict create corner [dict merge $values [dict create name $corner]] \
+                    sizes $variant iload $load vout 0.6 ctrl [start $corner $load] periods $periods]
+                lappend rows [list $name $corner $load]
+                lappend runs $case
+            }
+        }
+    }
+    lassign [run_cases $runs $base $jobs] results count
+    set table {}
+    foreach row $rows result $results {
         lappend table [list {*}$row $result]
     }
-    return $table
+    return [list $table $count]
 }
 
 proc frontier::pass {runs base jobs} {
@@ -143,56 +153,36 @@ proc frontier::pass {runs base jobs} {
 # Report
 # ------------------------------------------------------------------------
 
-proc frontier::report {table limit} {
+# One line a run, then the rows that each attempt holds
+proc frontier::report {table corners loads limits} {
+    if {![namespace exists ::rows]} {
+        namespace eval :: [list source [file join $frontier::root sizing rows.tcl]]
+    }
     set lines {}
-    lappend lines [format "%-7s %-11s %-8s %5s %8s %8s %8s %6s %8s %8s %s" \
-        attempt variant corner load duty_pct mp_off vclk_mv missed pin1_mw il_ma settled]
+    lappend lines [format "%-26s %-8s %4s %6s %6s %7s %6s %7s %7s %7s %7s %s" attempt corner mA \
+        duty mp_off lx_on missed pin1 pin2 eff raw settled]
+    lappend lines [format "%-26s %-8s %4s %6s %6s %7s %6s %7s %7s %7s %7s" "" "" "" % ps mV "" mW mW % %]
+    set records [dict create]
     foreach row $table {
-        lassign $row attempt name corner load result
-        if {[dict exists $result error]} {
-            lappend lines [format "%-7s %-11s %-8s %5.0f  error: %s" $attempt $name $corner \
-                [expr {1000 * $load}] [lindex [split [dict get $result error] \n] 0]]
-            continue
-        }
-        lappend lines [format "%-7s %-11s %-8s %5.0f %8.1f %8.0f %8.0f %6d %8.2f %8.2f %s" \
-            $attempt $name $corner [expr {1000 * $load}] [dict get $result duty_pct] \
-            [dict get $result mp_off_ps] [dict get $result vclk_at_mn_on_mv] \
-            [dict get $result mn_missed_periods] [dict get $result pin1_mw] \
-            [dict get $result il_ma] [expr {[dict get $result settled] ? "yes" : "no"}]]
+        lassign $row name corner load result
+        lappend lines [rows::run_line $name $corner $load $result]
+        dict set records $name [list $corner $load] $result
     }
 
-    # Row 3 at each end, and the cases that hold it, for each variant
-    lappend lines ""
-    lappend lines [format "%-11s %-30s %-30s %s" variant "fast corners, 10 mA" "slow corners, 30 mA" "cases held"]
-    set summary [dict create]
-    foreach row $table {
-        lassign $row attempt name corner load result
-        if {[dict exists $result error] || ![dict get $result settled]} {
-            set verdict undecided
-        } elseif {[dict get $result vclk_at_mn_on_mv] <= $limit} {
-            set verdict holds
-        } else {
-            set verdict fails
-        }
-        if {![dict exists $summary $name]} {
-            dict set summary $name [dict create fast {} slow {} held 0 cases 0]
-        }
-        dict with summary $name {
-            incr cases
-            if {$verdict eq "holds"} {
+    set plan [rows::plan [dict keys $corners] $loads]
+    lappend lines "" [format "%-12s %-9s %-9s %-9s %-9s %-9s %12s %7s" \
+        attempt tt "10 mA" "20 mA" "30 mA" "row 2" "row 3 cases" "raw %"]
+    dict for {name record} $records {
+        set a [rows::assess $plan {row6 1} $record $limits]
+        set held 0
+        dict for {case figures} $record {
+            if {[rows::zvs $figures [dict get $limits row3]] eq "holds"} {
                 incr held
             }
-            if {[string match ff* $corner] && $load == 0.01} {
-                lappend fast "$corner $verdict"
-            }
-            if {[string match ss* $corner] && $load == 0.03} {
-                lappend slow "$corner $verdict"
-            }
         }
-    }
-    dict for {name entry} $summary {
-        lappend lines [format "%-11s %-30s %-30s %d of %d" $name [join [dict get $entry fast] ", "] \
-            [join [dict get $entry slow] ", "] [dict get $entry held] [dict get $entry cases]]
+        lappend lines [format "%-12s %-9s %-9s %-9s %-9s %-9s %12s %7s" $name \
+            {*}[lmap key {tt 10 20 30 row2} {dict get $a $key}] "$held of [dict size $record]" \
+            [rows::number [dict get $a eff_raw] %.1f]]
     }
     return [join $lines \n]\n
 }
@@ -201,22 +191,32 @@ proc frontier::report {table limit} {
 # Command line
 # ------------------------------------------------------------------------
 
-# frontier.tcl SIZES OUT: every attempt from the sizes file
+# frontier.tcl SIZES OUT ?FOLDER?: every attempt on the sizes file, with
+# the runs under FOLDER
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {$argc != 2} {
-        puts stderr "usage: tclsh sizing/frontier.tcl SIZES OUT"
+    if {$argc < 2 || $argc > 3} {
+        puts stderr "usage: tclsh sizing/frontier.tcl SIZES OUT ?FOLDER?"
         exit 2
     }
-    lassign $argv sizes_file out
+    lassign $argv sizes_file out base
     if {[catch {
         namespace eval :: [list source $sizes_file]
-        set limits [file join $frontier::root signoff buck.limits.toml]
-        set corners [corners::load $limits]
-        set base [file join $frontier::root build sizing frontier]
+        set limits_file [file join $frontier::root signoff buck.limits.toml]
+        set corners [corners::load $limits_file]
+        set loads [dict get $::study loads]
+        if {$base eq ""} {
+            set base [file join $frontier::root build sizing frontier]
+        }
         file delete -force $base
-        set table [frontier::run $::sizes $corners $base]
-        set text "Written by sizing/frontier.tcl (make study) from $sizes_file, do not edit.\n\n"
-        append text [frontier::report $table [corners::limit $limits vclk_at_mn_on max]]
+        set start [clock milliseconds]
+        lassign [frontier::run $::sizes $corners $loads $base] table count
+        set minutes [expr {([clock milliseconds] - $start) / 60000.0}]
+        if {![namespace exists ::rows]} {
+            source [file join $frontier::root sizing rows.tcl]
+        }
+        set text "Written by sizing/frontier.tcl from $sizes_file, do not edit.\n\n"
+        append text [frontier::report $table $corners $loads [rows::limits $limits_file]]
+        append text [format "\n%d stage runs in %.1f min, %d at a time.\n" $count $minutes $frontier::jobs]
         study::write $out $text
         puts -nonewline $text
     } message]} {

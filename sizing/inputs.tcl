@@ -10,17 +10,38 @@ set study {
     limits      signoff/buck.limits.toml
 }
 
-# Candidates: Mp widths in um, and the Vp inverter and M2 scaled to Mp
+# Candidates: Mp widths in um, the Vp inverter scaled to Mp, and the
+# largest fanout of the taper chain
 set candidates {
     mp_widths   {1200 1600 2000 2400 3200}
     drivers {
         light   {vpp 0.25   vpn 0.125}
         strong  {vpp 0.625  vpn 0.156}
     }
+    fanouts     {2.0 3.0}
 }
 
-# Fixed devices. M1 is the one that holds row 3 at the fast corners and
-# 10 mA in the transient runs of the sizing report, section 4.
+# M1 options of the row-by-row choice in the stage deck
+set m1_options {
+    p40        {device pfet_01v8      w 40   l 0.15}
+    p100       {device pfet_01v8      w 100  l 0.15}
+    lvt40      {device pfet_01v8_lvt  w 40   l 0.35}
+    lvt60      {device pfet_01v8_lvt  w 60   l 0.35}
+    lvt100     {device pfet_01v8_lvt  w 100  l 0.35}
+    lvt60_l50  {device pfet_01v8_lvt  w 60   l 0.5}
+}
+
+# Row-by-row choice: the designs that the model ranks best and that hold
+# row 6, the most stage runs, and the runs at a time. Seven designs with
+# six M1 options take about half the budget at tt.
+set row_choice {
+    keep     7
+    budget   250
+    jobs     3
+}
+
+# Fixed devices. M1 is the model's own; the stage deck takes its M1 from
+# the options above.
 set fixed_sizes {
     mn  {device nfet_01v8_lvt  w 400  l 0.15}
     m2  {device nfet_01v8_lvt  w 80   l 0.15}
@@ -38,23 +59,29 @@ set arrays {
 }
 
 # Taper chain rule: fanout at most 2 and an even number of stages, from
-# the 10 fF that the PWM output may drive. The P:N ratio of 3.5 is the
-# ratio of the saturation currents at tt. A fanout of 2 carries a 20 ps to
-# 30 ps shorter off pulse than 3 at every corner in the chain bench
-# (doc/cells.rst, section 3).
+# the 10 fF that the PWM output may drive. The candidates try other
+# largest fanouts. The P:N ratio of 3.5 is the ratio of the saturation
+# currents at tt. A fanout of 2 carries a 20 ps to 30 ps shorter off
+# pulse than 3 at every corner in the chain bench (doc/cells.rst,
+# section 3).
 set chain_rule {
     fanout_max  2.0
     ratio       3.5
     input       10e-15
 }
 
-# Reference clock buffer with both 10-90 % edges on its own Cclk array
-# within 100 ps at tt. The transient search of the sizing report (section
-# 5) found 350 um, which gave a 101 ps rise on the reference bench, so the
-# next width is taken. Its chain follows the chain rule.
+# Reference clock buffer. Its chain has a fanout of at most 3, because
+# pfet_01v8_lvt pull-ups at a fanout of 4 did not swing fully at ss_hot.
+# The output widths start from a schematic run that gave a 55 ps rise
+# and a 102 ps fall at tt. Each round of the search runs a grid around
+# the widths that the runs so far give for the middle of both bands,
+# with widths apart by the step, until an output passes.
 set reference {
-    wn     400
-    ratio  4.5
+    wn          190
+    wp          1900
+    fanout_max  3.0
+    step        0.04
+    rounds      3
 }
 
 # Fingers: finger width and fingers a row in the layout. A row of p

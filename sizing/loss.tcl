@@ -33,9 +33,13 @@ proc study::device {device w l} {
     return [dict create device $device w $w l $l nf $nf rows $rows]
 }
 
-# Chain from the PWM input to the load on Vdr, by the chain rule at tt
-proc study::chain {table load} {
+# Chain from the PWM input to the load on Vdr, by the chain rule at tt,
+# or with another largest fanout
+proc study::chain {table load {fanout_max ""}} {
     global chain_rule
+    if {$fanout_max eq ""} {
+        set fanout_max [dict get $chain_rule fanout_max]
+    }
     set n $loss::chain_n
     set p $loss::chain_p
     set ratio [dict get $chain_rule ratio]
@@ -43,24 +47,69 @@ proc study::chain {table load} {
     set per_p [expr {[loss::value $table $p qg_w] / [dict get $table vdd]}]
     set first [expr {[dict get $chain_rule input] / ($per_n + $ratio * $per_p)}]
     set gain [expr {$load / [dict get $chain_rule input]}]
-    set stages [expr {int(ceil(log($gain) / log([dict get $chain_rule fanout_max])))}]
+    set stages [expr {int(ceil(log($gain) / log($fanout_max)))}]
     set stages [expr {max(2, $stages + $stages % 2)}]
     set fanout [expr {pow($gain, 1.0 / $stages)}]
     return [dict create stages $stages fanout [format %.3f $fanout] \
         first_wn [format %.3f [expr {max(0.42, $first)}]] ratio $ratio]
 }
 
-# Reference buffer: output stage at the reference P:N ratio, and a chain
-# by the chain rule for the output stage's gate
-proc study::reference {typical wn} {
-    global reference
-    set ratio [dict get $reference ratio]
-    set wp [expr {8 * int(ceil($ratio * $wn / 8.0))}]
-    set n [list device nfet_01v8_lvt l 0.15]
-    set p [list device pfet_01v8_lvt l 0.35]
-    set load [expr {($wn * [loss::value $typical $n qg_w] + $wp * [loss::value $typical $p qg_w])
-        / [dict get $typical vdd]}]
-    return [dict create wn $wn wp $wp chain [chain $typical $load]]
+# Reference buffer: an output inverter of whole fingers, nfet_01v8_lvt
+# and pfet_01v8, and a taper chain from the chain rule's input to the
+# output's gates. The chain takes the least odd number of stages whose
+# fanout is within the reference's limit, so that the output follows the
+# clock. Without widths the start of the search is taken.
+proc study::reference {typical {wn {}} {wp {}}} {
+    global reference chain_rule
+    foreach key {wn wp} {
+        if {[set $key] eq ""} {
+            set $key [dict get $reference $key]
+        }
+        if {![string is double -strict [set $key]] || [set $key] <= 0} {
+            error "reference output $key '[set $key]' is not a positive width"
+        }
+    }
+    set out_n [list device nfet_01v8_lvt l 0.15]
+    set out_p [list device pfet_01v8 l 0.15]
+    set nfn [fingers nfet_01v8_lvt $wn]
+    set nfp [fingers pfet_01v8 $wp]
+    set wn [expr {$nfn * [finger_width nfet_01v8_lvt]}]
+    set wp [expr {$nfp * [finger_width pfet_01v8]}]
+
+    # Chain
+    set vdd [dict get $typical vdd]
+    set ratio [dict get $chain_rule ratio]
+    set input [dict get $chain_rule input]
+    set per_n [expr {[loss::value $typical $loss::chain_n qg_w] / $vdd}]
+    set per_p [expr {[loss::value $typical $loss::chain_p qg_w] / $vdd}]
+    set first [expr {max(0.42, $input / ($per_n + $ratio * $per_p))}]
+    set load [expr {($wn * [loss::value $typical $out_n qg_w] + $wp * [loss::value $typical $out_p qg_w]) / $vdd}]
+    set gain [expr {$load / ($first * ($per_n + $ratio * $per_p))}]
+    set limit [dict get $reference fanout_max]
+    set stages [expr {max(1, int(ceil(log($gain) / log($limit) - 1e-9)))}]
+    if {$stages % 2 == 0} {
+        incr stages
+    }
+    set fanout [expr {pow($gain, 1.0 / $stages)}]
+    set chain [dict create stages $stages fanout [format %.3f $fanout] \
+        first_wn [format %.3f $first] ratio $ratio wn {} wp {} nfn {} nfp {}]
+    for {set index 0} {$index < $stages} {incr index} {
+        set stage_n [expr {$first * pow($fanout, $index)}]
+        set stage_p [expr {$stage_n * $ratio}]
+        dict lappend chain wn [format %.2f $stage_n]
+        dict lappend chain wp [format %.2f $stage_p]
+        dict lappend chain nfn [fingers nfet_01v8_lvt $stage_n]
+        dict lappend chain nfp [fingers pfet_01v8_lvt $stage_p]
+    }
+    return [dict create wn $wn wp $wp nfn $nfn nfp $nfp chain $chain]
+}
+
+proc study::finger_width {device} {
+    global fingering
+    if {![dict exists $fingering $device]} {
+        error "no fingering for $device"
+    }
+    return [dict get $fingering $device finger]
 }
 
 # Cclk from the gate charge per width of each half at tt
@@ -98,7 +147,7 @@ proc study::chain_stages {chain} {
 }
 
 # Sizes of one candidate, with the chain drawn for tt
-proc study::candidate {typical w_mp drivers} {
+proc study::candidate {typical w_mp drivers {fanout_max ""}} {
     global fixed_sizes reference
     set sizes [dict create]
     dict set sizes mp [device pfet_01v8_lvt $w_mp 0.35]
@@ -112,19 +161,23 @@ proc study::candidate {typical w_mp drivers} {
         + [dict get $sizes vpn w] * [loss::value $typical [dict get $sizes vpn] qg_w]
         + [dict get $sizes m2 w] * [loss::value $typical [dict get $sizes m2] qg_w])
         / [dict get $typical vdd]}]
-    dict set sizes chain [chain $typical $load]
+    dict set sizes chain [chain $typical $load $fanout_max]
     dict set sizes ref [reference $typical [dict get $reference wn]]
     dict set sizes cclk [cclk $typical]
     dict set sizes cf [cf]
     return $sizes
 }
 
+# Named drivers/width/fanout, as light/2400/f2.0
 proc study::candidates {typical} {
     global candidates
     set result {}
     foreach w_mp [dict get $candidates mp_widths] {
         dict for {name drivers} [dict get $candidates drivers] {
-            dict set result $name/$w_mp [candidate $typical $w_mp $drivers]
+            foreach fanout [dict get $candidates fanouts] {
+                dict set result [format %s/%s/f%.1f $name $w_mp $fanout] \
+                    [candidate $typical $w_mp $drivers $fanout]
+            }
         }
     }
     return $result
@@ -164,14 +217,22 @@ proc study::evaluate {table sizes} {
 # The chain bench gives the least off pulse of the drawn chain and Vp
 # inverter at each corner. Other candidates scale it by their Vp
 # inverter's floor against the drawn one's, and a load keeps Mn's
-# turn-on only where the diode-mode off-time covers that pulse.
+# turn-on only where the diode-mode off-time covers that pulse. Sizes
+# written before the fanout was a choice name the candidate without it,
+# which is the chain rule's own fanout.
 proc study::apply_chain {results pulses corner} {
+    global chain_rule
     foreach key {candidate corners} {
         if {![dict exists $pulses $key]} {
             error "chain pulses have no $key"
         }
     }
     set drawn [dict get $pulses candidate]
+    set full [format %s/f%.1f $drawn [dict get $chain_rule fanout_max]]
+    if {![dict exists $results $drawn] && [llength [split $drawn /]] == 2
+            && [dict exists $results $full]} {
+        set drawn $full
+    }
     if {![dict exists $results $drawn]} {
         error "chain pulses were measured on $drawn, which is not a candidate"
     }
@@ -206,9 +267,7 @@ proc study::apply_chain {results pulses corner} {
 # efficiency holds at every load. Where Pin1 is below Pin2 the effective
 # efficiency has no value, which the score counts apart and does not
 # hold against the candidate, because a wasteful stage would otherwise
-# win. Among candidates that hold both at every corner, the one with Mn
-# turning on at the most corners and loads is taken, and then the one
-# with the best worst-case raw efficiency.
+# win.
 proc study::score {results name limits} {
     set holds 1
     set turn_on 0
@@ -237,22 +296,29 @@ proc study::score {results name limits} {
     return [list $holds $turn_on $worst $undefined]
 }
 
-proc study::choose {results limits} {
-    set order [ranking $results $limits]
-    if {[llength $order] == 0} {
-        error "no candidate holds rows 2 and 6 at every corner"
+# Row 6 alone, at every corner
+proc study::row6 {results name} {
+    dict for {corner result} $results {
+        set r [dict get $result $name]
+        if {[dict get $r row6 high off_ps] < [dict get $r floor_ps]} {
+            return 0
+        }
     }
-    return [lindex $order 0]
+    return 1
 }
 
-# Candidates that hold rows 2 and 6, best first
-proc study::ranking {results limits} {
+# Designs that hold row 6, best first: those that hold row 2 in the
+# model, then by the worst raw efficiency and the model's turn-ons. Row 2
+# is decided in the stage runs, which carry the reference buffer, so a
+# design that misses it in the model stays on the list. The turn-ons
+# come last because the stage runs decide row 3 and the model reads the
+# off-time long at the slow corners (finding 5.3 of the design review).
+proc study::shortlist {results limits count} {
     set scored {}
     set names [dict keys [dict get $results [lindex [dict keys $results] 0]]]
     foreach name $names {
-        set score [score $results $name $limits]
-        if {[lindex $score 0]} {
-            lappend scored [list $name $score]
+        if {[row6 $results $name]} {
+            lappend scored [list $name [score $results $name $limits]]
         }
     }
     set order [lsort -command [list apply {{a b} {
@@ -260,53 +326,19 @@ proc study::ranking {results limits} {
         if {[study::better [lindex $b 1] [lindex $a 1]]} {return 1}
         return 0
     }}] $scored]
-    return [lmap item $order {lindex $item 0}]
-}
-
-# The model reads the off-time long (finding 5.3 of the design review), so
-# the choice is confirmed in the stage deck at tt and 20 mA with the fixed
-# M1: the first candidate by rank whose settled run turns Mn on in every
-# measured period is taken. Returns the name and one line a run.
-proc study::confirm {results limits typical base} {
-    variable root
-    if {![namespace exists ::frontier]} {
-        namespace eval :: [list source [file join $root sizing frontier.tcl]]
-    }
-    set corners [corners::load $limits]
-    set corner [dict merge [dict get $corners tt] {name tt}]
-    set lines {}
-    foreach name [ranking $results $limits] {
-        set sizes [dict remove [dict get [candidates $typical] $name] ref]
-        set case [dict create corner $corner sizes $sizes iload 0.02 vout 0.6 \
-            ctrl [frontier::start tt 0.02] periods $frontier::periods]
-        set result [lindex [frontier::pass [list $case] [file join $base $name] 1] 0]
-        if {![dict exists $result error] && ![frontier::settled $result 0.02]} {
-            set control [expr {min(0.95, max(0.05, [dict get $result ctrl_end]))}]
-            set result [lindex [frontier::pass [list [dict replace $case ctrl $control]] \
-                [file join $base $name again] 1] 0]
-        }
-        if {[dict exists $result error]} {
-            error "stage run of $name failed: [dict get $result error]"
-        }
-        set settled [frontier::settled $result 0.02]
-        set missed [dict get $result mn_missed_periods]
-        lappend lines [format "%-12s mp_off %4.0f ps  vclk_at_mn_on %5.0f mV  missed %d  %s" $name \
-            [dict get $result mp_off_ps] [dict get $result vclk_at_mn_on_mv] $missed \
-            [expr {$settled ? "settled" : "not settled"}]]
-        if {$settled && $missed == 0} {
-            return [list $name $lines]
-        }
-    }
-    error "no candidate turns Mn on at tt and 20 mA in the stage deck"
+    return [lrange [lmap item $order {lindex $item 0}] 0 [expr {$count - 1}]]
 }
 
 proc study::better {score other} {
     lassign $score holds turn_on worst
     lassign $other other_holds other_turn_on other_worst
-    if {$turn_on != $other_turn_on} {
-        return [expr {$turn_on > $other_turn_on}]
+    if {$holds != $other_holds} {
+        return [expr {$holds > $other_holds}]
     }
-    return [expr {$worst > $other_worst}]
+    if {$worst != $other_worst} {
+        return [expr {$worst > $other_worst}]
+    }
+    return [expr {$turn_on > $other_turn_on}]
 }
 
 # ------------------------------------------------------------------------
@@ -351,10 +383,11 @@ proc study::sizes_text {sizes name} {
     }
     lappend lines [format "    %-5s \{%s\}" chain [chain_stages [dict get $sizes chain]]]
     set ref [dict get $sizes ref]
-    foreach type {n p} device {nfet_01v8_lvt pfet_01v8_lvt} {
-        dict set ref nf$type [fingers $device [dict get $ref w$type]]
+    foreach key {wn wp nfn nfp chain} {
+        if {![dict exists $ref $key]} {
+            error "ref has no $key"
+        }
     }
-    dict set ref chain [chain_stages [dict get $ref chain]]
     lappend lines [format "    %-5s \{%s\}" ref $ref]
     lappend lines "\}"
     append text [join $lines \n] \n {
@@ -378,21 +411,12 @@ proc stage_size {group index key} {
 # by nf, so one wide instance would put 50 ohm in series with every body
 # current. The junctions are those of the whole device with shared
 # diffusions, split evenly over the fingers.
-proc finger {width fingers key} {
-    set unit [expr {double($width) / $fingers}]
-    set drains  [expr {($fingers + 1) / 2}]
-    set sources [expr {($fingers + 2) / 2}]
-    switch -- $key {
-        w  {set value $unit}
-        ad {set value [expr {$drains * $unit * 0.29 / $fingers}]}
-        as {set value [expr {$sources * $unit * 0.29 / $fingers}]}
-        pd {set value [expr {2.0 * $drains * ($unit + 0.29) / $fingers}]}
-        ps {set value [expr {2.0 * $sources * ($unit + 0.29) / $fingers}]}
-        default {error "unknown finger figure $key"}
+}
+    # The study's decks and the schematics share one finger rule
+    if {![namespace exists ::stage]} {
+        namespace eval :: [list source [file join $::study::root sizing stage.tcl]]
     }
-    return [format %.4f $value]
-}
-}
+    append text "proc finger \{[info args stage::finger]\} \{[info body stage::finger]\}\n"
     return $text
 }
 
@@ -409,7 +433,8 @@ proc study::write {file text} {
 # ------------------------------------------------------------------------
 
 # evaluate CORNER TABLE TYPICAL OUT: every candidate at one corner
-# choose OUT... -sizes FILE -report FILE: the choice from every corner
+# choose EVAL... -typical TABLE -sizes FILE -report FILE: the designs
+# that the model ranks best, chosen row by row in the stage deck
 proc study::main {arguments} {
     global study
     set command [lindex $arguments 0]
@@ -450,24 +475,51 @@ proc study::main {arguments} {
                     lappend files $argument
                 }
             }
-            if {![dict exists $options -sizes] || ![dict exists $options -typical] || ![llength $files]} {
-                error "usage: loss.tcl choose OUT... -typical TABLE -sizes FILE ?-confirm REPORT?"
+            set usage "usage: loss.tcl choose EVAL... -typical TABLE -sizes FILE -report FILE ?-runs FOLDER?"
+            if {[llength $options] % 2} {
+                error $usage
+            }
+            foreach key [dict keys $options] {
+                if {$key ni {-typical -sizes -report -runs}} {
+                    error $usage
+                }
+            }
+            if {![dict exists $options -sizes] || ![dict exists $options -typical]
+                    || ![dict exists $options -report] || ![llength $files]} {
+                error $usage
             }
             set results [load_results $files]
             set limits [file join $::study::root [dict get $study limits]]
             set typical [gmid::read [dict get $options -typical]]
-            if {[dict exists $options -confirm]} {
-                set report [dict get $options -confirm]
-                set base [file join $::study::root build sizing confirm]
-                file delete -force $base
-                lassign [confirm $results $limits $typical $base] name lines
-                write $report "Written by sizing/loss.tcl (make study), do not edit.\n\n[join $lines \n]\n"
-            } else {
-                set name [choose $results $limits]
+            set designs [shortlist $results $limits [dict get $::row_choice keep]]
+            if {![llength $designs]} {
+                error "no candidate holds row 6 at every corner in the model"
             }
-            set sizes [dict get [candidates $typical] $name]
-            write [dict get $options -sizes] [sizes_text $sizes $name]
-            puts "loss: chose $name, wrote [dict get $options -sizes]"
+            if {![namespace exists ::rows]} {
+                namespace eval :: [list source [file join $::study::root sizing rows.tcl]]
+            }
+            set all [candidates $typical]
+            set row6 [dict create]
+            foreach design $designs {
+                dict set row6 $design 1
+            }
+            set base [file join $::study::root build sizing rows]
+            if {[dict exists $options -runs]} {
+                set base [dict get $options -runs]
+            }
+            lassign [rows::choose [rows::candidates $designs $all $row6] $limits $base] outcome text journal
+            set report [dict get $options -report]
+            write $report "Written by sizing/loss.tcl (choose), do not edit.\n\n$text"
+            write [file join $base journal.tcl] $journal
+            set name [dict get $outcome chosen]
+            if {$name eq ""} {
+                error "[rows::failure $outcome] See $report."
+            }
+            set design [lindex $name 0]
+            set m1 [dict get $::m1_options [lindex $name 1]]
+            set sizes [frontier::apply [dict get $all $design] [dict create m1 $m1]]
+            write [dict get $options -sizes] [sizes_text $sizes $design]
+            puts "loss: chose $name, wrote [dict get $options -sizes] and $report"
         }
         default {
             error "usage: loss.tcl evaluate|choose ..."

@@ -54,16 +54,25 @@ proc loss::width {sizes name} {
     return $w
 }
 
-# Chain widths from the PWM input to Vdr
+# Chain widths from the PWM input to Vdr, which must not invert
 proc loss::chain_widths {chain} {
+    set stages [taper_widths $chain]
+    if {[llength $stages] < 4 || [llength $stages] % 4} {
+        error "chain needs an even number of stages, not [dict get $chain stages]"
+    }
+    return $stages
+}
+
+# Widths of a taper of any number of stages, as wn wp pairs
+proc loss::taper_widths {chain} {
     foreach key {stages fanout first_wn ratio} {
         if {![dict exists $chain $key]} {
             error "chain has no $key"
         }
     }
     set stages [dict get $chain stages]
-    if {$stages < 2 || $stages % 2} {
-        error "chain needs an even number of stages, not $stages"
+    if {![string is integer -strict $stages] || $stages < 1} {
+        error "chain needs a whole number of stages, not $stages"
     }
     set result {}
     for {set i 0} {$i < $stages} {incr i} {
@@ -83,7 +92,7 @@ proc loss::chain_charge {table chain} {
     set vdd [dict get $table vdd]
     set charge 0.0
     set first 1
-    foreach {wn wp} [chain_widths $chain] {
+    foreach {wn wp} [taper_widths $chain] {
         if {!$first} {
             set charge [expr {$charge + $wn * [value $table $n qg_w] + $wp * [value $table $p qg_w]}]
         }
@@ -372,10 +381,9 @@ proc loss::reference_power {table sizes} {
         }
     }
     variable chain_n
-    variable chain_p
     set vdd [dict get $table vdd]
     set n $chain_n
-    set p $chain_p
+    set p {device pfet_01v8 l 0.15}
     set wn [dict get $ref wn]
     set wp [dict get $ref wp]
     set charge [expr {[dict get $fixed cclk] * $vdd

@@ -31,8 +31,27 @@ namespace eval stage {
 # Netlist pieces
 # ------------------------------------------------------------------------
 
-# Junction areas and perimeters follow xschem's sky130 symbols, so the
-# drain capacitance on LX matches what the schematic netlist will carry.
+# Width and junction figures of one finger. The junctions are those of
+# the whole device with shared diffusions, split evenly over the fingers.
+# study::sizes_text copies this body into design/sizes.tcl as the
+# schematics' finger proc, so both views carry the same figures.
+proc stage::finger {width fingers key} {
+    set unit [expr {double($width) / $fingers}]
+    set drains  [expr {($fingers + 1) / 2}]
+    set sources [expr {($fingers + 2) / 2}]
+    switch -- $key {
+        w  {set value $unit}
+        ad {set value [expr {$drains * $unit * 0.29 / $fingers}]}
+        as {set value [expr {$sources * $unit * 0.29 / $fingers}]}
+        pd {set value [expr {2.0 * $drains * ($unit + 0.29) / $fingers}]}
+        ps {set value [expr {2.0 * $sources * ($unit + 0.29) / $fingers}]}
+        default {error "unknown finger figure $key"}
+    }
+    return [format %.4f $value]
+}
+
+# One instance a finger with m fingers, as the schematics draw it. The
+# model's body resistors are not scaled by nf, so nf stays 1.
 proc stage::device {name drain gate source body device l w nf} {
     variable models
     if {![dict exists $models $device]} {
@@ -41,16 +60,13 @@ proc stage::device {name drain gate source body device l w nf} {
     if {$w <= 0 || $l <= 0 || $nf < 1 || $nf != int($nf)} {
         error "bad size for $name: w $w l $l nf $nf"
     }
-    set finger_w [expr {double($w) / $nf}]
-    set drains   [expr {($nf + 1) / 2}]
-    set sources  [expr {($nf + 2) / 2}]
-    set ad [expr {$drains * $finger_w * 0.29}]
-    set as [expr {$sources * $finger_w * 0.29}]
-    set pd [expr {2 * $drains * ($finger_w + 0.29)}]
-    set ps [expr {2 * $sources * ($finger_w + 0.29)}]
-    return [format "x%s %s %s %s %s %s l=%g w=%g nf=%d ad=%.4g as=%.4g pd=%.4g ps=%.4g" \
+    set figures {}
+    foreach key {w ad as pd ps} {
+        lappend figures [finger $w $nf $key]
+    }
+    return [format "x%s %s %s %s %s %s l=%g w=%s nf=1 ad=%s as=%s pd=%s ps=%s m=%d" \
         $name $drain $gate $source $body [dict get $models $device] \
-        $l $w $nf $ad $as $pd $ps]
+        $l {*}$figures [expr {int($nf)}]]
 }
 
 proc stage::fingers {w type} {
@@ -64,15 +80,79 @@ proc stage::chain_widths {chain} {
 }
 
 proc stage::chain {chain input output {prefix c} {supply vdd}} {
+    set stages {}
+    foreach {wn wp} [chain_widths $chain] {
+        lappend stages [list $wn [fingers $wn n] $wp [fingers $wp p]]
+    }
+    return [inverters $stages $input $output $prefix $supply]
+}
+
+# Inverters of nfet_01v8_lvt and pfet_01v8_lvt in series, one {wn nfn wp
+# nfp} a stage, with nodes named by the prefix and the stage number
+proc stage::inverters {stages input output prefix supply} {
     set lines {}
     set node $input
     set index 0
-    foreach {wn wp} [chain_widths $chain] {
+    foreach stage $stages {
+        lassign $stage wn nfn wp nfp
         incr index
-        set next [expr {$index == [dict get $chain stages] ? $output : "$prefix$index"}]
-        lappend lines [device ${prefix}n$index $next $node vss vss nfet_01v8_lvt 0.15 $wn [fingers $wn n]]
-        lappend lines [device ${prefix}p$index $next $node $supply $supply pfet_01v8_lvt 0.35 $wp [fingers $wp p]]
+        set next [expr {$index == [llength $stages] ? $output : "$prefix$index"}]
+        lappend lines [device ${prefix}n$index $next $node vss vss nfet_01v8_lvt 0.15 $wn $nfn]
+        lappend lines [device ${prefix}p$index $next $node $supply $supply pfet_01v8_lvt 0.35 $wp $nfp]
         set node $next
+    }
+    return [join $lines \n]
+}
+
+# Reference clock buffer as in schem/ref_clock.sch: the taper chain of
+# the ref entry, an output inverter with a pfet_01v8 pull-up, and its own
+# Cclk. The chain's nodes are r1, r2 and so on, the output rout.
+proc stage::reference {sizes input supply} {
+    set ref [dict get $sizes ref]
+    foreach key {wn wp nfn nfp chain} {
+        if {![dict exists $ref $key]} {
+            error "ref has no $key"
+        }
+    }
+    set chain [dict get $ref chain]
+    foreach key {stages wn wp nfn nfp} {
+        if {![dict exists $chain $key]} {
+            error "ref chain has no $key"
+        }
+    }
+    set count [dict get $chain stages]
+    set stages {}
+    foreach wn [dict get $chain wn] nfn [dict get $chain nfn] wp [dict get $chain wp] nfp [dict get $chain nfp] {
+        if {$wn eq "" || $nfn eq "" || $wp eq "" || $nfp eq ""} {
+            error "ref chain lists are not all $count long"
+        }
+        lappend stages [list $wn $nfn $wp $nfp]
+    }
+    if {[llength $stages] != $count || $count % 2 == 0} {
+        error "ref chain needs an odd number of stages matching its lists, not $count"
+    }
+    set lines [list [inverters $stages $input rin r $supply]]
+    lappend lines [device rn rout rin vss vss nfet_01v8_lvt 0.15 [dict get $ref wn] [dict get $ref nfn]]
+    lappend lines [device rp rout rin $supply $supply pfet_01v8 0.15 [dict get $ref wp] [dict get $ref nfp]]
+    lappend lines [clock_load $sizes rcclk rout $supply]
+    return [join $lines \n]
+}
+
+# Cclk of MOS gates on a node, the n half to VSS and the p half to a
+# rail. The halves are cclkn and cclkp in design/sizes.tcl and cclk n and
+# p in the study's candidates.
+proc stage::clock_load {sizes prefix node supply} {
+    set lines {}
+    foreach suffix {n p} rail [list vss $supply] {
+        if {[dict exists $sizes cclk$suffix]} {
+            set size [dict get $sizes cclk$suffix]
+        } elseif {[dict exists $sizes cclk $suffix]} {
+            set size [dict get $sizes cclk $suffix]
+        } else {
+            error "sizes have no cclk$suffix"
+        }
+        lappend lines [device $prefix$suffix $rail $node $rail $rail [dict get $size device] \
+            [dict get $size l] [dict get $size w] [dict get $size nf]]
     }
     return [join $lines \n]
 }
@@ -86,6 +166,11 @@ proc stage::core {sizes} {
         m2  {vn   vdr vss  vss}
         mp  {lx   vp  vin  vin}
         mn  {lx   vn  pgnd vss}
+    }
+
+    # Optional second pull-up beside M1
+    if {[dict exists $sizes m1b]} {
+        lappend terminals m1b {vn lx vp vdd}
     }
     set lines {}
     foreach {name nets} $terminals {
@@ -102,6 +187,57 @@ proc stage::core {sizes} {
 # ------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------
+
+# Corner of the resistors and capacitors, {res cap}. A corner that gives
+# neither is nominal.
+proc stage::rescap {corner} {
+    set name [dict get $corner name]
+    set result {}
+    foreach key {res cap} {
+        set value [expr {[dict exists $corner $key] ? [dict get $corner $key] : "nom"}]
+        if {$value ni {nom high low}} {
+            error "corner $name: $key '$value' is none of nom, high and low"
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+# Model lines as signoff writes them: the kit's combined continuous models
+proc stage::models {corner} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    if {![file isdirectory $combined]} {
+        error "no combined models of sky130A under $::env(PDK_ROOT)"
+    }
+    set process [dict get $corner process]
+    lassign [rescap $corner] res cap
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $name=0"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $name=1"
+    }
+    set files [list parameters_fet_$process.spice parameters_res_$res.spice parameters_cap_$cap.spice]
+    foreach group {global fet bjt diodes resistors capacitors} {
+        lappend files models_$group.spice
+    }
+    set files [lmap file $files {file join continuous $file}]
+    lappend files [file join corners $process.spice] [file join corners $process specialized_cells.spice]
+    set pair [format res_%s__cap_%s [string map {nom typical} $res] [string map {nom typical} $cap]]
+    lappend files [file join rescap $pair.spice] [file join rescap ${pair}__lin.spice]
+    foreach file $files {
+        set path [file join $combined $file]
+        if {![file exists $path]} {
+            error "no model file $file under $combined"
+        }
+        lappend lines ".include $path"
+    }
+    return $lines
+}
 
 # Case keys: corner (name process vdd temp), sizes, iload, vout, ctrl,
 # and optionally drive (chain or ideal), hold_vn (0 or 1), periods.
@@ -125,13 +261,6 @@ proc stage::deck {case} {
             error "corner has no $key"
         }
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
-    if {![file exists $library]} {
-        error "no ngspice library of sky130A under $::env(PDK_ROOT)"
-    }
     set sizes   [dict get $case sizes]
     set drive   [expr {[dict exists $case drive] ? [dict get $case drive] : "chain"}]
     set hold    [expr {[dict exists $case hold_vn] ? [dict get $case hold_vn] : 0}]
@@ -144,7 +273,7 @@ proc stage::deck {case} {
     set tstart  [expr {$tstop - ($count + 8) * $period}]
 
     set text [list "* stage deck, [dict get $corner name], iload [dict get $case iload]"]
-    lappend text [format {.lib "%s" %s} $library [dict get $corner process]]
+    lappend text {*}[models $corner]
     lappend text [format {.include "%s"} [file join $root models filter_inductor.spice]]
     lappend text ".temp [dict get $corner temp]"
     lappend text [format ".param vdd=%g per=%g iload=%g gain=%g" \
@@ -182,30 +311,18 @@ proc stage::deck {case} {
 
     # Reference clock buffer on its own supply, from a 50 % clock
     if {[dict exists $sizes ref]} {
-        set ref [dict get $sizes ref]
         lappend text "vvref vref 0 {vdd}"
         lappend text "vclk clk vss pulse(0 {vdd} 0 50p 50p {per/2-50p} {per})"
-        lappend text [chain [dict get $ref chain] clk rin r vref]
-        set wn [dict get $ref wn]
-        set wp [dict get $ref wp]
-        lappend text [device rn rout rin vss vss nfet_01v8_lvt 0.15 $wn [fingers $wn n]]
-        lappend text [device rp rout rin vref vref pfet_01v8_lvt 0.35 $wp [fingers $wp p]]
-        foreach half {cclkn cclkp} rail {vss vref} {
-            if {![dict exists $sizes $half]} {
-                error "sizes have no $half"
-            }
-            set size [dict get $sizes $half]
-            lappend text [device r$half $rail rout $rail $rail [dict get $size device] \
-                [dict get $size l] [dict get $size w] [dict get $size nf]]
-        }
+        lappend text [reference $sizes clk vref]
     }
     if {$hold} {
         lappend text "rhold vn vss 1"
     }
     lappend text ""
 
-    # Load side: an ideal clock capacitance and the held rail
-    lappend text "cclk lx vss 5p"
+    # Load side: the clock load on LX, as the bench's cclk_array, and the
+    # held rail
+    lappend text [clock_load $sizes cclk lx vdd]
     lappend text "xl lx lxl vss filter_inductor"
     lappend text "vsense lxl vout 0"
     lappend text "vvout vout 0 [dict get $case vout]"
@@ -220,12 +337,14 @@ proc stage::deck {case} {
     lappend text "let ipgnd = i(vpgnd)" "let ctrl = v(ctrl)" "let il = i(vsense)"
     set columns {lx vn vp vout pwm iin ivdd ipgnd ctrl il}
     if {[dict exists $sizes ref]} {
-        lappend text "let iref = -i(vvref)"
-        lappend columns iref
-        set low  [expr {0.1 * [dict get $corner vdd]}]
-        set high [expr {0.9 * [dict get $corner vdd]}]
-        lappend text "meas tran ref_rise trig v(rout) val=$low rise=last targ v(rout) val=$high rise=last"
-        lappend text "meas tran ref_fall trig v(rout) val=$high fall=last targ v(rout) val=$low fall=last"
+        lappend text "let iref = -i(vvref)" "let rout = v(rout)"
+        lappend columns iref rout
+        set count [dict get $sizes ref chain stages]
+        for {set index 1} {$index <= $count} {incr index} {
+            set node [expr {$index == $count ? "rin" : "r$index"}]
+            lappend text "let rstage$index = v($node)"
+            lappend columns rstage$index
+        }
     }
     lappend text "set wr_singlescale" "set wr_vecnames"
     lappend text "wrdata wave.txt $columns"
@@ -343,8 +462,8 @@ proc stage::figures {folder case} {
     variable root
     variable period
     variable count
-    if {![namespace exists ::measure]} {
-        source [file join $root benches lib measure.tcl]
+    if {![namespace exists ::edges]} {
+        namespace eval :: [list source [file join $root benches lib edges.tcl]]
     }
     set data [measure::read [file join $folder wave.txt]]
     set vin  [dict get $case corner vdd]
@@ -367,15 +486,15 @@ proc stage::figures {folder case} {
         dict set result pin2_mw [measure::pin2_mw $data $period $count $vin]
         dict set result eff_effective_pct [expr {100 * [dict get $result pout_mw]
             / ([dict get $result pin1_mw] - [dict get $result pin2_mw])}]
-        set channel [open [file join $folder run.log]]
-        set log [read $channel]
-        close $channel
-        foreach name {ref_rise ref_fall} {
-            if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value]} {
-                error "$folder: no $name in the log"
-            }
-            dict set result ${name}_ps [expr {1e12 * $value}]
-        }
+        dict set result lx_rise_ps  [measure::lx_rise_ps $data $period $count $vin]
+        dict set result lx_fall_ps  [measure::lx_fall_ps $data $period $count $vin]
+        dict set result ref_rise_ps [measure::ref_rise_ps $data $period $count $vin]
+        dict set result ref_fall_ps [measure::ref_fall_ps $data $period $count $vin]
+        dict set result ref_fall_ratio [expr {[dict get $result ref_fall_ps] / [dict get $result lx_fall_ps]}]
+        dict set result ref_swing [edges::swing $data \
+            [lsearch -all -inline -glob [dict keys $data] rstage*] $period $count $vin]
     }
     return $result
 }
+
+

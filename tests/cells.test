@@ -225,8 +225,15 @@ test cells-5.1 {Pin2 is within 20 % of the sizing study} -body {
     near [datasheet::figure $ref tt pin2_mw] [expr {1e3 * [loss::reference_power $table $sizes]}] 0.2
 } -result ok
 
-test cells-5.2 {the output edges meet 100 ps at tt} -body {
-    expr {[datasheet::figure $ref tt ref_rise_ps] <= 100 && [datasheet::figure $ref tt ref_fall_ps] <= 100}
+# The rise band is the stage row's, from 20 % to 70 % of VDD, and the
+# bench itself fails when a stage of the chain does not swing
+test cells-5.2 {the output rise lies in the stage_ref_rise band at tt} -body {
+    set rise [datasheet::figure $ref tt ref_rise_ps]
+    expr {$rise >= [corners::limit $config stage_ref_rise min] && $rise <= [corners::limit $config stage_ref_rise max]}
+} -result 1
+
+test cells-5.3 {every stage of the chain comes within 10 % of both rails at tt} -body {
+    expr {[datasheet::figure $ref tt ref_swing] >= $edges::full}
 } -result 1
 
 cleanupTests

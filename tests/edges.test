@@ -429,29 +429,62 @@ test edges-chain-10 {a run without vp fails} -body {
 # Reference clock buffer
 # ------------------------------------------------------------------------
 
-# Six 1 ns periods. out rises over 250 ps and falls over 100 ps in the
-# first four, and has the given edges in the last two. iref holds 10 mA
-# through the first period and then makes a 4 mA triangle 300 ps wide in
-# each, a mean of 0.6 mA or 0.72 mW from 1.2 V.
-proc ref_wave {name rise fall} {
-    set slow {0 0 100 0 350 1.2 600 1.2 700 0 1000 0}
-    set fast [list 0 0 100 0 [expr {100 + $rise}] 1.2 600 1.2 [expr {600 + $fall}] 0 1000 0]
+# Six 1 ns periods. out rises from 0 V at 100 ps and falls from 1.2 V at
+# 600 ps, linear over the given spans, so 20 % to 70 % takes half of
+# each. Three chain stages swing between the rails, the second reaching
+# the given share of VDD. iref holds 10 mA through the first period and
+# then makes a 4 mA triangle 300 ps wide in each, a mean of 0.6 mA or
+# 0.72 mW from 1.2 V.
+proc ref_wave {name rise fall {reach 1.0} {stages {xref.s1 xref.s2 xref.s3}}} {
+    set out [list 0 0 100 0 [expr {100 + $rise}] 1.2 600 1.2 [expr {600 + $fall}] 0 1000 0]
+    set full {0 1.2 50 1.2 70 0 550 0 570 1.2 1000 1.2}
+    set top [expr {$reach * 1.2}]
+    set short [list 0 0 70 0 90 $top 570 $top 590 0 1000 0]
     set triangle {0 0 100 0.004 300 0 1000 0}
-    sampled $name 6000 [list \
-        out  [periods [concat [lrepeat 4 $slow] [lrepeat 2 $fast]]] \
+    set signals [list out [periods [lrepeat 6 $out]] \
         iref [periods [concat {{0 0 100 0.01 900 0.01 1000 0}} [lrepeat 5 $triangle]]]]
+    foreach stage $stages shape [list $full $short $full] {
+        if {$stage ne ""} {
+            lappend signals $stage [periods [lrepeat 6 $shape]]
+        }
+    }
+    sampled $name 6000 $signals
 }
 set ref [ref_wave ref 125 75]
 
-test edges-ref-1 {edges of the last two periods, the slower of both orders, and Pin2} -body {
+test edges-ref-1 {20-70 % edges, least swing and Pin2, in both orders of the edges} -body {
     lmap data [list $ref [ref_wave ref_slow_fall 75 125]] {
         rounded [edges::ref $data {-vdd 1.2 -period 1e-9 -count 5}] %.4f
     }
-} -result {{ref_rise_ps 100.0000 ref_fall_ps 60.0000 ref_edge_ps 100.0000 pin2_mw 0.7200} {ref_rise_ps 60.0000 ref_fall_ps 100.0000 ref_edge_ps 100.0000 pin2_mw 0.7200}}
+} -result {{ref_rise_ps 62.5000 ref_fall_ps 37.5000 ref_swing 1.0000 pin2_mw 0.7200} {ref_rise_ps 37.5000 ref_fall_ps 62.5000 ref_swing 1.0000 pin2_mw 0.7200}}
 
 test edges-ref-2 {more periods than the run holds fails} -body {
     edges::ref $ref {-vdd 1.2 -period 1e-9 -count 7}
 } -returnCodes error -result {the run covers 6.000 periods of 1e-09 s, fewer than the 7 measured}
+
+test edges-ref-3 {a stage reaching 89.9 % of VDD fails and 90.1 % passes} -body {
+    list [failure {edges::ref [ref_wave reach_0.899 125 75 0.899] {-vdd 1.2 -period 1e-9 -count 5}}] \
+        [dict get [rounded [edges::ref [ref_wave reach_0.901 125 75 0.901] \
+            {-vdd 1.2 -period 1e-9 -count 5}] %.4f] ref_swing]
+} -result {{a stage of the chain reaches only 89.9 % of the way to a rail, not 90 %} 0.9010}
+
+test edges-ref-4 {the least swing is the worst stage wherever it sits} -body {
+    set first [ref_wave first_short 125 75 0.95 {xref.s2 xref.s1 xref.s3}]
+    set last [ref_wave last_short 125 75 0.95 {xref.s1 xref.s3 xref.s2}]
+    lmap data [list $first $last] {
+        format %.4f [edges::swing $data {xref.s1 xref.s2 xref.s3} 1e-9 5 1.2]
+    }
+} -result {0.9500 0.9500}
+
+test edges-ref-5 {a run without the chain's stages fails} -body {
+    edges::ref [ref_wave no_stages 125 75 1.0 {{} {} {}}] {-vdd 1.2 -period 1e-9 -count 5}
+} -returnCodes error -result {the run holds no stage of the reference chain}
+
+test edges-ref-6 {an output that misses 70 % fails} -body {
+    set data [sampled stuck 6000 [list out [periods [lrepeat 6 {0 0 100 0 200 0.83 600 0.83 700 0 1000 0}]] \
+        iref {0 0.001 6000 0.001} xref.s1 [periods [lrepeat 6 {0 1.2 50 1.2 70 0 550 0 570 1.2 1000 1.2}]]]]
+    edges::ref $data {-vdd 1.2 -period 1e-9 -count 5}
+} -returnCodes error -result {out has no rise through 0.84 V between 1e-09 s and 2e-09 s}
 
 # ------------------------------------------------------------------------
 # Command line
@@ -501,9 +534,9 @@ test edges-cli-2 {SIGNOFF_DIR and SIGNOFF_VDD stand in for the folder and -vdd} 
 
 test edges-cli-3 {a ref run prints its figures} -body {
     cli ref [file join $work ref.txt] -vdd 1.2 -period 1e-9
-} -result {0 {ref_rise_ps = 100
-ref_fall_ps = 60
-ref_edge_ps = 100
+} -result {0 {ref_rise_ps = 62.5
+ref_fall_ps = 37.5
+ref_swing = 1
 pin2_mw = 0.72}}
 
 test edges-cli-4 {a missing file fails} -body {

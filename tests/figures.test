@@ -200,6 +200,11 @@ proc gate_p {off on} {
 # 80 ps) and off for 520 ps. LX falls at 10 V/ns from 300 ps, reaches 0 V
 # at 420 ps and its least value of -150 mV at 435 ps. Vn rises at 10 V/ns
 # from 400 ps, so it crosses 0.45 V at 445 ps, where LX reads -100 mV.
+# LX takes 60 ps to fall from 70 % to 20 % of VIN and 28.8 ps to rise
+# (20.8 V/ns from 760 ps). The reference output ramps up over 120 ps from
+# 100 ps and down over 200 ps from 600 ps, a 60 ps rise and a 100 ps fall.
+# The replica's current is a 50 mA trapezoid of 5 pC on the rise and a
+# negative lobe on the fall, so the floor is 5 pC times 1.2 V times 1 GHz.
 set defaults [dict create \
     lx    [list {{0 1.2} {300 1.2} {435 -0.15} {455 -0.05} {760 -0.05} {820 1.2} {1000 1.2}}] \
     vn    [list {{0 0} {400 0} {520 1.2} {700 1.2} {720 0} {1000 0}}] \
@@ -209,10 +214,13 @@ set defaults [dict create \
     iin   0 \
     ipgnd 0 \
     pin1  0.02 \
-    pin2  0.005]
+    pin2  0.005 \
+    ref    [list {{0 0} {100 0} {220 1.2} {600 1.2} {800 0} {1000 0}}] \
+    ifloor [list {{0 0} {100 0} {110 0.05} {200 0.05} {210 0} {600 0} {610 -0.03} {790 -0.03} {800 0} {1000 0}}]]
 
 set lx_default [lindex [dict get $defaults lx] 0]
 set vn_default [lindex [dict get $defaults vn] 0]
+set ref_default [lindex [dict get $defaults ref] 0]
 
 set scalars [dict create period 1e-9 vin_level 1.2 vdd_level 1.2 load_current 0.02]
 
@@ -277,7 +285,7 @@ proc printed {name vector} {
 # ------------------------------------------------------------------------
 
 # Figures of the default waveforms. Pout is 0.6 V times 20 mA, so the
-# efficiencies are 12 / 20 and 12 / (20 - 5).
+# efficiencies are 12 / 20, 12 / (20 - 5) and 12 / (20 - 6).
 set expected [dict create \
     vout_v             0.6    \
     drift_mv           0      \
@@ -294,7 +302,14 @@ set expected [dict create \
     pin2_mw            5      \
     pout_mw            12     \
     eff_raw_pct        60     \
-    eff_effective_pct  80]
+    eff_effective_pct  80     \
+    lx_rise_ps         28.8   \
+    lx_fall_ps         60     \
+    ref_rise_ps        60     \
+    ref_fall_ps        100    \
+    ref_fall_ratio     1.666667 \
+    pin2_floor_mw      6      \
+    eff_floor_pct      85.714286]
 
 # Sampling at 1 ps moves each edge of a 0/1 vector by up to half a step
 set tolerance [dict create \
@@ -313,7 +328,14 @@ set tolerance [dict create \
     pin2_mw            0.001  \
     pout_mw            0.001  \
     eff_raw_pct        0.01   \
-    eff_effective_pct  0.01]
+    eff_effective_pct  0.01   \
+    lx_rise_ps         0.1    \
+    lx_fall_ps         0.1    \
+    ref_rise_ps        0.1    \
+    ref_fall_ps        0.1    \
+    ref_fall_ratio     0.001  \
+    pin2_floor_mw      0.001  \
+    eff_floor_pct      0.01]
 
 # ok, or the figures that miss their expected values
 proc compare {values wanted} {
@@ -421,9 +443,11 @@ test figures-2.1 {a 40 % pulse with Vp 100 ps late on its fall and 180 ps on its
 
 # The PWM pulse is the default 40 % one. Mp turns on 180 ps after the PWM
 # rise and off 100 ps after its fall, so the on-time is 80 ps shorter
-# than the 400 ps pulse and the off-time is 680 ps.
+# than the 400 ps pulse and the off-time is 680 ps. LX rises 80 ps later
+# with Vp, because a rise that ends before Mp turns on voids the run.
 test figures-2.2 {Vp delayed more on its fall than on its rise gives a negative stretch} -body {
-    compare [run shrunk [list vp [list [gate_p 160 840]]]] \
+    compare [run shrunk [list vp [list [gate_p 160 840]] \
+        lx [list {{0 1.2} {300 1.2} {435 -0.15} {455 -0.05} {840 -0.05} {900 1.2} {1000 1.2}}]]] \
         {duty_pct 40 stretch_ps -80 mp_off_ps 680}
 } -result ok
 
@@ -644,10 +668,12 @@ test figures-5.6 {a Vn that peaks at 0.46 V in that period crosses} -body {
 
 # At a vin_level of 1.14 V Vp crosses its mid level of 0.57 V 1.25 ps
 # sooner on the rise and later on the fall, so Mp is off for 522.5 ps and
-# on for 477.5 ps.
+# on for 477.5 ps. LX's levels drop to 0.228 V and 0.798 V, so its fall
+# reads 57 ps and its rise 27.36 ps.
 test figures-5.7 {a Vn that never crosses counts every period as VIN} -body {
     compare [run missed_all [list vn [list [peaked_vn 0.44]]] {vin_level 1.14}] \
-        [every vclk_at_mn_on_mv 1140 mn_missed_periods 5 mp_off_ps 522.5 stretch_ps 77.5]
+        [every vclk_at_mn_on_mv 1140 mn_missed_periods 5 mp_off_ps 522.5 stretch_ps 77.5 \
+            lx_fall_ps 57 lx_rise_ps 27.36 ref_fall_ratio 1.754386]
 } -result ok
 
 # ------------------------------------------------------------------------
@@ -743,5 +769,197 @@ test figures-8.6 {a run without the first two measured periods voids the run} -b
 test figures-8.7 {a run without half of the first measured period voids the run} -body {
     run half_start {} {} "tran 1p ${periods}n 2.5n"
 } -returnCodes error -match glob -result {run voided by line *}
+
+test figures-8.8 {a reference output probe left unset voids the run} -body {
+    run no_ref {} {probe_ref {}}
+} -returnCodes error -match glob -result {run voided by line *}
+
+test figures-8.9 {a replica current probe left unset voids the run} -body {
+    run no_ifloor {} {probe_ifloor {}}
+} -returnCodes error -match glob -result {run voided by line *}
+
+# ------------------------------------------------------------------------
+# Edges of LX and of the reference output
+# ------------------------------------------------------------------------
+
+# Whether the log of a case holds a line that starts with a text
+proc logged {name text} {
+    set channel [open [file join $::work $name run.log]]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line $lines {
+        if {[string first $text $line] == 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# LX sags to 1.01 V (16 % below VIN) during the on-time, falls from
+# 282 ps at 10 V/ns and undershoots to -300 mV. Against VIN its 70 % and
+# 20 % levels are passed at 299 ps and 359 ps. Against its own extremes
+# of 1.2 V and -0.3 V the same fall would read 75 ps.
+test figures-9.1 {LX edges with a sag and an undershoot} -body {
+    compare [run sag_undershoot [list lx [list {{0 1.01} {282 1.01} {413 -0.3} {440 -0.05} \
+        {760 -0.05} {820 1.2} {900 1.01} {1000 1.01}}]]] {lx_fall_ps 60 lx_rise_ps 28.8}
+} -result ok
+
+# LX passes 70 % on its fall at 236 ps and 20 % on its rise at 758.9 ps,
+# both before Vp crosses VIN/2 (240 ps and 760 ps). Each edge ends after
+# that crossing and is timed whole.
+test figures-9.2 {LX edges that start before the Vp crossing} -body {
+    compare [run lx_early [list lx [list {{0 1.2} {200 1.2} {335 -0.15} {355 -0.05} \
+        {745 -0.05} {805 1.2} {1000 1.2}}]]] {lx_fall_ps 60 lx_rise_ps 28.8}
+} -result ok
+
+# LX at half speed (a 120 ps fall and 57.6 ps rise) in one measured period
+# and at a third of it (180 ps and 86.4 ps) in periods 1 and 7, outside
+# the measured ones. The means are (4 * 60 + 120) / 5 and
+# (4 * 28.8 + 57.6) / 5.
+set lx_slow   {{0 1.2} {300 1.2} {570 -0.15} {600 -0.05} {760 -0.05} {880 1.2} {1000 1.2}}
+set lx_slower {{0 1.2} {300 1.2} {705 -0.15} {730 -0.05} {760 -0.05} {940 1.2} {1000 1.2}}
+
+test figures-9.3 {slow LX edges in the first measured period} -body {
+    compare [run lx_slow_first [list lx [list $lx_default \
+        1 $lx_slower $first_measured $lx_slow 7 $lx_slower]]] {lx_fall_ps 72 lx_rise_ps 34.56}
+} -result ok
+
+test figures-9.4 {slow LX edges in the last measured period} -body {
+    compare [run lx_slow_last [list lx [list $lx_default \
+        1 $lx_slower $last_measured $lx_slow 7 $lx_slower]]] {lx_fall_ps 72 lx_rise_ps 34.56}
+} -result ok
+
+# The reference output with a 120 ps rise and a 200 ps fall in one
+# measured period, and a 180 ps rise and a 250 ps fall in periods 1 and 7.
+# Against LX's 60 ps fall the mean fall of 120 ps is a ratio of 2.
+set ref_slow   {{0 0} {100 0} {340 1.2} {600 1.2} {1000 0}}
+set ref_slower {{0 0} {100 0} {460 1.2} {500 1.2} {1000 0}}
+
+test figures-9.5 {slow reference edges in the first measured period} -body {
+    compare [run ref_slow_first [list ref [list $ref_default \
+        1 $ref_slower $first_measured $ref_slow 7 $ref_slower]]] \
+        {ref_rise_ps 72 ref_fall_ps 120 ref_fall_ratio 2}
+} -result ok
+
+test figures-9.6 {slow reference edges in the last measured period} -body {
+    compare [run ref_slow_last [list ref [list $ref_default \
+        1 $ref_slower $last_measured $ref_slow 7 $ref_slower]]] \
+        {ref_rise_ps 72 ref_fall_ps 120 ref_fall_ratio 2}
+} -result ok
+
+# A reference fall of 126 ps from 600 ps is 63 ps from 70 % to 20 %.
+test figures-9.7 {the fall ratio of a 63 ps reference fall to a 60 ps LX fall} -body {
+    compare [run ratio [list ref [list {{0 0} {100 0} {220 1.2} {600 1.2} {726 0} {1000 0}}]]] \
+        {ref_fall_ps 63 ref_fall_ratio 1.05}
+} -result ok
+
+# The reference output peaks at a level in period 4 on the default ramps.
+# At 0.85 V it passes 0.84 V, so its rise there reads 84.71 ps and its fall
+# 141.18 ps, means of 64.94 ps and 108.24 ps.
+proc peaked_ref {level} {
+    list {0 0} {100 0} [list 220 $level] [list 600 $level] {800 0} {1000 0}
+}
+
+test figures-9.8 {a reference output that peaks at 0.83 V in one period voids the run} -body {
+    set status [catch {run ref_low_peak [list ref [list $ref_default 4 [peaked_ref 0.83]]]} message]
+    list $status [string match {run voided by line *} $message] \
+        [logged ref_low_peak "Error: the reference output misses an edge crossing in 1 "] \
+        [printed ref_low_peak ref_rise_ps] [printed ref_low_peak ref_fall_ratio]
+} -result {1 1 1 0 0}
+
+test figures-9.9 {a reference output that peaks at 0.85 V in that period is timed} -body {
+    compare [run ref_high_peak [list ref [list $ref_default 4 [peaked_ref 0.85]]]] \
+        {ref_rise_ps 64.941 ref_fall_ps 108.235}
+} -result ok
+
+# The reference output falls only to a level in period 4 and rises from
+# it in period 5. At 0.23 V the fall there reads 111.34 ps and the next
+# rise 74.23 ps, means of 102.27 ps and 62.85 ps.
+proc bottomed_ref {level} {
+    list $::ref_default \
+        4 [list {0 0} {100 0} {220 1.2} {600 1.2} [list 780 $level] [list 1000 $level]] \
+        5 [list [list 0 $level] [list 100 $level] {220 1.2} {600 1.2} {800 0} {1000 0}]
+}
+
+test figures-9.10 {a reference output that bottoms at 0.25 V in one period voids the run} -body {
+    set status [catch {run ref_high_bottom [list ref [bottomed_ref 0.25]]} message]
+    list $status [string match {run voided by line *} $message] \
+        [logged ref_high_bottom "Error: the reference output misses an edge crossing"] \
+        [printed ref_high_bottom ref_fall_ps]
+} -result {1 1 1 0}
+
+test figures-9.11 {a reference output that bottoms at 0.23 V in that period is timed} -body {
+    compare [run ref_low_bottom [list ref [bottomed_ref 0.23]]] \
+        {ref_fall_ps 102.268 ref_rise_ps 62.845}
+} -result ok
+
+test figures-9.12 {a reference output held at 0 V voids the run} -body {
+    set status [catch {run ref_flat [list ref 0]} message]
+    list $status [logged ref_flat "Error: the reference output misses an edge crossing in 5 "]
+} -result {1 1}
+
+# LX falls at 10 V/ns to a level in period 4, stays there until Mp turns
+# on and rises to VIN by 820 ps. At 0.23 V the fall is whole and the rise
+# from 0.23 V reads 37.11 ps, a mean of 30.46 ps.
+proc floored_lx {level} {
+    list {0 1.2} {300 1.2} [list [expr {300 + round((1.2 - $level) * 100)}] $level] \
+        [list 760 $level] {820 1.2} {1000 1.2}
+}
+
+test figures-9.13 {an LX that falls only to 0.25 V in one period voids the run} -body {
+    set status [catch {run lx_high_floor [list lx [list $lx_default 4 [floored_lx 0.25]]]} message]
+    list $status [string match {run voided by line *} $message] \
+        [logged lx_high_floor "Error: LX misses an edge crossing in 1 "] \
+        [printed lx_high_floor lx_fall_ps] [printed lx_high_floor ref_fall_ratio] \
+        [printed lx_high_floor ref_fall_ps]
+} -result {1 1 1 0 0 1}
+
+test figures-9.14 {an LX that falls to 0.23 V in that period is timed} -body {
+    compare [run lx_low_floor [list lx [list $lx_default 4 [floored_lx 0.23]]]] \
+        {lx_fall_ps 60 lx_rise_ps 30.463}
+} -result ok
+
+test figures-9.15 {an LX held at VIN voids the run} -body {
+    set status [catch {run lx_flat [list lx 1.2]} message]
+    list $status [logged lx_flat "Error: LX misses an edge crossing in 5 "]
+} -result {1 1}
+
+# ------------------------------------------------------------------------
+# Clock load floor
+# ------------------------------------------------------------------------
+
+# A triangle of 80 mA over 100 ps (4 pC) on the rise with a negative lobe
+# on the fall, 8 pC in period 4 and 20 pC in periods 1 and 7. The mean
+# over the measured periods is 4.8 pC, 5.76 mW at 1.2 V and 1 GHz, so the
+# floor efficiency is 12 / (20 - 5.76).
+proc charge_pulse {peak} {
+    list {0 0} {100 0} [list 150 $peak] {200 0} {600 0} {610 -0.03} {790 -0.03} {800 0} {1000 0}
+}
+
+test figures-10.1 {the floor from known current pulses} -body {
+    compare [run floor_pulses [list ifloor [list [charge_pulse 0.08] \
+        1 [charge_pulse 0.4] 4 [charge_pulse 0.16] 7 [charge_pulse 0.4]]]] \
+        {pin2_floor_mw 5.76 eff_floor_pct 84.269663}
+} -result ok
+
+# The same charge at a vdd_level of 1.0 V gives 4.8 mW. The reference
+# ramps swing to 1.0 V, so its levels and edges stay where they were.
+test figures-10.2 {the floor scales with vdd_level} -body {
+    compare [run floor_vdd [list ifloor [list [charge_pulse 0.08] \
+        1 [charge_pulse 0.4] 4 [charge_pulse 0.16] 7 [charge_pulse 0.4]] \
+        ref [list {{0 0} {100 0} {220 1.0} {600 1.0} {800 0} {1000 0}}]] {vdd_level 1.0}] \
+        {pin2_floor_mw 4.8 eff_floor_pct 78.947368 ref_rise_ps 60 ref_fall_ps 100}
+} -result ok
+
+# Pin1 of 6.1 mW against the default floor of 6 mW reads 12000 %, and
+# Pin1 of 5.9 mW leaves no positive denominator.
+test figures-10.3 {Pin1 just above the floor gives a floor efficiency} -body {
+    compare [run floor_above [list pin1 0.0061 pin2 0.001]] {eff_floor_pct 12000}
+} -result ok
+
+test figures-10.4 {Pin1 just below the floor voids the run and prints no floor efficiency} -body {
+    set status [catch {run floor_below [list pin1 0.0059 pin2 0.001]} message]
+    list $status $message [printed floor_below eff_floor_pct] [printed floor_below eff_effective_pct]
+} -match glob -result {1 {run voided by line *: Error: Pin1 - Pin2 floor is not positive*} 0 1}
 
 cleanupTests

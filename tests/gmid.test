@@ -457,7 +457,7 @@ test gmid-9.4 {gate charge stops at VDD between two sweep points} -body {
 
 test gmid-7.1 {the corners of the specification table} -body {
     corners::load [file join $root signoff buck.limits.toml]
-} -result {tt {process tt vdd 1.20 temp 27} ss_cold {process ss vdd 1.14 temp -40} ss_hot {process ss vdd 1.14 temp 125} ff_cold {process ff vdd 1.26 temp -40} ff_hot {process ff vdd 1.26 temp 125}}
+} -result {tt {process tt vdd 1.20 temp 27} ss_cold {process ss vdd 1.14 temp -40 res high cap high} ss_hot {process ss vdd 1.14 temp 125 res high cap high} ff_cold {process ff vdd 1.26 temp -40 res low cap low} ff_hot {process ff vdd 1.26 temp 125 res low cap low}}
 
 test gmid-7.2 {corner names on the command line} -body {
     exec [info nameofexecutable] [file join $root sizing corners.tcl] names \

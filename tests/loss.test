@@ -193,23 +193,38 @@ test loss-4.2 {an efficiency just below the limit fails row 2} -body {
         [lindex [study::score [dict create tt [dict create a [result 200 300 0 {50.1 60}]]] a $limits] 0]
 } -result {0 1}
 
-test loss-4.3 {the candidate with more turn-ons is chosen, both orders} -body {
+test loss-4.3 {equal raw efficiency goes to the candidate with more turn-ons, both orders} -body {
     set a [result 200 300 0 {60 60}]
     set b [result 200 300 1 {90 90}]
-    list [study::choose [dict create tt [dict create a $a b $b]] $limits] \
-        [study::choose [dict create tt [dict create b $b a $a]] $limits]
-} -result {a a}
+    list [study::shortlist [dict create tt [dict create a $a b $b]] $limits 2] \
+        [study::shortlist [dict create tt [dict create b $b a $a]] $limits 2]
+} -result {{a b} {a b}}
 
-test loss-4.4 {equal turn-ons go to the better worst raw efficiency, both orders} -body {
+test loss-4.4 {the better worst raw efficiency is listed first, whatever the turn-ons, both orders} -body {
     set a [result 200 300 0 {60 70} 38]
-    set b [result 200 300 0 {65 66} 41]
-    list [study::choose [dict create tt [dict create a $a b $b]] $limits] \
-        [study::choose [dict create tt [dict create b $b a $a]] $limits]
+    set b [result 200 300 1 {65 66} 41]
+    list [study::shortlist [dict create tt [dict create a $a b $b]] $limits 1] \
+        [study::shortlist [dict create tt [dict create b $b a $a]] $limits 1]
 } -result {b b}
 
-test loss-4.5 {no candidate that holds both rows fails} -body {
-    study::choose [dict create tt [dict create a [result 300 200 0 {60 60}]]] $limits
-} -returnCodes error -result {no candidate holds rows 2 and 6 at every corner}
+test loss-4.5 {a candidate 1 ps short of row 6 is left off the shortlist} -body {
+    set a [result 280 279 0 {60 60}]
+    set b [result 280 280 1 {60 60}]
+    list [study::shortlist [dict create tt [dict create a $a b $b]] $limits 2] \
+        [study::shortlist [dict create tt [dict create a $a]] $limits 2]
+} -result {b {}}
+
+# Row 2 comes from the stage runs, which carry the reference buffer
+test loss-4.7 {a model efficiency below row 2 keeps the candidate on the shortlist} -body {
+    study::shortlist [dict create tt [dict create a [result 200 300 0 {40 40}]]] $limits 4
+} -result a
+
+test loss-4.8 {a candidate that holds row 2 in the model is listed first, both orders} -body {
+    set a [result 200 300 1 {60 60} 30]
+    set b [result 200 300 0 {49.9 60} 40]
+    list [study::shortlist [dict create tt [dict create a $a b $b]] $limits 2] \
+        [study::shortlist [dict create tt [dict create b $b a $a]] $limits 2]
+} -result {{a b} {a b}}
 
 test loss-4.6 {an undefined efficiency is counted apart and does not fail row 2} -body {
     set score [study::score [dict create tt [dict create a [result 200 300 0 {{} 60}]]] a $limits]
@@ -232,7 +247,7 @@ test loss-5.2 {a device without fingering fails} -body {
 
 test loss-5.3 {the written sizes read back through the size proc} -body {
     set file [file join $::work sizes.tcl]
-    study::write $file [study::sizes_text $base test]
+    study::write $file [study::sizes_text [dict replace $base ref [reference::buffer $tt 190 1900]] test]
     set interp [interp create]
     $interp eval [list source $file]
     set result [list [$interp eval {size mp w}] [$interp eval {size m1 device}] \
@@ -248,8 +263,23 @@ test loss-5.4 {an evaluation of the wrong corner fails} -body {
 
 test loss-5.5 {a garbled evaluation file fails the choice} -body {
     study::main [list choose [file join $cases garbled.tcl] \
-        -typical [file join $root build sizing gmid tt.tcl] -sizes [file join $::work sizes.tcl]]
+        -typical [file join $root build sizing gmid tt.tcl] -sizes [file join $::work sizes.tcl] \
+        -report [file join $::work rows.txt]]
 } -returnCodes error -match glob -result {*is not an evaluation of loss.tcl}
+
+test loss-5.9 {a choice without its report fails} -body {
+    study::main [list choose [file join $cases garbled.tcl] \
+        -typical [file join $root build sizing gmid tt.tcl] -sizes [file join $::work sizes.tcl]]
+} -returnCodes error -match glob -result {usage: loss.tcl choose*}
+
+test loss-5.10 {candidates carry the fanout, and a larger fanout takes fewer stages} -body {
+    set all [study::candidates $tt]
+    set two [dict get $all light/2400/f2.0 chain]
+    set three [dict get $all light/2400/f3.0 chain]
+    list [dict size $all] [expr {[dict get $three stages] < [dict get $two stages]}] \
+        [expr {[dict get $two fanout] <= 2.0}] [expr {[dict get $three fanout] <= 3.0}] \
+        [expr {[dict get $all light/2400/f3.0 ref] eq [dict get $all light/2400/f2.0 ref]}]
+} -result {20 1 1 1 1}
 
 test loss-5.6 {a missing table fails} -body {
     study::main [list evaluate tt [file join $::work none.tcl] [file join $::work none.tcl] \
@@ -265,52 +295,106 @@ test loss-5.8 {a bound that the row lacks fails} -body {
 } -returnCodes error -result "corners: spec row ripple of $limits has no min"
 
 # ------------------------------------------------------------------------
-# Frontier report
-# ------------------------------------------------------------------------
-
-proc run_result {vclk settled} {
-    dict create duty_pct 50 mp_off_ps 300 vclk_at_mn_on_mv $vclk mn_missed_periods 0 \
-        pin1_mw 30 il_ma 20 settled $settled
-}
-
-test loss-6.1 {row 3 just past 150 mV fails and at 150 mV holds} -body {
-    set text [frontier::report [list \
-        [list 1 a ff_hot 0.01 [run_result 150.1 1]] \
-        [list 1 b ff_hot 0.01 [run_result 150.0 1]]] 150]
-    list [regexp {a\s+ff_hot fails} $text] [regexp {b\s+ff_hot holds} $text]
-} -result {1 1}
-
-test loss-6.2 {a run that has not settled is undecided, not a pass} -body {
-    set text [frontier::report [list [list 1 a ss_cold 0.03 [run_result -50 0]]] 150]
-    list [regexp {ss_cold undecided} $text] [regexp {0 of 1} $text]
-} -result {1 1}
-
-test loss-6.3 {a failed run is undecided and printed with its error} -body {
-    set text [frontier::report [list [list 1 a ss_hot 0.03 [dict create error "no waveforms"]]] 150]
-    list [regexp {error: no waveforms} $text] [regexp {ss_hot undecided} $text]
-} -result {1 1}
-
-# ------------------------------------------------------------------------
 # Reference buffer
 # ------------------------------------------------------------------------
 
-test loss-7.1 {an edge just past 100 ps is too slow, and 100 ps holds} -body {
-    list [reference::least {{400 100.1 80}}] [reference::least {{400 80 100.1}}] \
-        [reference::least {{400 100.0 100.0}}]
-} -result {{} {} 400}
+set bands {rise {54 60} ratio {0.95 1.05}}
 
-test loss-7.2 {the least width that holds is taken, both orders} -body {
-    list [reference::least {{450 99 77} {500 95 72}}] [reference::least {{500 95 72} {450 99 77}}]
-} -result {450 450}
+test loss-7.1 {a rise or fall ratio just past either end of its band fails} -body {
+    lmap pair {{53.9 1.0} {54 1.0} {60 1.0} {60.1 1.0} {57 0.949} {57 0.95} {57 1.05} {57 1.051}} {
+        reference::passes [dict create ref_rise_ps [lindex $pair 0] ref_fall_ratio [lindex $pair 1]] $bands
+    }
+} -result {0 1 1 0 0 1 1 0}
 
-test loss-7.3 {the reference chain follows the chain rule up to the output gate} -body {
-    set buffer [reference::buffer $tt 450]
+test loss-7.2 {the passing stage with the least Pin2 is taken, in both orders} -body {
+    set tries {
+        {wn 160 wp 2000 pass 0 pin2_mw 14.0}
+        {wn 170 wp 2100 pass 1 pin2_mw 14.7}
+        {wn 165 wp 2100 pass 1 pin2_mw 14.6}
+    }
+    list [dict get [reference::least $tries] wn] [dict get [reference::least [lreverse $tries]] wn]
+} -result {165 165}
+
+test loss-7.3 {no passing stage is an error} -body {
+    reference::least {{wn 160 wp 2000 pass 0 pin2_mw 14.0}}
+} -returnCodes error -result {no output stage tried holds both edge rows at tt}
+
+# The chain drives the output's gates from the chain rule's first stage
+# with the least odd number of stages at a fanout of at most 3
+test loss-7.4 {the reference chain follows the fanout rule up to the output gate} -body {
+    set buffer [reference::buffer $tt 190 1900]
     set chain [dict get $buffer chain]
-    set load [expr {(450 * [loss::value $tt {device nfet_01v8_lvt l 0.15} qg_w]
-        + 2032 * [loss::value $tt {device pfet_01v8_lvt l 0.35} qg_w]) / [dict get $tt vdd]}]
-    list [dict get $buffer wp] [expr {[dict get $chain fanout] <= 2.0}] [expr {[dict get $chain stages] % 2}] \
-        [near [expr {pow([dict get $chain fanout], [dict get $chain stages])}] [expr {$load / 10e-15}] 0.01]
-} -result {2032 1 0 ok}
+    set stages [dict get $chain stages]
+    set per_n [loss::value $tt {device nfet_01v8_lvt l 0.15} qg_w]
+    set per_p [loss::value $tt {device pfet_01v8_lvt l 0.35} qg_w]
+    set first [expr {[dict get $chain first_wn] * ($per_n + 3.5 * $per_p)}]
+    set load [expr {190 * [loss::value $tt {device nfet_01v8_lvt l 0.15} qg_w]
+        + 1900 * [loss::value $tt {device pfet_01v8 l 0.15} qg_w]}]
+    set gain [expr {$load / $first}]
+    list [dict get $buffer wp] [dict get $buffer nfp] [expr {$stages % 2}] \
+        [expr {pow(3.0, $stages - 2) < $gain && $gain <= pow(3.0, $stages)}] \
+        [near [expr {pow([dict get $chain fanout], $stages)}] $gain 0.01] \
+        [llength [dict get $chain wn]] [llength [dict get $chain nfp]]
+} -result {1900 380 1 1 ok 5 5}
+
+test loss-7.5 {output widths are rounded up to whole fingers} -body {
+    set buffer [reference::buffer $tt 161 2091]
+    list [dict get $buffer wn] [dict get $buffer nfn] [dict get $buffer wp] [dict get $buffer nfp]
+} -result {165 33 2095 419}
+
+test loss-7.6 {the search aims at the middle of both bands from the nearest try} -body {
+    set tries {
+        {wn 190 wp 1900 ref_rise_ps 62.7 ref_fall_ratio 0.9}
+        {wn 400 wp 1000 ref_rise_ps 120 ref_fall_ratio 0.5}
+    }
+    lmap width [reference::aim $tries $bands] {format %.1f $width}
+} -result {171.0 2090.0}
+
+# Stage deck of the first-cut stage with a 190/1900 um reference
+proc reference_deck {{buffer {}}} {
+    if {$buffer eq ""} {
+        set buffer [reference::buffer $::tt 190 1900]
+    }
+    set corner [dict merge [dict get [corners::load $::limits] ss_hot] {name ss_hot}]
+    stage::deck [dict create corner $corner sizes [dict replace $::base ref $buffer] \
+        iload 0.02 vout 0.6 ctrl 0.5]
+}
+
+test loss-7.7 {the deck draws the reference chain, a pfet_01v8 pull-up and both clock loads} -body {
+    set text [reference_deck]
+    list [llength [regexp -all -inline -line {^xrn[0-9] } $text]] \
+        [regexp -line {^xrp rout rin vref vref sky130_fd_pr__pfet_01v8 l=0.15 w=5.0000 nf=1 .* m=380$} $text] \
+        [regexp -line {^xrn5 rin r4 vss vss } $text] \
+        [regexp -line {^xrcclkp vref rout vref vref sky130_fd_pr__pfet_01v8 .* m=480$} $text] \
+        [regexp -line {^xcclkp vdd lx vdd vdd sky130_fd_pr__pfet_01v8 .* m=480$} $text] \
+        [regexp -line {^c\S* lx } $text]
+} -result {5 1 1 1 1 0}
+
+test loss-7.8 {the deck loads signoff's models for the corner's process and res/cap} -body {
+    set text [reference_deck]
+    list [regexp -line {^\.include \S+/combined/continuous/parameters_fet_ss\.spice$} $text] \
+        [regexp -line {^\.include \S+/combined/rescap/res_high__cap_high__lin\.spice$} $text] \
+        [regexp -line {^\.param MC_MM_SWITCH=0$} $text] [regexp {sky130\.lib\.spice} $text]
+} -result {1 1 1 0}
+
+test loss-7.9 {a reference chain with an even number of stages or short lists fails} -body {
+    set buffer [reference::buffer $tt 190 1900]
+    list [catch {reference_deck [dict replace $buffer chain [dict replace [dict get $buffer chain] stages 4]]} odd] $odd \
+        [catch {reference_deck [dict replace $buffer chain [dict replace [dict get $buffer chain] wn {1.26 3.61}]]} short] $short
+} -result {1 {ref chain needs an odd number of stages matching its lists, not 4} 1 {ref chain lists are not all 5 long}}
+
+test loss-7.10 {the written finger proc gives the deck's own figures} -body {
+    set file [file join $::work finger.tcl]
+    study::write $file [study::sizes_text [dict replace $base ref [reference::buffer $tt 190 1900]] test]
+    set interp [interp create]
+    $interp eval [list source $file]
+    set result {}
+    foreach key {w ad as pd ps} {
+        lappend result [expr {[$interp eval [list finger 2095 419 $key]] eq [stage::finger 2095 419 $key]}]
+    }
+    interp delete $interp
+    set result
+} -result {1 1 1 1 1}
 
 # ------------------------------------------------------------------------
 # Chain pulses from the chain bench
@@ -366,6 +450,15 @@ test loss-8.6 {pulses of a candidate that is not in the sweep fail} -body {
 test loss-8.7 {pulses without the corner fail} -body {
     study::apply_chain $evaluated [pulses a/1 280] ss_hot
 } -returnCodes error -result {chain pulses have no least_off_pulse_ps at ss_hot}
+
+test loss-8.9 {pulses of a design named without its fanout take the chain rule's fanout} -body {
+    set both {
+        a/1/f2.0 {floor_ps 200.0 load {0.02 {off_diode_ps 300.0 missed 0}}}
+        a/1/f3.0 {floor_ps 160.0 load {0.02 {off_diode_ps 300.0 missed 0}}}
+    }
+    set r [study::apply_chain $both [pulses a/1 280] tt]
+    list [dict get $r a/1/f2.0 chain_floor_ps] [dict get $r a/1/f3.0 chain_floor_ps]
+} -result {280.0 224.0}
 
 test loss-8.8 {a pulse that is not a positive number fails} -body {
     list [catch {study::apply_chain $evaluated [pulses a/1 0] tt} m1] $m1 \

@@ -378,6 +378,109 @@ test measure-shoot-6 {a negative minimum counts as zero} -body {
 } -result 0.0000
 
 # ------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------
+
+# Vp falls through VIN/2 at 100 ps and rises through it at 600 ps. LX
+# starts rising at 120 ps from -0.1 V to 1.2 V, sags to 1.0 V across Mp,
+# falls from 620 ps to -0.3 V and recovers to -0.1 V. The edges are
+# linear, so 20 % to 70 % of 1.2 V is 0.6 V over the slope: a rise over
+# 104 ps or 156 ps takes 48 ps or 72 ps, and a fall over 130 ps or 65 ps
+# takes 60 ps or 30 ps.
+set vp_edges {{0 1.2} {90 1.2} {110 0} {590 0} {610 1.2} {1000 1.2}}
+proc lx_edges {rise fall {sag {}}} {
+    set top [expr {120 + $rise}]
+    set bottom [expr {620 + $fall}]
+    return [concat {{0 -0.1} {120 -0.1}} [list [list $top 1.2]] $sag \
+        [list {600 1.0} {620 1.0} [list $bottom -0.3] {850 -0.1} {1000 -0.1}]]
+}
+proc lx_figures {name shapes {count 4}} {
+    set data [wave $name 6000 [list vp [list pwl [list $::vp_edges]] lx [list pwl $shapes]]]
+    list [round [measure::lx_rise_ps $data $::period $count 1.2] 3] \
+        [round [measure::lx_fall_ps $data $::period $count 1.2] 3]
+}
+
+test measure-lx-1 {LX edges between 20 % and 70 % of VIN, with sag and undershoot} -body {
+    lx_figures lx_a [list [lx_edges 104 130]]
+} -result {48.000 60.000}
+
+test measure-lx-2 {the mean over the measured periods, in both orders} -body {
+    list [lx_figures lx_ab [list [lx_edges 104 130] [lx_edges 156 65]]] \
+        [lx_figures lx_ba [list [lx_edges 156 65] [lx_edges 104 130]]]
+} -result {{60.000 45.000} {60.000 45.000}}
+
+# A sag that dips to 0.8 V at 400 ps, below 70 %, and recovers before Vp
+# rises does not start the fall
+test measure-lx-3 {the fall is the first pass after Vp rises} -body {
+    lx_figures lx_dip [list [lx_edges 104 130 {{400 0.8} {500 1.0}}]]
+} -result {48.000 60.000}
+
+test measure-lx-4 {the levels follow VIN} -body {
+    set data [wave lx_vin 6000 [list vp [list pwl [list $vp_edges]] lx [list pwl [list [lx_edges 104 130]]]]]
+    list [round [measure::lx_rise_ps $data $period 4 1.0] 3] [round [measure::lx_fall_ps $data $period 4 1.0] 3]
+} -result {40.000 50.000}
+
+# LX rising only to a peak just under or just over 70 % of 1.2 V in odd
+# periods, then falling from there
+proc lx_peak {peak} {
+    return [list {0 -0.1} {120 -0.1} [list 220 $peak] [list 620 $peak] {700 -0.3} {850 -0.1} {1000 -0.1}]
+}
+
+test measure-lx-5 {an LX peak of 0.839 V has no rise and fails, 0.841 V passes} -body {
+    set result {}
+    foreach peak {0.839 0.841} {
+        set data [wave lx_peak_$peak 6000 [list vp [list pwl [list $vp_edges]] \
+            lx [list pwl [list [lx_edges 104 130] [lx_peak $peak]]]]]
+        lappend result [catch {measure::lx_rise_ps $data $period 4 1.2} message] $message
+    }
+    set result
+} -match glob -result {1 {lx has no rise through 0.24 V and 0.84 V after vp's fall that ends between 3e-09 s and 4e-09 s} 0 *}
+
+test measure-lx-6 {a period without a Vp edge fails} -body {
+    set data [wave lx_no_vp 6000 [list vp [list pwl [list $vp_edges {{0 0} {1000 0}}]] \
+        lx [list pwl [list [lx_edges 104 130]]]]]
+    measure::lx_fall_ps $data $period 4 1.2
+} -returnCodes error -result {lx has no fall through 0.84 V and 0.24 V after vp's rise that ends between 3e-09 s and 4e-09 s}
+
+test measure-lx-7 {a run without vp fails} -body {
+    set data [wave lx_only 6000 [list lx [list pwl [list [lx_edges 104 130]]]]]
+    measure::lx_rise_ps $data $period 4 1.2
+} -returnCodes error -result {no column vp in the waveform data}
+
+# The reference output rises from 0 V at 100 ps and falls from 1.2 V at
+# 600 ps, linear over the given spans: 100 ps gives 50 ps, 200 ps gives
+# 100 ps, 120 ps gives 60 ps and 60 ps gives 30 ps.
+proc rout_edges {rise fall} {
+    return [list {0 0} {100 0} [list [expr {100 + $rise}] 1.2] {600 1.2} [list [expr {600 + $fall}] 0] {1000 0}]
+}
+proc ref_figures {name shapes {supply 1.2}} {
+    set data [wave $name 6000 [list rout [list pwl $shapes]]]
+    list [round [measure::ref_rise_ps $data $::period 4 $supply] 3] \
+        [round [measure::ref_fall_ps $data $::period 4 $supply] 3]
+}
+
+test measure-ref-1 {reference edges between 20 % and 70 % of VDD, means in both orders} -body {
+    list [ref_figures rout_a [list [rout_edges 100 120]]] \
+        [ref_figures rout_ab [list [rout_edges 100 120] [rout_edges 200 60]]] \
+        [ref_figures rout_ba [list [rout_edges 200 60] [rout_edges 100 120]]] \
+        [ref_figures rout_vdd [list [rout_edges 100 120]] 1.0]
+} -result {{50.000 60.000} {75.000 45.000} {75.000 45.000} {41.667 50.000}}
+
+# The rise starts at 960 ps and ends at 1080 ps, across the edge of each
+# measured period
+test measure-ref-2 {an edge across the start of a period is taken whole} -body {
+    ref_figures rout_across [list {{0 0.4} {80 1.2} {600 1.2} {720 0} {960 0} {1000 0.4}}]
+} -result {60.000 60.000}
+
+test measure-ref-3 {an output that stops at 0.839 V in odd periods fails} -body {
+    ref_figures rout_short [list [rout_edges 100 120] {{0 0} {100 0} {200 0.839} {600 0.839} {700 0} {1000 0}}]
+} -returnCodes error -result {rout has no rise through 0.84 V between 3e-09 s and 4e-09 s}
+
+test measure-ref-4 {an output that never goes below 0.241 V has no rise and fails} -body {
+    ref_figures rout_floor [list {{0 0.241} {100 0.241} {200 1.2} {600 1.2} {700 0.241} {1000 0.241}}]
+} -returnCodes error -result {rout has no rise through 0.24 V before 2.162e-09 s}
+
+# ------------------------------------------------------------------------
 # Power and efficiency
 # ------------------------------------------------------------------------
 

@@ -131,4 +131,17 @@ test netlist-13 {a missing subcircuit is an error, not a match} -body {
     subckt buck_stage nokit_cell
 } -returnCodes error -match glob -result {no .subckt nokit_cell*}
 
+# M1's device type is one of the study's choices, so the schematic takes
+# its model from design/sizes.tcl like its size.
+test netlist-14 {M1 of the built switch_core has the model and size of design/sizes.tcl} -body {
+    namespace eval sizes [list source [file join $::root design sizes.tcl]]
+    set m1 [dict get $sizes::sizes m1]
+    regexp -line {^XM1 VN LX VP VDD (\S+) L=(\S+) W=(\S+) nf=1 .* m=(\d+)$} \
+        [subckt switch_core switch_core] -> model length width fingers
+    list [expr {$model eq "sky130_fd_pr__[dict get $m1 device]"}] \
+        [expr {abs($length - [dict get $m1 l]) < 1e-6}] \
+        [expr {abs($width * $fingers - [dict get $m1 w]) < 1e-3}] \
+        [expr {$fingers == [dict get $m1 nf]}]
+} -result {1 1 1 1}
+
 cleanupTests

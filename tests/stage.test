@@ -35,9 +35,11 @@ proc near {value expected tolerance} {
 # Deck
 # ------------------------------------------------------------------------
 
-test stage-1.1 {junction areas follow the xschem symbols} -body {
+# Two fingers of 5 um share one drain and have two sources, so the
+# device's 1.45 um2 of drain and 2.9 um2 of source split over m = 2.
+test stage-1.1 {each finger carries its share of the junctions of the whole device} -body {
     stage::device mn lx vn pgnd vss nfet_01v8_lvt 0.15 10 2
-} -result {xmn lx vn pgnd vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16}
+} -result {xmn lx vn pgnd vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=5.0000 nf=1 ad=0.7250 as=1.4500 pd=5.2900 ps=10.5800 m=2}
 
 test stage-1.2 {a device the deck does not know fails} -body {
     stage::device m1 vn lx vp vdd nfet_03v3_nvt 0.5 10 2
@@ -64,7 +66,7 @@ test stage-1.7 {a kit folder without sky130A fails} -body {
     set ::env(PDK_ROOT) [file join $::work nokit]
     set status [catch {stage::deck $case} message]
     set ::env(PDK_ROOT) $saved
-    list $status [string match "no ngspice library of sky130A under *nokit" $message]
+    list $status [string match "no combined models of sky130A under *nokit" $message]
 } -result {1 1}
 
 test stage-1.8 {the deck holds the stage, the reference and the inductor} -body {

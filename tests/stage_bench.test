@@ -42,6 +42,12 @@ catch {exec signoff sim $config stage --schematic --corner tt --at iload=20m --o
 set folder [lindex [glob -type d [file join $sim spec stage *]] 0]
 set nominal [read_log [file join $folder run.log]]
 
+# Cclk charge of row cclk_charge at tt, from the caps bench
+set caps_sim [file join $work caps]
+catch {exec signoff sim $config caps --schematic --corner tt --out $caps_sim \
+    > [file join $work caps.txt] 2>@1}
+set caps [read_log [file join $caps_sim spec caps tt run.log]]
+
 # A copy of that deck with one edit, run by ngspice in a folder of its own
 proc rerun {name pattern replacement} {
     global folder work
@@ -87,7 +93,8 @@ test stage_bench-1.1 {the bench prints every stage figure} -body {
     set missing {}
     foreach name {vout_v drift_mv ripple_pct lx_min_mv vclk_at_mn_on_mv mn_missed_periods
             mp_off_ps shoot_through_fc shoot_through_pct duty_pct stretch_ps pin1_mw
-            pin2_mw pout_mw eff_raw_pct eff_effective_pct} {
+            pin2_mw pout_mw eff_raw_pct eff_effective_pct lx_rise_ps lx_fall_ps
+            ref_rise_ps ref_fall_ps ref_fall_ratio pin2_floor_mw eff_floor_pct} {
         if {![dict exists $nominal $name]} {
             lappend missing $name
         }
@@ -103,6 +110,15 @@ test stage_bench-1.2 {the efficiencies follow from the printed powers} -body {
         [within [figure $nominal eff_effective_pct] [expr {100 * $pout / ($pin1 - $pin2)}] 0.001] \
         [within $pout [expr {20 * [figure $nominal vout_v]}] 0.001]
 } -result {ok ok ok}
+
+test stage_bench-1.3 {the floor efficiency and the fall ratio follow from the printed figures} -body {
+    set pout [figure $nominal pout_mw]
+    set pin1 [figure $nominal pin1_mw]
+    set floor [figure $nominal pin2_floor_mw]
+    list [within [figure $nominal eff_floor_pct] [expr {100 * $pout / ($pin1 - $floor)}] 0.001] \
+        [within [figure $nominal ref_fall_ratio] \
+            [expr {[figure $nominal ref_fall_ps] / [figure $nominal lx_fall_ps]}] 0.001]
+} -result {ok ok}
 
 # ------------------------------------------------------------------------
 # Against the study and hand figures
@@ -137,6 +153,22 @@ test stage_bench-2.4 {Pin2 is within 20 % of the study's reference power} -body 
 test stage_bench-2.5 {raw efficiency is within 20 % of the study at tt, 20 mA} -body {
     within [figure $nominal eff_raw_pct] [study tt 20 raw] 0.2
 } -result ok
+
+# Charge from 0 V to VDD times VDD times 1 GHz. The replica follows the
+# overshoot of rout above VDD and below 0 V, so the bench reads higher.
+proc floor_hand {} {
+    expr {[figure $::caps cclk_charge_pc] * 1e-12 * 1.2 * 1e9 * 1e3}
+}
+
+test stage_bench-2.6 {the clock load floor is within 25 % of the Cclk charge at tt} -body {
+    within [figure $nominal pin2_floor_mw] [floor_hand] 0.25
+} -result ok
+
+test stage_bench-2.7 {a floor of half or twice the bench's is outside that tolerance} -body {
+    set floor [figure $nominal pin2_floor_mw]
+    list [expr {[within [expr {$floor / 2}] [floor_hand] 0.25] ne "ok"}] \
+        [expr {[within [expr {$floor * 2}] [floor_hand] 0.25] ne "ok"}]
+} -result {1 1}
 
 # ------------------------------------------------------------------------
 # Probe of Vn

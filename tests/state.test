@@ -231,4 +231,58 @@ test state-5.13 {a folder without one corner's log is an error} -body {
     stage_sheet::runs $folder
 } -returnCodes error -result "[file join $work one_missing spec stage ss_hot_iload_30m run.log]: no such log"
 
+# ------------------------------------------------------------------------
+# Off-time sum
+# ------------------------------------------------------------------------
+
+# The plan's own sum at ss_hot and 30 mA: 1.14 t_on + 0.57 x 128 ps
+# - 0.09 (1000 ps - t_on - 128 ps) = 750 ps V gives t_on = 614 ps.
+test state-6.1 {the ideal off-time at ss_hot and 30 mA is the plan's sum} -body {
+    lassign [stage_sheet::ideal_off 1.14 0.03] on fall off
+    list [expr {abs($on - 614) < 3}] [expr {abs($fall - 128) < 3}] [expr {abs($off - 386) < 3}]
+} -result {1 1 1}
+
+test state-6.2 {a lighter load leaves a longer off-time} -body {
+    set light [lindex [stage_sheet::ideal_off 1.14 0.02] 2]
+    set heavy [lindex [stage_sheet::ideal_off 1.14 0.03] 2]
+    expr {$light > $heavy + 30}
+} -result 1
+
+test state-6.3 {a higher supply leaves a longer off-time} -body {
+    expr {[lindex [stage_sheet::ideal_off 1.26 0.02] 2] > [lindex [stage_sheet::ideal_off 1.14 0.02] 2]}
+} -result 1
+
+test state-6.4 {a supply at the output is an error} -body {
+    stage_sheet::ideal_off 0.6 0.02
+} -returnCodes error -result {supply '0.6' is not above the output}
+
+test state-6.5 {a garbled load is an error} -body {
+    stage_sheet::ideal_off 1.14 20m
+} -returnCodes error -result {load '20m' is not a positive current}
+
+test state-6.6 {the room table reads the bench's off-time and fall} -body {
+    set runs [dict create]
+    foreach corner $::corners_of_limits {
+        foreach load {10 20 30} {
+            dict set runs $corner $load {mp_off_ps 300 lx_fall_ps 100 vclk_at_mn_on_mv 1140 mn_missed_periods 5}
+        }
+    }
+    set table [stage_sheet::room_table $runs]
+    regexp -line {^ss_hot\s+30\s.*$} $table line
+    lrange [regexp -all -inline {\S+} $line] 4 6
+} -result {300 200 100}
+
+test state-6.7 {a room case without the fall of a void run reads void} -body {
+    set runs [dict create]
+    foreach corner $::corners_of_limits {
+        foreach load {10 20 30} {
+            dict set runs $corner $load {mp_off_ps 300 lx_fall_ps 100 vclk_at_mn_on_mv 1140 mn_missed_periods 5}
+        }
+    }
+    dict set runs ss_cold 20 {error {Pin1 - Pin2 is not positive}}
+    set table [stage_sheet::room_table $runs]
+    regexp -line {^ss_cold\s+20\s.*$} $table line
+    lrange [regexp -all -inline {\S+} $line] 4 6
+} -result {void void void}
+
 cleanupTests

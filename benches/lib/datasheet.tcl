@@ -158,9 +158,10 @@ proc datasheet::ref {runs} {
         lappend rows [list $corner \
             [format %.0f [figure $runs $corner ref_rise_ps]] \
             [format %.0f [figure $runs $corner ref_fall_ps]] \
+            [format %.0f [expr {100 * [figure $runs $corner ref_swing]}]] \
             [format %.1f [figure $runs $corner pin2_mw]]]
     }
-    table {corner "rise (ps)" "fall (ps)" "Pin2 (mW)"} $rows
+    table {corner "rise 20-70 % (ps)" "fall 20-70 % (ps)" "least stage swing (%)" "Pin2 (mW)"} $rows
 }
 
 # Least off pulse of each corner for the sizing study, with the candidate

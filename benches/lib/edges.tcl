@@ -13,7 +13,8 @@ namespace eval edges {
         ref   {-vdd {} -period {} -count 5}
     }
 
-    # Share of the swing that counts as the rail
+    # Share of the swing that counts as the rail, for Vp in the chain
+    # bench and for every stage of the reference buffer
     variable full 0.9
 }
 
@@ -233,24 +234,49 @@ proc edges::chain {data settings} {
     return $figures
 }
 
-# Columns time out iref. Edges that start in the last two periods and the mean power
-# from VDD over the last -count periods.
+# Columns time, out, iref and the chain's stages (xref.s1 and on), as
+# wrdata allv writes them. Edges and power are means over the last -count
+# periods, and every stage must reach both rails in each of them.
 proc edges::ref {data settings} {
+    variable full
     set vdd [dict get $settings -vdd]
     set period [dict get $settings -period]
     set count [dict get $settings -count]
-    set times [measure::column $data time]
-    set after [expr {[lindex $times end] - 2 * $period}]
-    if {$after < [lindex $times 0]} {
-        error "the run is shorter than the two periods whose edges are measured"
+    set stages [lsort -dictionary [lsearch -all -inline -regexp [dict keys $data] {^xref\.s[0-9]+$}]]
+    set swing [swing $data $stages $period $count $vdd]
+    if {$swing < $full} {
+        error [format "a stage of the chain reaches only %.1f %% of the way to a rail, not %.0f %%" \
+            [expr {100 * $swing}] [expr {100 * $full}]]
     }
-    set rise [expr {1e12 * [transition $data out $vdd rise $after]}]
-    set fall [expr {1e12 * [transition $data out $vdd fall $after]}]
     return [dict create \
-        ref_rise_ps  $rise \
-        ref_fall_ps  $fall \
-        ref_edge_ps  [expr {max($rise, $fall)}] \
+        ref_rise_ps  [measure::ref_rise_ps $data $period $count $vdd out] \
+        ref_fall_ps  [measure::ref_fall_ps $data $period $count $vdd out] \
+        ref_swing    $swing \
         pin2_mw      [measure::pin2_mw $data $period $count $vdd]]
+}
+
+# Least swing of named stages over the measured periods. A stage's swing
+# in a period is the share of the supply by which it comes from the far
+# rail towards the nearer of its two extremes: 1 reaches both rails, 0.9
+# ends 10 % short of one of them.
+proc edges::swing {data names period count vdd} {
+    measure::positive vdd $vdd
+    if {[llength $names] == 0} {
+        error "the run holds no stage of the reference chain"
+    }
+    set least {}
+    foreach name $names {
+        foreach window [measure::windows $data $period $count] {
+            lassign [measure::slice $data [list $name] {*}$window] times values
+            set high [expr {[measure::largest $values] / $vdd}]
+            set low [expr {1.0 - [measure::least $values] / $vdd}]
+            set reach [expr {min($high, $low)}]
+            if {$least eq "" || $reach < $least} {
+                set least $reach
+            }
+        }
+    }
+    return $least
 }
 
 # ------------------------------------------------------------------------

@@ -414,6 +414,147 @@ proc measure::lx_min_mv {data period count} {
 }
 
 # ------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------
+
+# Edges are timed between 20 % and 70 % of the supply, clear of the sag
+# of LX across Mp and of its undershoot below 0 V.
+namespace eval measure {
+    variable edge_levels {0.2 0.7}
+}
+
+# Interpolated crossings of a level in one direction, oldest first
+proc measure::crossing_times {times values level sense} {
+    set result {}
+    set ta [lindex $times 0]
+    set va [lindex $values 0]
+    foreach tb [lrange $times 1 end] vb [lrange $values 1 end] {
+        if {($sense eq "rise" && $va < $level && $vb >= $level)
+                || ($sense eq "fall" && $va > $level && $vb <= $level)} {
+            lappend result [expr {$ta + ($level - $va) / ($vb - $va) * ($tb - $ta)}]
+        }
+        set ta $tb
+        set va $vb
+    }
+    return $result
+}
+
+# Levels of an edge in the order it passes them, {near far}
+proc measure::edge_levels {supply sense} {
+    variable edge_levels
+    set levels [lmap share $edge_levels {expr {$share * $supply}}]
+    return [expr {$sense eq "rise" ? $levels : [lreverse $levels]}]
+}
+
+# LX edges in ps, mean over the measured periods. A period's edge is
+# the first pass through the band after Vp crosses VIN/2 the other way
+# that ends inside the period. Its trigger may lie in the period before,
+# and its start is the last crossing of the near level after the
+# trigger, so a sag or ringing before the edge does not count.
+proc measure::lx_edge_ps {data period count vin sense} {
+    positive vin $vin
+    set times [column $data time]
+    set lx [column $data lx]
+    set trigger [expr {$sense eq "rise" ? "fall" : "rise"}]
+    set events [crossing_times $times [column $data vp] [expr {$vin / 2.0}] $trigger]
+    lassign [edge_levels $vin $sense] near far
+    set near_times [crossing_times $times $lx $near $sense]
+    set far_times [crossing_times $times $lx $far $sense]
+    set edges {}
+    foreach window [windows $data $period $count] {
+        lassign $window t0 t1
+        set edge {}
+        foreach event $events {
+            if {$event < $t0 - $period} continue
+            if {$event >= $t1} break
+            set index [lsearch -sorted -real -bisect $far_times $event]
+            if {$index < 0 || [lindex $far_times $index] < $event} {
+                incr index
+            }
+            set end [lindex $far_times $index]
+            if {$end eq "" || $end < $t0 || $end >= $t1} continue
+            set start {}
+            foreach t $near_times {
+                if {$t > $end} break
+                if {$t >= $event} {
+                    set start $t
+                }
+            }
+            if {$start eq ""} {
+                error [format "lx has no %s through %g V between %.4g s and %.4g s" \
+                    $sense $near $event $end]
+            }
+            set edge [expr {$end - $start}]
+            break
+        }
+        if {$edge eq ""} {
+            error [format "lx has no %s through %g V and %g V after vp's %s that ends between %.4g s and %.4g s" \
+                $sense $near $far $trigger $t0 $t1]
+        }
+        lappend edges $edge
+    }
+    return [expr {1e12 * [mean $edges]}]
+}
+
+proc measure::lx_rise_ps {data period count vin} {
+    return [lx_edge_ps $data $period $count $vin rise]
+}
+
+proc measure::lx_fall_ps {data period count vin} {
+    return [lx_edge_ps $data $period $count $vin fall]
+}
+
+# Edges of the reference buffer's output, one a measured period: the
+# pass whose far crossing is the first in the period. Its near crossing
+# may lie in the period before.
+proc measure::ref_edge_ps {data period count vdd sense {name rout}} {
+    positive vdd $vdd
+    set times [column $data time]
+    set values [column $data $name]
+    lassign [edge_levels $vdd $sense] near far
+    set far_times [crossing_times $times $values $far $sense]
+    set near_times [crossing_times $times $values $near $sense]
+    set edges {}
+    foreach window [windows $data $period $count] {
+        lassign $window t0 t1
+        set far_time {}
+        foreach t $far_times {
+            if {$t >= $t0 && $t < $t1} {
+                set far_time $t
+                break
+            }
+        }
+        if {$far_time eq ""} {
+            error [format "%s has no %s through %g V between %.4g s and %.4g s" \
+                $name $sense $far $t0 $t1]
+        }
+        set near_time {}
+        foreach t $near_times {
+            if {$t <= $far_time} {
+                set near_time $t
+            }
+        }
+        if {$near_time eq ""} {
+            error [format "%s has no %s through %g V before %.4g s" $name $sense $near $far_time]
+        }
+        lappend edges [expr {$far_time - $near_time}]
+    }
+    return [expr {1e12 * [mean $edges]}]
+}
+
+proc measure::ref_rise_ps {data period count vdd {name rout}} {
+    return [ref_edge_ps $data $period $count $vdd rise $name]
+}
+
+proc measure::ref_fall_ps {data period count vdd {name rout}} {
+    return [ref_edge_ps $data $period $count $vdd fall $name]
+}
+
+proc measure::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# ------------------------------------------------------------------------
 # Shoot-through
 # ------------------------------------------------------------------------
 

@@ -5,6 +5,21 @@
 namespace eval stage_sheet {
     variable root   [file normalize [file join [file dirname [info script]] .. ..]]
     variable loads  {10 20 30}
+
+    # Ideal stage of the off-time sum: Mp of 0 ohm, instant gate edges,
+    # Mn freewheeling at a fixed drop, and Cclk falling on the peak
+    # inductor current
+    variable ideal {
+        period      1e-9
+        vout        0.6
+        inductance  8e-9
+        resistance  5.0
+        cclk        5e-12
+        freewheel   -0.09
+    }
+
+    # Cases of the sum
+    variable room_cases {ss_cold 20 ss_cold 30 ss_hot 20 ss_hot 30}
 }
 source [file join $stage_sheet::root benches lib datasheet.tcl]
 source [file join $stage_sheet::root benches lib state.tcl]
@@ -128,6 +143,92 @@ proc stage_sheet::timing_table {runs study} {
         "Pin1 (mW)" "Pin2 (mW)" "study Pin2 (mW)"} $rows
 }
 
+# Edges of LX and of the reference, and the reference's power against its
+# floor, at every corner and load
+proc stage_sheet::edges_table {runs} {
+    variable loads
+    set rows {}
+    foreach corner $datasheet::corners {
+        foreach load $loads {
+            set figures [dict get $runs $corner $load]
+            set over "void"
+            if {[dict exists $figures pin2_mw] && [dict exists $figures pin2_floor_mw]} {
+                set over [format %.2f [expr {[dict get $figures pin2_mw]
+                    / [dict get $figures pin2_floor_mw]}]]
+            }
+            lappend rows [list $corner $load \
+                [value $figures lx_rise_ps %.0f] \
+                [value $figures lx_fall_ps %.0f] \
+                [value $figures ref_rise_ps %.0f] \
+                [value $figures ref_fall_ps %.0f] \
+                [value $figures ref_fall_ratio %.2f] \
+                [value $figures pin2_mw %.1f] \
+                [value $figures pin2_floor_mw %.1f] \
+                $over \
+                [value $figures eff_effective_pct %.1f] \
+                [value $figures eff_floor_pct %.1f]]
+        }
+    }
+    datasheet::table {corner "load (mA)" "LX rise (ps)" "LX fall (ps)" "ref rise (ps)" \
+        "ref fall (ps)" "fall ratio" "Pin2 (mW)" "floor (mW)" "Pin2 / floor" \
+        "eff (%)" "eff floor (%)"} $rows
+}
+
+# Off-time of the ideal stage at one supply and load, from the LX mean
+# that holds Vout across the inductor's resistance. Returns the on-time,
+# the mode-2 fall and the off-time in ps.
+proc stage_sheet::ideal_off {vin load} {
+    variable ideal
+    dict with ideal {}
+    if {![string is double -strict $vin] || $vin <= $vout} {
+        error "supply '$vin' is not above the output"
+    }
+    if {![string is double -strict $load] || $load <= 0} {
+        error "load '$load' is not a positive current"
+    }
+    set target [expr {($vout + $resistance * $load) * $period}]
+    set on [expr {0.5 * $period}]
+    for {set step 0} {$step < 100} {incr step} {
+        set ripple [expr {($vin - $vout - $resistance * $load) * $on / $inductance}]
+        set fall [expr {$cclk * $vin / ($load + $ripple / 2)}]
+        set next [expr {($target - $vin * $fall / 2 - $freewheel * ($period - $fall))
+            / ($vin - $freewheel)}]
+        if {abs($next - $on) < 1e-16} {
+            break
+        }
+        set on $next
+    }
+    if {$step == 100} {
+        error "the off-time sum did not converge at $vin V and $load A"
+    }
+    set off [expr {$period - $on}]
+    return [list [expr {1e12 * $on}] [expr {1e12 * $fall}] [expr {1e12 * $off}]]
+}
+
+# The sum at the slow corners beside the bench. The full fall is taken as
+# twice the 20 % to 70 % time, which treats the fall as a ramp.
+proc stage_sheet::room_table {runs} {
+    variable room_cases
+    set rows {}
+    foreach {corner load} $room_cases {
+        set figures [dict get $runs $corner $load]
+        set vin [dict get [corners::load [file join $stage_sheet::root signoff buck.limits.toml]] \
+            $corner vdd]
+        lassign [ideal_off $vin [expr {$load / 1000.0}]] on fall off
+        set full "void"
+        set left "void"
+        if {[dict exists $figures lx_fall_ps] && [dict exists $figures mp_off_ps]} {
+            set full [format %.0f [expr {2 * [dict get $figures lx_fall_ps]}]]
+            set left [format %.0f [expr {[dict get $figures mp_off_ps] - $full}]]
+        }
+        lappend rows [list $corner $load [format %.0f $off] [format %.0f $fall] \
+            [value $figures mp_off_ps %.0f] $full $left \
+            [value $figures vclk_at_mn_on_mv %.0f] [value $figures mn_missed_periods %.0f]]
+    }
+    datasheet::table {corner "load (mA)" "ideal off (ps)" "ideal fall (ps)" "bench off (ps)" \
+        "bench fall (ps)" "left (ps)" "LX at Mn on (mV)" "missed"} $rows
+}
+
 proc stage_sheet::voids {runs} {
     variable loads
     set lines {}
@@ -162,6 +263,8 @@ proc stage_sheet::main {arguments} {
     set outputs [dict create \
         rows.rst    $header[rows_table $runs] \
         timing.rst  $header[timing_table $runs $study] \
+        edges.rst   $header[edges_table $runs] \
+        room.rst    $header[room_table $runs] \
         voids.rst   $header[voids $runs]]
     datasheet::write_outputs $out $outputs
 }
