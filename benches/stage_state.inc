@@ -6,123 +6,123 @@
 
 let state_found = 0
 
-* state ff_cold 10m d0 0.28631 i0 0.023624 v0 0.52046
+* state ff_cold 10m d0 0.29205 i0 0.022050 v0 0.53158
 if abs(corner_vdd - 1.26) lt 1e-3 & abs(corner_temp - (-40)) lt 0.5 & abs(corner_load - 0.01) lt 1e-6
-  alterparam d0 = 0.286307
-  alterparam i0 = 0.023624
-  alterparam v0 = 0.520461
+  alterparam d0 = 0.292046
+  alterparam i0 = 0.02205
+  alterparam v0 = 0.531585
   let state_found = 1
 end
 
-* state ff_cold 20m d0 0.45893 i0 0.034342 v0 0.50715
+* state ff_cold 20m d0 0.45317 i0 0.031376 v0 0.52533
 if abs(corner_vdd - 1.26) lt 1e-3 & abs(corner_temp - (-40)) lt 0.5 & abs(corner_load - 0.02) lt 1e-6
-  alterparam d0 = 0.458933
-  alterparam i0 = 0.034342
-  alterparam v0 = 0.507149
+  alterparam d0 = 0.453165
+  alterparam i0 = 0.031376
+  alterparam v0 = 0.525328
   let state_found = 1
 end
 
-* state ff_cold 30m d0 0.56502 i0 0.043584 v0 0.50975
+* state ff_cold 30m d0 0.55879 i0 0.040797 v0 0.52978
 if abs(corner_vdd - 1.26) lt 1e-3 & abs(corner_temp - (-40)) lt 0.5 & abs(corner_load - 0.03) lt 1e-6
-  alterparam d0 = 0.565022
-  alterparam i0 = 0.043584
-  alterparam v0 = 0.509749
+  alterparam d0 = 0.558793
+  alterparam i0 = 0.040797
+  alterparam v0 = 0.529779
   let state_found = 1
 end
 
-* state ff_hot 10m d0 0.23550 i0 0.014235 v0 0.51004
+* state ff_hot 10m d0 0.26314 i0 0.019639 v0 0.51496
 if abs(corner_vdd - 1.26) lt 1e-3 & abs(corner_temp - (125)) lt 0.5 & abs(corner_load - 0.01) lt 1e-6
-  alterparam d0 = 0.2355
-  alterparam i0 = 0.014235
-  alterparam v0 = 0.510042
+  alterparam d0 = 0.263137
+  alterparam i0 = 0.019639
+  alterparam v0 = 0.514959
   let state_found = 1
 end
 
-* state ff_hot 20m d0 0.40281 i0 0.024839 v0 0.50963
+* state ff_hot 20m d0 0.41463 i0 0.030111 v0 0.51710
 if abs(corner_vdd - 1.26) lt 1e-3 & abs(corner_temp - (125)) lt 0.5 & abs(corner_load - 0.02) lt 1e-6
-  alterparam d0 = 0.402811
-  alterparam i0 = 0.024839
-  alterparam v0 = 0.509632
+  alterparam d0 = 0.414628
+  alterparam i0 = 0.030111
+  alterparam v0 = 0.517101
   let state_found = 1
 end
 
-* state ff_hot 30m d0 0.53703 i0 0.035077 v0 0.51276
+* state ff_hot 30m d0 0.53655 i0 0.039491 v0 0.52528
 if abs(corner_vdd - 1.26) lt 1e-3 & abs(corner_temp - (125)) lt 0.5 & abs(corner_load - 0.03) lt 1e-6
-  alterparam d0 = 0.537027
-  alterparam i0 = 0.035077
-  alterparam v0 = 0.512762
+  alterparam d0 = 0.536551
+  alterparam i0 = 0.039491
+  alterparam v0 = 0.525282
   let state_found = 1
 end
 
-* state ss_cold 10m d0 0.45396 i0 0.004620 v0 0.54014
+* state ss_cold 10m d0 0.46284 i0 0.011977 v0 0.54180
 if abs(corner_vdd - 1.14) lt 1e-3 & abs(corner_temp - (-40)) lt 0.5 & abs(corner_load - 0.01) lt 1e-6
-  alterparam d0 = 0.453956
-  alterparam i0 = 0.00462
-  alterparam v0 = 0.540135
+  alterparam d0 = 0.462836
+  alterparam i0 = 0.011977
+  alterparam v0 = 0.541799
   let state_found = 1
 end
 
-* state ss_cold 20m d0 0.60871 i0 0.017479 v0 0.54844
+* state ss_cold 20m d0 0.61823 i0 0.023406 v0 0.54988
 if abs(corner_vdd - 1.14) lt 1e-3 & abs(corner_temp - (-40)) lt 0.5 & abs(corner_load - 0.02) lt 1e-6
-  alterparam d0 = 0.608709
-  alterparam i0 = 0.017479
-  alterparam v0 = 0.548437
+  alterparam d0 = 0.618229
+  alterparam i0 = 0.023406
+  alterparam v0 = 0.549881
   let state_found = 1
 end
 
-* state ss_cold 30m d0 0.68693 i0 0.029906 v0 0.56311
+* state ss_cold 30m d0 0.68737 i0 0.033821 v0 0.56832
 if abs(corner_vdd - 1.14) lt 1e-3 & abs(corner_temp - (-40)) lt 0.5 & abs(corner_load - 0.03) lt 1e-6
-  alterparam d0 = 0.686925
-  alterparam i0 = 0.029906
-  alterparam v0 = 0.56311
+  alterparam d0 = 0.687375
+  alterparam i0 = 0.033821
+  alterparam v0 = 0.568316
   let state_found = 1
 end
 
-* state ss_hot 10m d0 0.40221 i0 -0.001349 v0 0.52691
+* state ss_hot 10m d0 0.42640 i0 0.001382 v0 0.53904
 if abs(corner_vdd - 1.14) lt 1e-3 & abs(corner_temp - (125)) lt 0.5 & abs(corner_load - 0.01) lt 1e-6
-  alterparam d0 = 0.402206
-  alterparam i0 = -0.001349
-  alterparam v0 = 0.526915
+  alterparam d0 = 0.426396
+  alterparam i0 = 0.001382
+  alterparam v0 = 0.539042
   let state_found = 1
 end
 
-* state ss_hot 20m d0 0.54710 i0 0.007772 v0 0.54772
+* state ss_hot 20m d0 0.55681 i0 0.015117 v0 0.55247
 if abs(corner_vdd - 1.14) lt 1e-3 & abs(corner_temp - (125)) lt 0.5 & abs(corner_load - 0.02) lt 1e-6
-  alterparam d0 = 0.547105
-  alterparam i0 = 0.007772
-  alterparam v0 = 0.547719
+  alterparam d0 = 0.55681
+  alterparam i0 = 0.015117
+  alterparam v0 = 0.552472
   let state_found = 1
 end
 
-* state ss_hot 30m d0 0.63017 i0 0.022117 v0 0.56468
+* state ss_hot 30m d0 0.62632 i0 0.028330 v0 0.56919
 if abs(corner_vdd - 1.14) lt 1e-3 & abs(corner_temp - (125)) lt 0.5 & abs(corner_load - 0.03) lt 1e-6
-  alterparam d0 = 0.630169
-  alterparam i0 = 0.022117
-  alterparam v0 = 0.564679
+  alterparam d0 = 0.626324
+  alterparam i0 = 0.02833
+  alterparam v0 = 0.569194
   let state_found = 1
 end
 
-* state tt 10m d0 0.34238 i0 0.011985 v0 0.52485
+* state tt 10m d0 0.35120 i0 0.018321 v0 0.52825
 if abs(corner_vdd - 1.2) lt 1e-3 & abs(corner_temp - (27)) lt 0.5 & abs(corner_load - 0.01) lt 1e-6
-  alterparam d0 = 0.342376
-  alterparam i0 = 0.011985
-  alterparam v0 = 0.524853
+  alterparam d0 = 0.351205
+  alterparam i0 = 0.018321
+  alterparam v0 = 0.52825
   let state_found = 1
 end
 
-* state tt 20m d0 0.53412 i0 0.023387 v0 0.51793
+* state tt 20m d0 0.51735 i0 0.028655 v0 0.52994
 if abs(corner_vdd - 1.2) lt 1e-3 & abs(corner_temp - (27)) lt 0.5 & abs(corner_load - 0.02) lt 1e-6
-  alterparam d0 = 0.534118
-  alterparam i0 = 0.023387
-  alterparam v0 = 0.517925
+  alterparam d0 = 0.517351
+  alterparam i0 = 0.028655
+  alterparam v0 = 0.529938
   let state_found = 1
 end
 
-* state tt 30m d0 0.63512 i0 0.033721 v0 0.53368
+* state tt 30m d0 0.63316 i0 0.037825 v0 0.53923
 if abs(corner_vdd - 1.2) lt 1e-3 & abs(corner_temp - (27)) lt 0.5 & abs(corner_load - 0.03) lt 1e-6
-  alterparam d0 = 0.635122
-  alterparam i0 = 0.033721
-  alterparam v0 = 0.533679
+  alterparam d0 = 0.633164
+  alterparam i0 = 0.037825
+  alterparam v0 = 0.539229
   let state_found = 1
 end
 

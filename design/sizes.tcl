@@ -2,22 +2,22 @@
 # sizes.tcl   Device sizes of the converter
 # ------------------------------------------------------------------------
 
-# Written by sizing/loss.tcl (candidate light/2400), do not edit. W is the
-# total width in um, nf the number of fingers, rows the number of finger
-# rows in the layout.
+# Written by sizing/loss.tcl (candidate light/2000/f3.0), do not edit.
+# W is the total width in um, nf the number of fingers, rows the number
+# of finger rows in the layout.
 
 set sizes {
-    mp    {device pfet_01v8_lvt  w 2400   l 0.35  nf 300  rows 12}
+    mp    {device pfet_01v8_lvt  w 2000   l 0.35  nf 250  rows 10}
     mn    {device nfet_01v8_lvt  w 400    l 0.15  nf 80   rows 2}
-    vpp   {device pfet_01v8_lvt  w 600    l 0.35  nf 75   rows 3}
-    vpn   {device nfet_01v8_lvt  w 300    l 0.15  nf 60   rows 2}
-    m1    {device pfet_01v8      w 40     l 0.15  nf 8    rows 1}
+    vpp   {device pfet_01v8_lvt  w 504    l 0.35  nf 63   rows 3}
+    vpn   {device nfet_01v8_lvt  w 250    l 0.15  nf 50   rows 2}
+    m1    {device pfet_01v8_lvt  w 104    l 0.35  nf 13   rows 1}
     m2    {device nfet_01v8_lvt  w 80     l 0.15  nf 16   rows 1}
     cclkn {device nfet_01v8_lvt  w 2400   l 0.15  nf 480  rows 12}
     cclkp {device pfet_01v8      w 2400   l 0.15  nf 480  rows 20}
     cf    {device pfet_01v8      w 17875  l 4     nf 3575 rows 143}
-    chain {stages 8 fanout 1.887 first_wn 1.256 ratio 3.5 wn {1.26 2.37 4.47 8.44 15.92 30.05 56.70 107.00} wp {4.40 8.30 15.65 29.54 55.74 105.18 198.47 374.51} nfn {1 1 1 2 4 7 12 22} nfp {1 2 2 4 7 14 25 47}}
-    ref   {wn 165 wp 2095 nfn 33 nfp 419 chain {stages 5 fanout 2.918 first_wn 1.256 ratio 3.5 wn {1.26 3.67 10.70 31.23 91.12} wp {4.40 12.83 37.45 109.29 318.93} nfn {1 1 3 7 19} nfp {1 2 5 14 40}}}
+    chain {stages 6 fanout 2.269 first_wn 1.256 ratio 3.5 wn {1.26 2.85 6.47 14.67 33.29 75.54} wp {4.40 9.97 22.63 51.35 116.52 264.38} nfn {1 1 2 3 7 16} nfp {1 2 3 7 15 34}}
+    ref   {wn 160 wp 2095 nfn 32 nfp 419 chain {stages 5 fanout 2.917 first_wn 1.256 ratio 3.5 wn {1.26 3.66 10.69 31.17 90.92} wp {4.40 12.83 37.41 109.11 318.22} nfn {1 1 3 7 19} nfp {1 2 5 14 40}}}
 }
 
 # Size lookup

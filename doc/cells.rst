@@ -24,8 +24,8 @@ The tables below are written by ``make characterise``, which runs
 benches/ref.sp) and benches/lib/datasheet.tcl, from the sources of the
 commit that holds this document. ``signoff run`` runs the capacitance
 bench for rows cclk_charge and cf_capacitance, which gate CI on the
-schematic, and the reference bench at tt for the stretch row ref_edges.
-The chain bench has no row. On the extracted switch_core one run of it
+schematic. The reference's rows are held on the stage bench
+(doc/stage.rst), and the reference and chain benches have no row. On the extracted switch_core one run of it
 took over 10 minutes, against about 25 s on the schematic, so it runs
 only in ``make characterise``.
 
@@ -45,11 +45,11 @@ only in ``make characterise``.
        n-well on VSS
    * - taper_chain
      - VDD VSS IN OUT
-     - eight inverters, nfet_01v8_lvt L 0.15 um and pfet_01v8_lvt L 0.35 um
+     - six inverters, nfet_01v8_lvt L 0.15 um and pfet_01v8_lvt L 0.35 um
    * - ref_clock
      - VDD VSS CLK OUT
-     - ten chain inverters, an output inverter of 400 um and 1800 um, and
-       its own cclk_array on OUT
+     - five chain inverters, an output inverter of nfet_01v8_lvt 160 um
+       and pfet_01v8 2095 um at 0.15 um, and its own cclk_array on OUT
 
 
 1  Capacitor arrays
@@ -86,9 +86,10 @@ design review).
 2  Taper chain
 ==============
 
-The chain has eight inverters with a fanout of 1.89, from a first stage of
-1.26 um and 4.40 um to a last stage of 107 um and 375 um, which drives
-the Vp inverter and M2 of the switch core. The pull-ups are pfet_01v8_lvt
+The chain has six inverters with a fanout of 2.27, from a first stage of
+1.26 um and 4.40 um to a last stage of 75.5 um and 264 um, which drives
+the Vp inverter and M2 of the switch core. The sizing study chose the
+fanout limit of 3 over 2 for this stage (doc/sizing.rst, section 4). The pull-ups are pfet_01v8_lvt
 at 0.35 um with a P:N ratio of 3.5. The chain does not invert, so a high
 PWM output turns Mp on.
 
@@ -104,15 +105,15 @@ on the widest low pulse. All times are in ps.
 
 .. include:: cells/chain.rst
 
-The least off pulse is 290 ps at tt and 340 ps to 390 ps at the slow
-corners. Most of it is spent in the Vp inverter, whose 10-90 % rise on
-Mp's gate is 176 ps to 249 ps, while the chain alone passes a 300 ps pulse
-to Vdr almost whole at ss_cold. The sizing study takes these pulses as the
+The least off pulse is 310 ps at tt and 350 ps to 410 ps at the slow
+corners, 10 ps to 20 ps more than the eight-stage chain of fanout 1.89
+that the study chose before. Most of it is spent in the Vp inverter,
+whose 10-90 % rise on Mp's gate is 178 ps to 254 ps. The sizing study takes these pulses as the
 floor on the off-time (doc/sizing.rst). At ss_cold and ss_hot they are
 longer than the diode-mode off-time at 20 mA and 30 mA, so Vp does not
 reach its rail in those cases (finding 6.1).
 
-Rise and fall delays differ by 8 ps at tt and by up to 18 ps at ff_hot,
+Rise and fall delays differ by 9 ps at tt and by up to 27 ps at ff_hot,
 so they do not match within the 10 ps that section 4.2 of the plan asks
 for at the hot corners. The fall is the slower one at every corner.
 
@@ -121,7 +122,9 @@ edited in scratch runs, which the project does not keep. They ran before
 the schematics were drawn as fingers with junction areas (finding 7.1 of
 the design review), which added 10 ps to 20 ps to every least pulse, so
 attempt 2 reads 10 ps to 20 ps below the table above. The Vp inverter
-is the sizing study's choice except in attempt 4. Attempt 2 was taken.
+is the sizing study's choice except in attempt 4. Attempt 2 was taken
+then. The study now chooses the fanout limit itself and has taken a
+chain close to attempt 1.
 
 .. list-table:: Chain attempts, least off pulse (ps)
    :header-rows: 1
@@ -188,20 +191,23 @@ carries an off pulse shorter than about 340 ps at ss_hot.
 3  Reference clock buffer
 =========================
 
-ref_clock runs from the same 1 GHz clock as the converter, with 50 ps
-edges. Its chain follows the same rule as the taper chain (ten stages at
-a fanout of 1.82 for its larger load), and its output inverter has a P:N
-ratio of 4.5, so that the rise and fall on Cclk are close. The sizing
-study's transient search found 350 um of nfet the least width with both
-edges within 100 ps at tt (doc/sizing/reference.txt). On the reference
-bench that width gave a 101 ps rise, so the next step of 400 um was taken.
-The bench measures the edges that start in the last two of 8 periods and
-the mean power from VDD over the last 5 periods.
+ref_clock is the island's clock buffer without the converter. It runs from
+the same 1 GHz clock as the converter, with 50 ps edges, and drives its
+own cclk_array. Its topology is fixed: a taper of five inverters at a
+fanout of 2.92 with pfet_01v8_lvt pull-ups at 0.35 um, and an output
+inverter of nfet_01v8_lvt 160 um and pfet_01v8 2095 um, both at 0.15 um.
+The output widths are the sizing study's: the least Pin2 among output
+stages whose rise at tt lies within 54 ps to 60 ps and whose fall at tt is
+within 5 % of the stage's LX fall (doc/sizing.rst, section 6). Edges are
+timed from 20 % to 70 % of VDD. The bench measures the edges of the last
+five of 8 periods and the mean power from VDD over them, and the least
+swing of the chain's stages, as a share of VDD, over the same periods.
 
 .. include:: cells/ref.rst
 
-Pin2 at tt is 25.9 mW, of which Cclk is about 7.2 mW. The rest is the
-gate of the output stage and the chain, which are larger than Cclk
+Every stage swings to within 3 % of both rails at every corner, so the
+buffer carries the clock at ss_cold and ss_hot as the island needs it.
+Pin2 at tt is 14.7 mW on this bench, about twice the 7.2 mW of Cclk
 itself. tests/cells.test holds Pin2 at tt within 20 % of the sizing
 model, which counts Cclk as 5 pF.
 

@@ -676,13 +676,14 @@ that document and in doc/sizing.rst.
        was 351 ps and Mn never turned on, where 2400 um gave 380 ps and
        -303 mV.
      - high
-     - The study confirms its choice in the stage deck at tt and 20 mA and
-       takes the first candidate by rank whose settled run turns Mn on in
-       every measured period (doc/sizing/confirm.txt). 2400 um is kept.
-     - ``make -j5 study`` (doc/sizing/confirm.txt). Stage row
-       stage_vclk_at_mn_on at tt in ``signoff run``, where the stage bench
-       reads no turn-on for 2400 um either (finding 7.4,
-       ``buck:spec:stage_vclk_at_mn_on*``).
+     - The study confirmed its choice in the stage deck at tt and 20 mA and
+       took the first candidate by rank whose settled run turned Mn on in
+       every measured period, which kept 2400 um. That step is now part of
+       the row-by-row choice.
+     - The confirmation run is replaced by the study's row-by-row choice
+       in transient runs at every corner and load (doc/sizing/rows.txt,
+       finding 29), which ``make -j5 study`` writes. Stage rows
+       stage_vclk_at_mn_on_tt and stage_vclk_at_mn_on in ``signoff run``.
    * - 6.3
      - The chain's fall delay is longer than its rise delay at every corner,
        by 9 ps at tt and up to 18 ps at ff_hot. P:N ratios of 3.0 and 4.0
@@ -736,9 +737,11 @@ that document and in doc/sizing.rst.
      - The reference search of the study found 350 um of nfet within 100 ps
        at tt, while the reference bench gave a 101 ps rise for it.
      - low
-     - 400 um is taken (93 ps on the bench, 96 ps since finding 7.1).
-     - Reference bench, stretch row ref_edges at tt. tests/cells.test,
-       case cells-5.2.
+     - Superseded by finding 25. The reference is searched on its 20 %
+       to 70 % edges in the stage deck, and the stretch row ref_edges is
+       replaced by rows stage_ref_rise and stage_ref_fall.
+     - Rows stage_ref_rise and stage_ref_fall in ``signoff run``.
+       tests/cells.test, cases cells-5.2 and cells-5.3.
 
 7  Findings of the power stage
 ==============================
@@ -890,7 +893,11 @@ sign-off models), and from the review of the plan as revised for them.
      - The reference gives the island's rising edge and the stage's own
        fall, in a fixed topology, with the least Pin2 among designs that
        pass. The stage bench prints pin2_floor_mw and eff_floor_pct.
-     - RUN25
+     - Rows stage_ref_rise (59.5 ps at tt) and stage_ref_fall (1.01) on
+       the schematic in ``signoff run``. No stage run is void, and row
+       stage_eff_effective reads 56.7 % to 75.0 % at every corner and load
+       (doc/stage.rst, section 4). pin2_floor_mw against the charge of row
+       cclk_charge in tests/stage_bench.test.
    * - 26
      - The plan gave no figure for the room that M1 and Mn have at the slow
        corners and let the study pick M1 by the number of cases held. At
@@ -899,7 +906,12 @@ sign-off models), and from the review of the plan as revised for them.
      - high
      - The plan gives the sum with the measured figures, and M1 is chosen
        row by row (finding 29).
-     - RUN26
+     - doc/stage.rst, section 3: the sum at ss_cold and ss_hot with
+       20 mA and 30 mA beside the bench (``make stage-tables``, held to
+       the plan's own figures by tests/state.test, cases state-6.*).
+       Stage rows stage_vclk_at_mn_on and stage_vclk_at_mn_on_30ma miss
+       at the slow corners (``buck:spec:stage_vclk_at_mn_on/schematic``,
+       ``buck:spec:stage_vclk_at_mn_on_30ma/schematic``).
    * - 27
      - The study's decks loaded the kit's sky130.lib.spice and drew each
        switch as one instance with nf fingers, while signoff loads the
@@ -910,7 +922,10 @@ sign-off models), and from the review of the plan as revised for them.
      - medium
      - The study's decks load signoff's models and draw every device as
        its fingers with junctions and the MOS clock load.
-     - RUN27
+     - ``make -j5 study`` (doc/sizing.rst, section 1). tests/loss.test,
+       case loss-7.8, and tests/stage.test, case stage-1.1, hold the deck's
+       model lines and finger drawing. The model against the finger-drawn
+       deck at tt and 20 mA in tests/stage.test, cases stage-3.*.
    * - 28
      - "No faster than LX, then least power" has no answer, because slower
        edges always cost less. A buffer with 400 ps edges draws about
@@ -922,7 +937,9 @@ sign-off models), and from the review of the plan as revised for them.
        at tt lies within 54 ps to 60 ps (the island's requirement), the
        fall at tt within 5 % of LX's, and rows hold both. LX's own rise is
        held to the island's requirement at tt.
-     - RUN28
+     - Rows stage_lx_rise (44 ps), stage_ref_rise and stage_ref_fall on
+       the schematic in ``signoff run``. The reference search in
+       doc/sizing/reference.txt.
    * - 29
      - Row vclk_at_mn_on at 20 mA has about 20 ps left at ss_hot after the
        measured fall, so no M1 on the bench held a whole row-3 row, and the
@@ -934,7 +951,11 @@ sign-off models), and from the review of the plan as revised for them.
        tt at every load (row stage_vclk_at_mn_on_tt of the project's own),
        and the dead-time faults point at the row-3 row that holds without
        them.
-     - RUN29
+     - The study's row-by-row choice (doc/sizing/rows.txt, tests/rows.test).
+       Row stage_vclk_at_mn_on_tt holds on the schematic (143 mV, -10 mV
+       and -97 mV). Fault stage_dead_time_zvs is caught on it in
+       ``signoff run``. The 10 mA row misses at ff_cold and ff_hot
+       (``buck:spec:stage_vclk_at_mn_on_10ma/schematic``).
    * - 30
      - The sum of the plan's section 4.1 subtracted the ideal 128 ps fall
        where the measured fall is about 240 ps, timed the off-time from
@@ -943,7 +964,9 @@ sign-off models), and from the review of the plan as revised for them.
        2.8 mV/ps at ff_hot and 10 mA.
      - medium
      - The sum is rewritten with the measured figures and one penalty.
-     - RUN30
+     - doc/stage.rst, section 3 (room table), and tests/state.test, case
+       state-6.1, which holds the sum to 614 ps on, 128 ps fall and 386 ps
+       off at ss_hot and 30 mA.
    * - 31
      - lx_fall_ps was not defined. Against VIN the 90 % level lies inside
        the sag of LX across Mp (112 mV to 128 mV at tt and 20 mA, 178 mV
@@ -955,7 +978,9 @@ sign-off models), and from the review of the plan as revised for them.
        the first falling pass after Vp rises through VIN/2, its rise the
        first rising pass after Vp falls through VIN/2, and the undershoot
        is printed apart.
-     - RUN31
+     - tests/figures.test, cases figures-9.*, and tests/measure.test,
+       cases measure-lx-*, on synthetic waveforms with a sag and an
+       undershoot. lx_min_mv is printed apart.
    * - 32
      - A fanout-4 reference with pfet_01v8 pull-ups cannot carry the clock
        at ss_cold (FO4 rise 543 ps against a 500 ps half-period), and
@@ -967,4 +992,93 @@ sign-off models), and from the review of the plan as revised for them.
        and a pfet_01v8 output pull-up, and every stage must swing fully
        within a 500 ps half-period at all five corners. A run without an
        output crossing fails.
-     - RUN32
+     - The reference bench at every corner (``make characterise``,
+       doc/cells.rst section 3: least stage swing 97 % to 101 %), and the
+       corner check of sizing/reference.tcl. tests/edges.test and
+       tests/cells.test, case cells-5.3.
+
+
+9  Findings of the reference and the row-by-row choice
+======================================================
+
+The findings below came up while the reference buffer was redrawn and the
+sizing study was moved to the sign-off models and to a choice made row by
+row (doc/sizing.rst, doc/stage.rst). Their runs are the ``make -j5 study``
+and ``signoff run`` named in those documents.
+
+.. list-table:: Findings of the reference and the study
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9.1
+     - The first versions of the LX edge figures failed a run in which LX
+       misses its 20 % or 70 % crossing. At ss_cold and ss_hot with 30 mA
+       the chain swallows the off pulse and LX never falls, so the study's
+       runs there had no efficiency, row eff_effective was undecided for
+       every candidate and the study could not choose. In the stage bench
+       the same rule would have voided every stage row at those cases, as
+       finding 20 showed for Vn.
+     - high
+     - A missing LX crossing counts in lx_edge_missed_periods and leaves
+       only the LX edges and the fall ratio out, in the bench and in the
+       study. The edge measures are in the stage bench's may_fail list. A
+       missing crossing of the reference output still voids the run.
+     - tests/figures.test, cases figures-9.13 and 9.15.
+       tests/measure.test, cases measure-study-1 and 2. No stage run of
+       ``signoff run`` is void.
+   * - 9.2
+     - Against the fair reference, the study's first choices held row 3 at
+       tt but missed row eff_effective at 10 mA at the fast corners (46.9 %
+       and 47.9 % for Mp of 2400 um with M1 of pfet_01v8_lvt 60/0.35), and
+       the narrower stages that hold row eff_effective miss row 3 at tt
+       with 30 mA.
+     - medium
+     - The study shortlists designs by the model's row eff_effective and
+       raw efficiency and holds row eff_effective in the transient runs.
+       Mp of 2000 um with a fanout-3 chain holds both (55.8 % to 70.7 % in
+       the study).
+     - doc/sizing/rows.txt. Row stage_eff_effective on the schematic in
+       ``signoff run`` (56.7 % to 75.0 %).
+   * - 9.3
+     - The drawn design holds row 3 at tt with 10 mA by 7 mV (143 mV), and
+       the reference's rise at tt sits 0.5 ps inside its band (59.5 ps),
+       because the least-power rule lands at the slow end of the band. A
+       small change of the stage or of the extraction can move either past
+       its limit.
+     - medium
+     - None in this change. Both rows gate CI on the schematic, and the
+       reference is searched again by ``make study`` whenever the stage
+       changes.
+     - Rows stage_vclk_at_mn_on_tt and stage_ref_rise in ``signoff run``.
+   * - 9.4
+     - The loss model keeps M1 fixed at pfet_01v8 40/0.15, so its LX column
+       in doc/sizing/operating.rst and doc/stage/timing.rst does not
+       describe the drawn M1 of pfet_01v8_lvt 104/0.35.
+     - low
+     - None to the model. The transient runs decide row 3, and the
+       documents say which M1 each column holds.
+     - doc/sizing/rows.txt, doc/stage.rst section 2.
+   * - 9.5
+     - pin2_floor_mw reads 7.9 mW at tt against 7.25 mW from the charge of
+       row cclk_charge, because the reference output overshoots both rails
+       and the copy of the clock load counts its charge over the whole
+       swing.
+     - low
+     - None. The floor follows its definition, and it gates nothing.
+     - tests/stage_bench.test, case stage_bench-2.6.
+   * - 9.6
+     - The chosen taper chain has six stages at a fanout of 2.27, against
+       the chain rule of a fanout of at most 2 in the plan's section 4.2
+       and doc/cells.rst. Its least off pulse is 10 ps to 20 ps longer,
+       which the slow corners can least afford.
+     - medium
+     - The study chooses the fanout limit among 2 and 3 with the other
+       sizes. The drawn chain has the fanout-3 rule's six stages, and the
+       slow-corner rows that it affects miss with any chain tried.
+     - Chain bench (``make characterise``, doc/cells.rst section 2).
+       doc/sizing/rows.txt.

@@ -13,10 +13,11 @@ stage at the bounding cases. Every figure below comes from one run of
 ``make -j5 study`` on 2026-12-20 on the 8-core machine, from the sources
 of the commit that holds this report, unless a section names another run.
 The tables under doc/sizing/ are written by that run and are included as
-they were written. The study chose Mp of 2400 um with a light Vp inverter
-and M1 of pfet_01v8 40/0.15 (design/sizes.tcl). Row vclk_at_mn_on holds
-at the fast corners and at tt in those runs, and Mn does not turn on at
-the slow corners with any M1 tried (section 5).
+they were written. The study chose Mp of 2000 um with a light Vp inverter,
+a six-stage taper chain of fanout 2.27 and M1 of pfet_01v8_lvt 104/0.35
+(design/sizes.tcl), row by row in transient runs at every corner and load
+(section 4). Row vclk_at_mn_on holds at tt at every load, and no load row
+holds at all five corners with any design tried (section 5).
 
 
 1  Method
@@ -35,35 +36,39 @@ and ``make test`` holds the model against the stage deck at one point
    * - Device tables
      - sizing/gmid.tcl
      - build/sizing/gmid/CORNER.tcl, one per corner of the specification
-   * - Loss model and Mp sweep
+   * - Loss model and sweep of Mp, Vp inverter and chain fanout
      - sizing/model.tcl, sizing/loss.tcl
-     - design/sizes.tcl, doc/sizing/candidates.rst, operating.rst,
-       targets.rst
-   * - M1 at the bounding cases
+     - doc/sizing/candidates.rst, operating.rst, targets.rst
+   * - Row-by-row choice in transient runs
+     - sizing/rows.tcl, called by sizing/loss.tcl (choose)
+     - design/sizes.tcl, doc/sizing/rows.txt
+   * - Attempts on the chosen stage
      - sizing/frontier.tcl
      - doc/sizing/frontier.txt
    * - Reference clock buffer
      - sizing/reference.tcl
-     - doc/sizing/reference.txt
-   * - Confirmation of the choice
-     - sizing/loss.tcl (choose -confirm)
-     - doc/sizing/confirm.txt
+     - the ref entry of design/sizes.tcl, doc/sizing/reference.txt
    * - Report tables
      - sizing/report.tcl
      - doc/sizing/devices.rst and the tables of the loss model
 
 The transient runs use one stage deck, written by sizing/stage.tcl. It
-holds the taper chain, the switch core of schem/switch_core.sch with the
-junction areas of xschem's symbols, an ideal 5 pF for Cclk, the locked
-inductor model, and VOUT held at 0.6 V by a source. A behavioural
-integrator in the deck moves the duty of the bench's own PWM pulse (60 ps
-edges) until the mean inductor current equals the load. The figures are
-those of the plan's section 5, computed by benches/lib/measure.tcl over the
-last 5 of 50 periods. A run counts as settled when its mean inductor
-current is within 0.5 mA of the load and its duty control moved by less
-than 0.005 over those periods. A run that has not settled is run once more
-from the duty where it ended, and if it still has not settled its row 3
-reading is undecided, never a pass.
+loads the models that signoff loads (the kit's combined continuous models
+with the corner's resistor and capacitor files) and draws every device as
+its fingers, each with its share of the junctions, as the schematics do
+(findings 6.6, 7.1 and 27 of the design review). It holds the taper
+chain, the switch core of schem/switch_core.sch, the MOS clock load of
+cclk_array on LX, the locked inductor model, VOUT held at 0.6 V by a
+source, and the reference clock buffer on a supply of its own for Pin2.
+A behavioural integrator in the deck moves the duty of the bench's own
+PWM pulse (60 ps edges) until the mean inductor current equals the load.
+The figures are those of the plan's section 5, computed by
+benches/lib/measure.tcl over the last 5 of 50 periods. A run counts as
+settled when its mean inductor current is within 0.5 mA of the load and
+its duty control moved by less than 0.005 over those periods. A run that
+has not settled is run once more from the duty where it ended. A run that
+still has not settled, failed or lacks a figure is undecided, and an
+undecided run never holds a row.
 
 
 2  Device tables
@@ -111,10 +116,10 @@ slews are not fitted.
 
 The model is held against the stage deck at one point by tests/stage.test
 (tt, 20 mA, the chosen sizes, within 25 % for the off-time, 15 % for the
-powers and 100 mV for LX at turn-on). The table below sets it beside the
-transient runs of section 5 (M1 of pfet_01v8 40/0.15) and, for Pin2, the
-reference bench of doc/cells.rst. The model reads Pin1 9 % low and Pin2
-8 % low.
+powers and 100 mV for LX at turn-on). The table below sets it beside that
+run and beside the study's transient runs of the chosen stage
+(doc/sizing/rows.txt). The model reads Pin1 5 % low and Pin2 6 % low at
+tt and 20 mA.
 
 .. list-table:: Model against the transient runs
    :header-rows: 1
@@ -125,222 +130,221 @@ reference bench of doc/cells.rst. The model reads Pin1 9 % low and Pin2
      - Transient
    * - tt, 20 mA
      - Mp off-time (ps)
-     - 383 (diode mode)
-     - 380
+     - 409 (diode mode)
+     - 384
    * - tt, 20 mA
      - LX at Mn turn-on (mV)
-     - -300
-     - -303
+     - 64
+     - -9
    * - tt, 20 mA
      - Pin1 (mW)
-     - 33.9
-     - 37.1
+     - 31.2
+     - 32.8
    * - tt, 20 mA
      - Pin2 (mW)
-     - 23.0
-     - 24.9 (reference bench)
-   * - ff_hot, 10 mA
-     - LX at Mn turn-on (mV)
-     - 50
-     - 96
+     - 13.7
+     - 14.6
    * - ss_cold, 30 mA
      - Mp off-time (ps)
-     - 196
-     - 139
-   * - ss_hot, 10 mA and 30 mA; ss_cold, 10 mA and 30 mA
+     - 166 (diode mode)
+     - 47
+   * - ss_cold and ss_hot, 20 mA and 30 mA
      - Mn turn-on
      - none
      - none
 
 The model is optimistic about the off-time at the slow corners and 30 mA
-by about 60 ps, because the slow edges of the chain there are only
+by more than 100 ps, because the slow edges of the chain there are only
 partly counted. It cannot show a turn-on at those cases, so the transient
-runs decide them.
+runs decide them. The figures of the model at tt come from the run of
+tests/stage.test on the commit that holds this report.
 
 
-4  Mp and driver sweep
-======================
+4  Sweep and choice
+==================
 
 Mp was swept from 1200 um to 3200 um, each width with a light Vp inverter
 (pull-up 0.25 and pull-down 0.125 of Mp) and a strong one (0.625 and
-0.156). M2 is 80 um and Mn 400 um. The taper chain is drawn for each
-candidate by its rule: a P:N ratio of 3.5, the ratio of the saturation
-currents at tt, an even number of stages and a fanout of at most 2, from
-the 10 fF that the PWM output may drive (doc/cells.rst, section 2). Row
-vout_high holds where the off pulse that gives 0.70 V at 20 mA, with Mn
-freewheeling, is at least the least pulse that takes Vp to the rail and
-back in the model. Row eff_effective holds where it is at least 50 % at
-every load. Among the candidates that hold both at every corner, the one
-with Mn turning on at the most corners and loads is ranked first, and then
-the one with the best worst-case raw efficiency.
-
-A turn-on counts only where the diode-mode off-time also covers the least
-off pulse that the drawn chain and Vp inverter carry on the chain bench
-(doc/cells/pulses.tcl). Other candidates take that pulse scaled by the
-model's pulse of their own Vp inverter against the drawn one's. A pulse
-that Vp cannot follow does not endanger row vout_high, because Mp then
-stays on for longer and VOUT rises, so the row keeps the model's own
-pulse. The table below lists the margin of row vout_high at its worst
-corner, the turn-ons of the 15 corner and load cases, the worst raw
-efficiency and the number of cases where Pin1 is below Pin2.
+0.156), and each with a taper chain of fanout at most 2 and at most 3.
+M2 is 80 um and Mn 400 um. The chain is drawn for each candidate by its
+rule: a P:N ratio of 3.5, the ratio of the saturation currents at tt, an
+even number of stages and the fanout limit, from the 10 fF that the PWM
+output may drive. In the model, row vout_high holds where the off pulse
+that gives 0.70 V at 20 mA, with Mn freewheeling, is at least the least
+pulse that takes Vp to the rail and back. A turn-on counts only where the
+diode-mode off-time also covers the least off pulse that the drawn chain
+and Vp inverter carry on the chain bench (doc/cells/pulses.tcl), scaled
+for the other candidates by the model's pulse of their own Vp inverter.
+The table below lists each candidate's margin of row vout_high at its
+worst corner, its turn-ons in the model, its worst raw efficiency and
+whether it holds rows eff_effective and vout_high in the model.
 
 .. include:: sizing/candidates.rst
 
-The model reads the off-time long (section 3), so the ranked candidates
-are run in the stage deck at tt and 20 mA with the chosen M1, and the
-first one whose settled run turns Mn on in every measured period is taken.
-light/2000 ranks first, with the same turn-ons as light/2400 and a better
-raw efficiency, but its off-time in the deck was 351 ps and Mn did not
-turn on. light/2400 turned Mn on at -303 mV and was taken
-(doc/sizing/confirm.txt).
+The model cannot decide row vclk_at_mn_on (section 3), so the choice is
+made in transient runs, row by row, as the plan's section 4.1 asks. The
+seven candidates that hold row vout_high in the model, ranked by the
+model's row eff_effective and raw efficiency, are each crossed with six
+M1 options: pfet_01v8 40/0.15 and 100/0.15, pfet_01v8_lvt 40/0.35,
+60/0.35 and 100/0.35, and pfet_01v8_lvt 60/0.5. Every one of the 42 is
+run at tt with 10, 20 and 30 mA, and row vclk_at_mn_on must hold at tt at
+every load. Those that hold it run the 10 mA case at the other four
+corners, then 20 mA, then 30 mA, and a candidate is set aside once it can
+no longer reach the leader's rank. Candidates are ranked on row 3 at tt,
+then the 10 mA row at all five corners, the 20 mA row and the 30 mA row,
+each counted only when it holds at every corner. Row eff_effective, from
+the runs' own Pin1 and the reference buffer's Pin2, must hold at every
+corner and load, and the worst raw efficiency breaks ties. The runs and
+the ranking are in doc/sizing/rows.txt, from the run of ``make -j5 study``
+named above (174 stage runs in 11.3 minutes, 3 at a time).
 
-.. literalinclude:: sizing/confirm.txt
+Of the 42 candidates, four hold row 3 at tt at every load. None of them
+holds a whole row at 10, 20 or 30 mA at all five corners, so the four tie
+on the rows, and the worst raw efficiency picks light/2000/f3.0 with M1 of
+pfet_01v8_lvt 100/0.35 (21.7 % against 21.1 %, 20.9 % and 20.4 %). Its
+runs are given below (LX at Mn on in mV, 1140 where Mn never turned on).
 
-Its figures at every corner and load are given below. The chain pulse is
-the least off pulse of the chain bench, and the margin is the diode-mode
-off-time less that pulse. A negative margin means that Vp cannot reach its
-rail inside the off-time.
+.. list-table:: Row-3 readings of the chosen stage in the study (mV)
+   :header-rows: 1
 
-.. include:: sizing/operating.rst
+   * - Corner
+     - 10 mA
+     - 20 mA
+     - 30 mA
+   * - tt
+     - 145
+     - -9
+     - -96
+   * - ss_cold
+     - -21
+     - none
+     - none
+   * - ss_hot
+     - 122
+     - none
+     - none
+   * - ff_cold
+     - 225
+     - 100
+     - -2
+   * - ff_hot
+     - 403
+     - 218
+     - 85
 
-The stretch row eff_raw (at least 45 %) is not reached by any candidate.
-At 20 mA and tt the chosen stage gives 35.4 % in the model, against the
-plan's estimate of about 40 % at 1600 um. Widths of 1600 um and below
-with the light inverter do not hold row vout_high at ss_hot in the model,
-against the plan's least width of about 950 um, which left out the edges
-of Vp.
+It holds 8 of the 15 cases. The 10 mA row misses at the fast corners,
+where the low-threshold M1 trips early, and the 20 mA and 30 mA rows miss
+at the slow corners, where the off-time (47 ps to 289 ps) leaves no time
+for a turn-on. Its effective efficiency is 55.8 % to 70.7 % in these runs
+and its raw efficiency 21.7 % to 44.9 %. The stretch row eff_raw
+(at least 45 %) is not reached.
 
-With the reference buffer of section 6, Pin2 is 23.0 mW in the model at
-tt and 24.9 mW on the reference bench, against Pin1 of 24.8 mW at 10 mA
-in the model. For the narrower candidates Pin1 at 10 mA falls below Pin2,
-and the effective efficiency then has no value, which the plan's bench
-treats as a failed run. The sweep counts those cases apart and does not hold them against a
-candidate, because a stage that wastes power would otherwise be chosen.
-This is finding 5.1 of the design review.
+The chosen chain has six stages at a fanout of 2.27. Its least off pulse
+on the chain bench is 10 ps to 20 ps longer than that of the eight-stage
+chain of fanout 1.89 that it replaces (doc/cells.rst, section 2), and
+the study was run on the chain bench's pulses of the new chain, from
+``make characterise`` run on that chain before the study.
 
 
-5  M1 at the bounding cases
-===========================
+5  Attempts on the chosen stage
+==============================
 
-The fast corners at 10 mA set the upper limit of row vclk_at_mn_on, and
-the slow corners at 30 mA have the shortest off-time. Three attempts that
-keep the topology were run on the chosen stage (doc/sizing/frontier.txt):
-the device and width of M1, its length, and the load on Vn through the
-width of Mn. The summary of that file is given below.
+The study does not choose among the changes below, because they move the
+load on Vn, add a device to the switch core or move Mp away from the
+model's sweep. Each was run on the chosen stage at all 15 cases
+(doc/sizing/frontier.txt, 93 stage runs in 5.8 minutes). The table gives
+LX at Mn on in mV at tt and at the bounding cases, and the cases of 15
+that hold row vclk_at_mn_on.
 
-.. list-table:: Row vclk_at_mn_on at the bounding cases (at most 150 mV)
+.. list-table:: Attempts on row vclk_at_mn_on (LX at Mn on, mV)
    :header-rows: 1
 
    * - Attempt
-     - M1 or change
-     - ff_hot, 10 mA (mV)
-     - ff_cold, 10 mA (mV)
-     - tt, 20 mA (mV)
-     - ss_hot, 10 mA (mV)
-     - ss_cold, 10 mA (mV)
-     - ss corners, 30 mA
-   * - 1
-     - pfet_01v8 40/0.15
-     - 96
-     - -73
-     - -303
+     - tt 10 / 20 / 30 mA
+     - ff_hot, 10 mA
+     - ss_cold / ss_hot, 10 mA
+     - ss corners, 20 and 30 mA
+     - Held
+   * - Chosen: M1 pfet_01v8_lvt 104/0.35
+     - 145 / -9 / -96
+     - 403
+     - -21 / 122
      - no turn-on
+     - 8 of 15
+   * - M1 length 0.45 um
+     - 32 / -130 / none
+     - 255
+     - -78 / 40
      - no turn-on
+     - 9 of 15
+   * - M1 length 0.7 um
+     - -68 / none / none
+     - 75
+     - none / none
      - no turn-on
-   * - 1
-     - pfet_01v8 80/0.15
-     - 241
-     - 31
-     - -205
-     - -5
+     - 6 of 15
+   * - M1 of pfet_01v8_lvt and pfet_01v8 in parallel, half the width each
+     - 75 / -67 / -144
+     - 362
+     - -69 / 90
      - no turn-on
+     - 9 of 15
+   * - Mn 250 um
+     - 215 / 74 / -8
+     - 482
+     - 20 / 180
+     - -117 at ss_cold and 20 mA, else none
+     - 5 of 15
+   * - Mn 600 um
+     - 79 / -91 / none
+     - 329
+     - -54 / 71
      - no turn-on
-   * - 1
-     - pfet_01v8_lvt 40/0.35
-     - 143
-     - 70
-     - -258
+     - 8 of 15
+   * - Mp 2664 um and Vp pull-up 840 um
+     - 167 / 36 / -42
+     - 434
+     - 11 / 163
      - no turn-on
-     - no turn-on
-     - no turn-on
-   * - 1
-     - pfet_01v8_lvt 100/0.35
-     - 399
-     - 274
-     - -5
-     - 94
-     - 6
-     - no turn-on
-   * - 2
-     - pfet_01v8 80/0.25
-     - -25
-     - -144
-     - no turn-on
-     - no turn-on
-     - no turn-on
-     - no turn-on
-   * - 2
-     - pfet_01v8 160/0.35
-     - -23
-     - -121
-     - no turn-on
-     - no turn-on
-     - no turn-on
-     - no turn-on
-   * - 2
-     - pfet_01v8_lvt 100/0.5
-     - 186
-     - 97
-     - -187
-     - no turn-on
-     - no turn-on
-     - no turn-on
-   * - 3
-     - Mn 250 um, M1 pfet_01v8 40/0.15
-     - 177
-     - -17
-     - -259
-     - no turn-on
-     - no turn-on
-     - no turn-on
-   * - 3
-     - Mn 600 um, M1 pfet_01v8 40/0.15
-     - 27
-     - -110
-     - no turn-on
-     - no turn-on
-     - no turn-on
-     - no turn-on
+     - 6 of 15
 
-No M1 holds the row at both ends. An M1 that turns Mn on at the slow
-corners (pfet_01v8_lvt 100/0.35) reads 274 mV to 399 mV at the fast
-corners, and one that holds the fast corners never turns Mn on at the
-slow ones. At 30 mA the slow corners leave an off pulse of 139 ps to
-188 ps at Vp, against about 130 ps for the fall of LX alone and 320 ps to
-380 ps that the chain and the Vp inverter need to reach the rail
-(doc/cells.rst, section 2), so no M1 can turn Mn on there within this
-topology. The runs at ss_hot and 30 mA do not
-settle: the off pulse is close to being swallowed by the chain, and the
-integrator swings between periods with and without it. M1 of pfet_01v8
-40/0.15 is kept, because it holds the row at the fast corners and at tt
-with the most margin (96 mV at ff_hot). Mn freewheels through its body
-diode at the slow corners, and rows vclk_at_mn_on, _10ma and _30ma are
-expected to miss there. They stay pending, with these three attempts as
-their record.
+No attempt holds a whole row at all five corners. A longer M1 trips later
+and helps the fast corners, but loses the turn-on at tt with 20 mA or
+30 mA, which the study requires. The parallel pull-up holds tt with more
+margin than the chosen M1 but reads 362 mV at ff_hot, where its
+pfet_01v8_lvt half still trips early. A lighter Mn turns on sooner everywhere, which helps
+ss_cold and hurts every fast case, and a heavier one the reverse. A wider
+Mp with a stronger pull-up lengthens the off-time but loads the chain, and
+misses row eff_effective at the fast corners (46.3 % to 48.8 %). At ss_cold and ss_hot with 20 mA and
+30 mA the off-time of 47 ps to 289 ps leaves no room for M1 and Mn, so
+rows vclk_at_mn_on and vclk_at_mn_on_30ma stay out of reach there within
+this topology (doc/stage.rst, section 3). A delay in M1's gate path from
+LX, which would spread less over the corners than M1's own threshold, is
+the remedy left, and it changes the topology.
 
 
 6  Reference clock buffer
 =========================
 
-ref_clock's output stage is searched in the stage deck for the least one
-whose 10 % to 90 % edges on its own Cclk array are both within 100 ps at
-tt, with a P:N ratio of 4.5 and a chain by the chain rule
-(doc/sizing/reference.txt). The search gives 350 um of nfet_01v8_lvt,
-which read a 101 ps rise on the reference bench of doc/cells.rst, so
-400 um and 1800 um are drawn (finding 6.8 of the design review). It draws
-Pin2 of 24.9 mW at tt on that bench, more than three times the 7.2 mW of
-Cclk alone, because the gates of its output stage and chain are larger
-than Cclk.
+ref_clock has a fixed topology: a taper of pfet_01v8_lvt and
+nfet_01v8_lvt inverters at a fanout of at most 3, with an odd number of
+stages so that its output rises with the clock, and an output inverter of
+nfet_01v8_lvt and pfet_01v8, both 0.15 um long, on its own cclk_array.
+Only the output widths are free. The output pull-up must give a rise at tt
+(20 % to 70 % of VDD) of 54 ps to 60 ps, the island's requirement, and
+the pull-down a fall at tt within 5 % of the stage's LX fall at tt and
+20 mA. Both edges come from the same stage-deck run, so the fall follows
+the chosen stage. Among the output stages that pass, the one with the
+least Pin2 is taken, and every stage of its chain must come within 10 %
+of both rails in every half-period at all five corners. The search is in
+doc/sizing/reference.txt.
+
+The chosen output stage is 160 um of nfet_01v8_lvt and 2095 um of
+pfet_01v8 after a chain of five stages. At tt it rises in 59.5 ps and
+falls in 117.0 ps against LX's 116.2 ps, and draws 14.65 mW, about twice
+the 7.2 mW of Cclk itself. Its Pin2 is 10.9 mW at ss_cold and 18.6 mW at
+ff_hot. The rise lands near the slow end of its band, as the rule of
+least power makes it.
 
 
 7  Row 6 and PWM targets
@@ -353,46 +357,58 @@ that Vp needs to reach the rail and fall back to VIN/2.
 .. include:: sizing/targets.rst
 
 The PWM duty that the generator must give is the on-time less the
-stretch of the chain and the Vp inverter, which the transient runs of
-section 5 (M1 of pfet_01v8 40/0.15) show as the Mp on-time minus the duty
-of the PWM pulse.
+stretch of the chain and the Vp inverter, which the stage bench prints as
+Mp's on-time less the duty of the PWM pulse (doc/stage/timing.rst, from
+the ``signoff run`` named in doc/stage.rst). Row 6 is read at 20 mA, so
+the stretch at 20 mA is taken.
 
-.. list-table:: Stretch of the chain and the Vp inverter
+.. list-table:: PWM duty for row 6 at 20 mA
    :header-rows: 1
 
-   * - Case
-     - PWM duty (%)
-     - Mp on-time (%)
-     - Stretch (points)
-   * - ff_hot, 10 mA
-     - 23.4
-     - 25.7
-     - 2.3
-   * - ff_cold, 10 mA
-     - 26.9
-     - 33.8
-     - 6.9
-   * - tt, 20 mA
-     - 51.3
-     - 62.0
-     - 10.7
-   * - ss_hot, 10 mA
-     - 40.0
-     - 46.7
-     - 6.7
-   * - ss_cold, 10 mA
-     - 40.3
-     - 55.1
-     - 14.8
-   * - ss_cold, 30 mA
-     - 64.0
-     - 86.1
-     - 22.1
+   * - Corner
+     - On-time for 0.45 V (%)
+     - On-time for 0.70 V (%)
+     - Stretch at 20 mA (points)
+     - PWM duty for 0.45 V (%)
+     - PWM duty for 0.70 V (%)
+   * - tt
+     - 49.6
+     - 68.5
+     - 9.8
+     - 39.8
+     - 58.7
+   * - ss_cold
+     - 65.5
+     - 77.0
+     - 15.6
+     - 49.9
+     - 61.4
+   * - ss_hot
+     - 56.2
+     - 74.6
+     - 15.3
+     - 40.9
+     - 59.3
+   * - ff_cold
+     - 41.9
+     - 63.3
+     - 7.5
+     - 34.4
+     - 55.8
+   * - ff_hot
+     - 41.1
+     - 60.3
+     - 6.3
+     - 34.8
+     - 54.0
 
-So the PWM must reach about 34 % at ff_cold for the low end of row 6, and
-about 66 % at ss_hot for its high end, taking the stretch at 20 mA there
-as that at 10 mA. The stretch grows with the on-time at the slow corners,
-so the high end at ss_cold needs less duty than the on-time suggests.
+So the PWM must reach about 34 % at the fast corners for the low end of
+row 6 and about 61 % at ss_cold for its high end. Row 5 asks for at
+least 35 % to 65 %, which covers the high end, while the low end needs
+about one point more range at the fast corners. The stretch at 20 mA is taken at every on-time,
+though it grows with the on-time at the slow corners (22 points at
+ss_cold and 30 mA), so the high end there needs less duty than the table
+gives.
 
 
 8  Open items
@@ -401,17 +417,17 @@ so the high end at ss_cold needs less duty than the on-time suggests.
 The items below remain after the study. Each is held by a pending row or
 by a finding of the design review.
 
-* Row vclk_at_mn_on and its 10 mA and 30 mA rows at the slow corners
-  (section 5), under ``buck:spec:vclk_at_mn_on*``.
-* Row eff_effective at 10 mA, whose value does not exist where Pin1 is
-  below Pin2 (section 4, finding 5.1), under ``buck:spec:eff_effective*``.
-* Row vout_high at ss_hot holds in the model by 57 ps of off pulse, and
+* Row vclk_at_mn_on at 10 mA misses at the fast corners (225 mV and
+  403 mV in the study), and at 20 mA and 30 mA at the slow corners, where
+  Mn never turns on (sections 4 and 5). They are held under
+  ``buck:spec:vclk_at_mn_on*`` and the stage rows of doc/stage.rst.
+* Row vout_high at ss_hot holds in the model by 20 ps of off pulse, and
   the model is optimistic about the off-time at the slow corners
   (section 3). The open-loop bench decides it (``buck:spec:vout_high*``).
-* The stretch row eff_raw is not reached (35.4 % in the model at tt and
-  20 mA).
+* The stretch row eff_raw is not reached (36.6 % at tt and 20 mA in the
+  study's transient run).
 * At ss_cold and ss_hot the diode-mode off-time at 20 mA and 30 mA is
-  shorter than the least off pulse of the chain and the Vp inverter, by
-  22 ps to 153 ps (section 4, finding 6.1). Rows vclk_at_mn_on and
+  shorter than the least off pulse of the chain and the Vp inverter
+  (operating table of section 4, finding 6.1). Rows vclk_at_mn_on and
   shoot_through there wait on the stage and converter benches
   (``buck:spec:vclk_at_mn_on*``, ``buck:spec:shoot_through*``).

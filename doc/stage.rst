@@ -34,7 +34,33 @@ no layout yet, so signoff holds its rows on the schematic.
      - switch node and clock net
 
 Every transistor of the schematics is drawn as its fingers, each with its
-share of the junction areas (finding 7.1 of the design review).
+share of the junction areas (finding 7.1 of the design review). The sizes
+are the sizing study's (doc/sizing.rst), given below.
+
+.. list-table:: Devices of buck_stage
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+   * - Mp
+     - pfet_01v8_lvt
+     - 2000 / 0.35
+   * - Mn
+     - nfet_01v8_lvt
+     - 400 / 0.15
+   * - Vp inverter
+     - pfet_01v8_lvt, nfet_01v8_lvt
+     - 504 / 0.35, 250 / 0.15
+   * - M1
+     - pfet_01v8_lvt
+     - 104 / 0.35
+   * - M2
+     - nfet_01v8_lvt
+     - 80 / 0.15
+   * - Taper chain
+     - six stages at a fanout of 2.27
+     - last stage 264 / 0.35 and 75.5 / 0.15
 
 
 1  Stage bench
@@ -57,14 +83,9 @@ current at the start and Vout at the start. ``make state`` writes it with
 benches/lib/state.tcl. Settle rounds run 120 ns from the last state and
 keep the state at their end. Start rounds run the bench itself, move the
 stored Vout by the error of Vout over periods 3 to 5 and the duty by half
-the error of Vout over the measured periods. The operating point at t = 0
-cannot hold the chain's 0.5 ns to 1 ns of PWM history, so the first
-periods kick Vout by up to 60 mV, and in the diode mode the stage's output
-resistance (about 30 ohm at tt and 20 mA) lets that decay over tens of
-ns. Without the start rounds the drift over the measured periods was
-2.4 mV to 7.5 mV at every corner (finding 7.3). The stored state of the
-commit that holds this document came from two settle rounds and eight
-start rounds.
+the error of Vout over the measured periods (finding 7.3). The stored
+state of the commit that holds this document came from two settle rounds
+and eight start rounds of ``make state`` on the sizes given above.
 
 The figures are computed by benches/lib/figures.inc, an ngspice include
 that the converter bench will share. Their definitions are those of
@@ -80,13 +101,29 @@ section 5 of the plan, with the additions below.
        measured periods
    * - shoot_through_fc
      - largest overlap charge of the measured periods, in fC
+   * - lx_edge_missed_periods
+     - measured periods in which LX misses a 20 % or 70 % crossing of its
+       fall or rise
    * - start_vout, state_d0, state_i0_ma, state_v0
      - Vout over periods 3 to 5, and the duty, inductor current and Vout
        at the last five period starts, for ``make state``
 
-A period without a Vn crossing counts as VIN for vclk_at_mn_on_mv. Where
-Pin1 - Pin2 is not positive the bench prints an error line in place of the
-efficiencies, and signoff voids the run.
+A period without a Vn crossing counts as VIN for vclk_at_mn_on_mv. A
+period in which LX misses an edge crossing, as it does where the chain
+swallows the off pulse, leaves lx_rise_ps, lx_fall_ps and ref_fall_ratio
+unprinted and counts in lx_edge_missed_periods, so the run's other
+figures stand. A reference output that misses a crossing voids the run,
+and so does Pin1 - Pin2 that is not positive.
+
+pin2_floor_mw is the charge that ref_clock's own cclk_array takes over
+its rising edges, times VDD and f. That array sits inside ref_clock,
+which has no ammeter, so the bench drives a second cclk_array from a
+voltage-controlled copy of ref_clock's output through a 0 V source, with
+its VDD pin on a supply of its own. The copy carries the same waveform
+into the same devices at the same corner. At tt it reads 7.9 mW against
+7.25 mW from the charge of row cclk_charge (6.04 pC at 1.2 V and 1 GHz),
+because the output overshoots both rails and the copy counts the charge
+over the whole swing. tests/stage_bench.test holds the two within 25 %.
 
 
 2  Results
@@ -95,62 +132,74 @@ efficiencies, and signoff voids the run.
 The tables below are written by benches/lib/stage_sheet.tcl (``make
 stage-tables``) from the stage runs of ``signoff run signoff/buck.toml``
 on the commit that holds this document. Stage rows and their limits are
-in signoff/buck.toml: stage_vout 0.595 V to 0.605 V, stage_settled at
-most 2 mV, stage_ripple at most 5 %, stage_vclk_at_mn_on at most 150 mV,
-stage_shoot_through at most 2 % and stage_eff_effective at least 50 %.
-LX at Mn on reads VIN in mV where Mn never turned on. A void run prints
-its other figures here for the record, but signoff judges none of them.
+in signoff/buck.toml. LX at Mn on reads VIN in mV where Mn never turned
+on.
 
 .. include:: stage/rows.rst
 
+No run is void, so every stage row has a figure at every corner and load.
+Vout, drift, ripple, shoot-through and effective efficiency hold at every
+corner and load, and row 3 holds at tt at every load (143 mV, -10 mV and
+-97 mV, row stage_vclk_at_mn_on_tt). The 10 mA row misses at ff_cold and
+ff_hot, and the 20 mA and 30 mA rows miss at ss_cold and ss_hot, where Mn
+never turns on, and the 20 mA row also at ff_hot (section 3).
+
 The second table holds the timing and supply figures beside the sizing
-study's predictions (doc/sizing/operating.rst). The study's on-time is
-Mp's, so the bench's duty is shown with the stretch added.
+study's model (doc/sizing/operating.rst). The model's M1 is pfet_01v8
+40/0.15, so its LX column does not describe the drawn M1, whose transient
+runs in the study are in doc/sizing/rows.txt. The study's on-time is Mp's,
+so the bench's duty is shown with the stretch added.
 
 .. include:: stage/timing.rst
+
+The third table holds the edges of LX and of the reference, the
+reference's power against its floor, and the effective efficiency
+against the reference and against the floor.
+
+.. include:: stage/edges.rst
 
 Runs voided by an error:
 
 .. include:: stage/voids.rst
 
-Vout, drift, ripple and shoot-through hold at every corner and load where
-the run stands. Row stage_vclk_at_mn_on misses at tt (20 mA and 30 mA)
-and at ss_cold and ss_hot at every load, where Mn never turns on. The runs
-at ff_cold and ff_hot with 10 mA are void, because the stage draws less
-than the reference buffer there.
-
-Mp's on-time is within 6 points of the study's at every corner and load
-except ff_hot and 10 mA (section 4), and the off-time is within 20 % of
-the study's diode-mode off-time except there (+32 %) and at ss_cold and
-30 mA (-25 %). Pin2 reads 13 % above the study at tt and 30 % above
-it at ff_hot, where the study counts the buffer's chain without its
-short-circuit current. The study predicted a turn-on at tt with 20 mA and
-30 mA (-300 mV). Its deck drives an ideal 5 pF Cclk with Vout held by a
-source, draws each switch as one instance with nf fingers and loads
-sky130.lib.spice, so it does not see the drain junctions, the MOS load of
-cclk_array, or the body resistors of finding 7.1.
-
 
 3  Mn turn-on
 =============
 
-Mn must turn on inside Mp's off-time, which is 368 ps at tt and 20 mA
-and 252 ps and 319 ps at ss_cold and ss_hot. At the slow corners the
-chain and the Vp inverter need 340 ps and 390 ps before Vp reaches 90 %
-of VDD (doc/cells.rst), so Vp does not reach its rail at 20 mA and 30 mA,
-M1's source stays low and Vn peaks well below 0.45 V. At tt the off-time
-is long enough for Vp, but M1 of pfet_01v8 40/0.15 trips only once LX is
-about 0.1 V below 0 V and lifts Vn to about 0.4 V before Vp falls again.
-LX then freewheels on Mn's drain junction at -0.38 V to -0.47 V.
+Mn must turn on inside Mp's off-time. The sum of the plan's section 4.1
+gives the off-time of an ideal stage (Mp of 0 ohm, instant gate edges,
+Mn freewheeling at -0.09 V, Cclk of 5 pF falling on the peak inductor
+current) at the slow corners. The table below sets it beside the bench's
+off-time (Vp above VIN/2) and the bench's LX fall, taken as twice its
+20 % to 70 % time. What is left is the time that M1 and Mn have to lift
+Vn and turn Mn on.
 
-Six attempts within the topology were run with design/sizes.tcl and the
-schematic of switch_core edited in scratch copies of the tree. Each is one
-settle round of 120 ns from the drawn design's stored state, so Vout sat
-within 0.597 V to 0.601 V except where noted. The drawn design's figures
-are those of section 2. The table gives LX at Mn on in mV, and none where
-Mn never turned on.
+.. include:: stage/room.rst
 
-.. list-table:: Attempts on row stage_vclk_at_mn_on (LX at Mn on, mV)
+At 20 mA about 28 ps is left at both slow corners, against the 150 ps or
+so that the plan's section 4.1 gives for a strong M1 to lift the floating
+Vn from its dip below 0 V to 0.45 V there, and at 30 mA the fall is longer than the off-time, so Mp turns
+on again before LX reaches 0 V. The ideal stage has 444 ps and 385 ps,
+so the drawn stage loses about half of its off-time to the chain and the
+Vp inverter, whose least off pulse is 350 ps and 410 ps at ss_cold and
+ss_hot (doc/cells.rst). At the fast corners with 10 mA the off-time is
+640 ps to 754 ps and LX falls at 3 mV/ps to 4 mV/ps, so an M1 of
+pfet_01v8_lvt, whose threshold is lowest there, trips early and Mn turns
+on with LX at 223 mV and 401 mV.
+
+The drawn design is the sizing study's row-by-row choice (doc/sizing.rst,
+section 4): of 42 candidates (seven designs of Mp, Vp inverter and chain
+fanout, each with six M1 options) four held row 3 at tt at every load,
+none held a whole load row at all five corners, and the worst raw
+efficiency chose among the four. The study then ran six attempts that it
+does not choose among (doc/sizing.rst, section 5): M1 at 0.45 um and
+0.7 um, a parallel pull-up of pfet_01v8_lvt and pfet_01v8, Mn of 250 um
+and 600 um, and Mp of 2664 um with a Vp pull-up of 840 um. None holds a
+whole load row. The six attempts of the first stage design, on the sizes
+before the study was moved to the sign-off models, are kept below as
+they were run (LX at Mn on in mV, none where Mn never turned on).
+
+.. list-table:: Earlier attempts on row stage_vclk_at_mn_on (LX at Mn on, mV)
    :header-rows: 1
 
    * - Design
@@ -160,7 +209,7 @@ Mn never turned on.
      - ff_cold
      - ff_hot
      - Held
-   * - Drawn: M1 pfet_01v8 40/0.15, Mp 2400, Vp pull-up 600
+   * - First design: M1 pfet_01v8 40/0.15, Mp 2400, Vp pull-up 600
      - -111 / none / none
      - none / none / none
      - none / none / none
@@ -188,21 +237,21 @@ Mn never turned on.
      - 23 / -99 / -197
      - 305 / 158 / 43
      - 8 of 15
-   * - 4: Mp 3200 (Vout 0.581 V at 10 mA at tt and the slow corners)
+   * - 4: Mp 3200
      - -119 / none / none
      - none / none / none
      - none / none / none
      - -106 / -295 / -390
      - 169 / -89 / -222
      - 6 of 15
-   * - 5: Vp pull-up 1000 (Vout 0.618 V and 0.625 V at the slow corners and 10 mA)
+   * - 5: Vp pull-up 1000
      - -109 / none / none
      - none / none / none
      - none / none / none
      - -121 / -298 / -386
      - 112 / -97 / -205
      - 7 of 15
-   * - 6: the study's choice with the M1 of attempt 2 (Vout 0.578 V and 0.586 V at the slow corners and 30 mA)
+   * - 6: Mp 2000, strong Vp inverter, ten-stage chain, M1 of attempt 2
      - 53 / -109 / -167
      - -77 / none / none
      - 54 / none / none
@@ -210,86 +259,89 @@ Mn never turned on.
      - 278 / 101 / -40
      - 10 of 15
 
-A wider Mp and a stronger Vp pull-up buy no turn-on. Mp of 3200 um
-lengthens the off-time by about 25 ps at tt and 20 mA but loads the Vp
-inverter, and the stronger pull-up loads the chain, so the gain is eaten
-by slower edges. A stronger or lower-threshold M1 trips earlier and turns
-Mn on at tt at every load and at the slow corners with 10 mA, but reads
-+113 mV to +409 mV at the fast corners with 10 mA and 20 mA, which are
-the plan's bounding cases. Attempt 2 holds the most cases, 10 of 15,
-including tt.
+Attempts 2 and 6 held more cases than the drawn design, but those runs
+read Pin2 from the earlier reference buffer, which made every 10 mA run
+at the fast corners void, and counting cases does not follow the rows,
+which pass only at all five corners (finding 29 of the design review).
+The drawn design holds 8 of 15, with tt at every load, and holds row
+eff_effective at every corner and load against the fair reference.
 
-Attempt 6 takes the M1 of attempt 2 into the sizing study, with the
-study's stage deck drawn in fingers as the schematics are (finding 7.1).
-The study then chooses Mp of 2000 um with the strong Vp inverter
-(1288/320 um), a ten-stage chain and M1 of 64/0.35 um, which turns Mn on
-in 12 of 15 cases in its model. The scratch copy for the attempt carried
-sizes file and a ten-stage taper_chain schematic. On the
-stage bench it held the row in 10 of 15 cases, as attempt 2 does, with
-6 mW to 8 mW more Pin1, so its effective efficiency at 20 mA and 30 mA is
-62 % to 79 %. Its Pin1 stays above Pin2 at 10 mA everywhere. No attempt turns Mn on at ss_cold or ss_hot with 20 mA or
-30 mA, where the off-time of 146 ps to 319 ps is shorter than the chain's
-least off pulse. These rows stay pending with their best figure. Neither
-attempt 2 nor attempt 6 is drawn in this change, because design/sizes.tcl
-is written by the study and attempt 6 moves Mp, its drivers, the chain and
-the layout of switch_core (finding 7.8 of the design review).
-
-The dead-time fault (tests/faults/dead_time.patch) gates M1 from Vdr in
-the schematic and in the layout script. Under it LX at Mn on reads
-+630 mV at ff_hot and 20 mA, against -109 mV without it, and +51 mV at
-ff_cold against -302 mV. signoff cannot count this as a catch while the
-row's schematic item fails without the fault at tt and the slow corners,
-so ``buck:faults:stage_dead_time_zvs`` stays pending. The shoot-through
-fault is not caught, as finding 6 of the design review expects. With M1
-gated from Vdr, M1 conducts only once Vp is a threshold above Vdr. At
-ff_hot and 20 mA Vn rises through 0.3 V when Vp is already at 1.17 V,
-above VIN - 0.3 V. When Vdr rises again M2 discharges Vn while Vp is
-still falling, and in the 10 ps in which Vp is below VIN - 0.3 V and Vn
-is above 0.3 V, Mp does not conduct yet. The gated charge is 0 fC. The
-ungated lesser of the VIN and PGND currents is 465 fC a period there, from
-the junction and gate currents of Mp. At tt Vn peaks at 0.26 V under the
-fault and never reaches 0.3 V.
+Within this topology the rows stay out of reach as follows. The 20 mA
+and 30 mA rows at the slow corners need an off-time that the chain and
+the Vp inverter cannot carry, and a wider Mp or stronger pull-up that
+lengthens it loads the chain by as much (attempts 4 and 5, and the Mp of
+2664 um). The 10 mA row at the fast corners needs an M1 that trips late
+there and early at the slow corners, and M1's threshold moves the other
+way with the corners whatever its type, length or partner. A delay in
+M1's gate path from LX that spreads less over the corners than M1 itself
+would widen the window at both ends, but it changes the topology and is
+left to review. The rows stay pending with these figures.
 
 
 4  Efficiency and the reference buffer
 ======================================
 
-The stage's effective efficiency is 76 % to 166 % at 20 mA and 30 mA.
-At 10 mA Pin1 - Pin2 is 0.4 mW at tt and 0.2 mW at ss_hot, and negative
-at ff_cold (-0.8 mW) and ff_hot (-5.5 mW), so those two runs are void and
-every 10 mA stage row has no figure there. Pin2 is 19.5 mW to 35.6 mW,
-three to five times the 7.2 mW that Cclk alone takes, because the output
-stage of ref_clock (400/1800 um at 0.35 um for the pull-up) carries more
-gate than Cclk and its chain conducts through during the slow edges at the
-fast corners. A leaner reference buffer would lower Pin2 and make row
-eff_effective bind. That is a change to ref_clock and to the study's
-reference, which needs a review of its own (finding 7.5).
+ref_clock gives the island's rising edge (59.5 ps from 20 % to 70 % at
+tt, against 54 ps to 60 ps) and the stage's own fall (117 ps against
+LX's 116 ps at tt and 20 mA), with the least Pin2 among output stages
+that do (doc/sizing.rst, section 6). It draws 14.7 mW at tt, 1.85 times
+its floor of 7.9 mW, and 10.9 mW to 18.6 mW over the corners, against
+19.5 mW to 35.6 mW for the first reference. The stage's effective
+efficiency is 56.7 % to 75.0 % at every corner and load, least at ff_hot
+and 30 mA, so Pin1 - Pin2 is positive everywhere and no run is void. The
+efficiency against the floor, which credits the converter only with
+Cclk's own charge, is 32.7 % to 52.9 %. It gates nothing.
 
-At ff_hot and 10 mA the duty that holds 0.6 V is 23.7 %, a PWM pulse of
-237 ps, close to the chain's least on pulse of 240 ps at that corner. Mp is
-on for only 199 ps, the stretch is negative, and the off-time of 801 ps is
-well above the study's 606 ps.
+Row eff_effective on the converter will also pay for the PWM generator,
+which the stage bench leaves out. At ff_hot and 30 mA every milliwatt of
+PWM power costs about 1.8 points, so the stage's 6.7 points of margin
+there leave room for about 4 mW.
+
+At ff_hot and 10 mA the duty that holds 0.6 V is 26.4 %, a PWM pulse of
+264 ps, close to the chain's least on pulse of 260 ps at that corner, so
+the stretch there is negative (finding 7.7).
 
 
-5  Tests and run times
+5  Dead-time faults
+===================
+
+The dead-time fault (tests/faults/dead_time.patch) gates M1 from Vdr in
+the schematic and in the layout script. It points at row
+stage_vclk_at_mn_on_tt, which holds without it, and is caught there:
+under the fault LX at Mn on reads 822 mV, 458 mV and 1200 mV (no
+turn-on) at tt with 10, 20 and 30 mA, against 143 mV, -10 mV and -97 mV.
+
+The shoot-through fault is not caught, as finding 6 of the design review
+expects. With M1 gated from Vdr, M1 conducts only once Vp is a threshold
+above Vdr, so Vn rises after Mp is off, and when Vdr rises again M2
+discharges Vn while Vp is still falling. The overlap window of Vp below
+VIN - 0.3 V and Vn above 0.3 V then carries no current, and the gated
+charge is 0 fC at every corner under the fault, as without it. The miss
+stays in signoff/pending under ``buck:faults:stage_dead_time_shoot``.
+
+
+6  Tests and run times
 ======================
 
 tests/figures.test holds the include to synthetic waveforms with known
-answers (60 cases): a 40 % pulse, a ripple of known amplitude, overlapping
-and separate current pulses inside and outside the gate window, crossings
-in both orders, a Vn that never crosses 0.45 V, Pin1 - Pin2 not positive,
+answers: a 40 % pulse, a ripple of known amplitude, overlapping and
+separate current pulses inside and outside the gate window, crossings in
+both orders, a Vn that never crosses 0.45 V, Pin1 - Pin2 not positive,
 each worst in the first and in the last period, each threshold just past
-its limit, and missing probes or a Vp that never switches. tests/
-stage_bench.test runs the bench at tt and 20 mA and holds the
-efficiencies to the printed powers, Mp's on-time within 8 points and the
-off-time within 15 % of the study, the ripple within 30 % of the triangle
-of the inductor current on 537 pF, and Pin2 and the raw efficiency within
-20 % of the study. The shoot-through charge is held to hand values on the
-synthetic pulses only, because the stage reads 0 fC at every corner. It
-also moves the Vn probe onto VSS, as the moved VN label of
-``draw:switch_core:vn_label`` would, and the bench then reads VIN with
-five missed periods while Vout and the off-time stand.
+its limit, missing probes, an LX that sags during the on-time and
+undershoots below 0 V, edges of LX and of the reference slow in the first
+or in the last period, an LX or a reference output that misses a
+crossing, and a floor current of known charge. tests/stage_bench.test
+runs the bench at tt and 20 mA and holds the efficiencies to the printed
+powers, Mp's on-time and off-time, the ripple and Pin2 to the study, and
+pin2_floor_mw to the charge of the capacitance bench. It also moves the
+Vn probe onto VSS, as the moved VN label of ``draw:switch_core:vn_label``
+would, and the bench then reads VIN with five missed periods while Vout
+and the off-time stand. tests/state.test holds the off-time sum of
+section 3 to the plan's own figures at ss_hot and 30 mA (614 ps on,
+128 ps fall, 386 ps off).
 
-One stage run at ss_cold and 20 mA took 13.6 s on one core through
-``signoff sim -j 1`` (13.2 s of it in ngspice), against a budget of 60 s. A whole ``signoff run`` took 73 s on 8 cores, of which
-the 15 stage runs and 10 fault runs are most.
+One stage run at ss_cold and 20 mA took 8.7 s on one core through
+``signoff sim -j 1``, against a budget of 60 s. A whole ``signoff run``
+took 60 s on 8 cores, of which the 15 stage runs and the 13 fault runs
+are most.

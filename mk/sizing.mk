@@ -26,8 +26,9 @@ $(GMID_TABLES): $(GMID_DIR)/%.tcl: $(GMID_DEPS)
 # ------------------------------------------------------------------------
 
 # make study rewrites design/sizes.tcl, which is committed with its
-# generator. Run it as make -j5 study, which takes about 12 minutes on 8
-# cores. It is not part of CI.
+# generator. Run it as make -j5 study. The row-by-row choice takes about
+# 11 minutes and the attempts about 6, at 3 stage runs at a time. It is
+# not part of CI.
 EVAL_DIR    := build/sizing/eval
 EVALS       := $(CORNERS:%=$(EVAL_DIR)/%.tcl)
 LOSS_DEPS   := sizing/loss.tcl sizing/model.tcl sizing/inputs.tcl $(GMID_DEPS)
@@ -41,9 +42,9 @@ $(EVALS): $(EVAL_DIR)/%.tcl: $(GMID_DIR)/%.tcl $(GMID_DIR)/tt.tcl $(LOSS_DEPS) $
 
 study: $(EVALS)
 	tclsh sizing/loss.tcl choose $(EVALS) -typical $(GMID_DIR)/tt.tcl -sizes design/sizes.tcl \
-	    -confirm doc/sizing/confirm.txt
+	    -report doc/sizing/rows.txt -runs build/sizing/rows
 	tclsh sizing/report.tcl doc/sizing $(EVALS)
-	tclsh sizing/frontier.tcl design/sizes.tcl doc/sizing/frontier.txt
+	tclsh sizing/frontier.tcl design/sizes.tcl doc/sizing/frontier.txt build/sizing/frontier
 	tclsh sizing/reference.tcl design/sizes.tcl doc/sizing/reference.txt
 
 # ------------------------------------------------------------------------

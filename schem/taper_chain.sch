@@ -210,75 +210,7 @@ C {devices/lab_pin.sym} 1480 -500 0 0 {name=l45 lab=S5}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l46 lab=S5}
 C {devices/lab_pin.sym} 1520 -530 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1520 -500 0 1 {name=l48 lab=VDD}
-C {devices/lab_pin.sym} 1520 -470 0 1 {name=l49 lab=S6}
-C {devices/lab_pin.sym} 1520 -330 0 1 {name=l50 lab=S6}
+C {devices/lab_pin.sym} 1520 -470 0 1 {name=l49 lab=OUT}
+C {devices/lab_pin.sym} 1520 -330 0 1 {name=l50 lab=OUT}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -500 0 0 {name=Mp7
-W="tcleval([finger [stage_size chain 7 wp] [stage_size chain 7 nfp] w])"
-L="tcleval(0.35)"
-nf=1
-mult="tcleval([stage_size chain 7 nfp])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size chain 7 wp] [stage_size chain 7 nfp] ad])"
-as="tcleval([finger [stage_size chain 7 wp] [stage_size chain 7 nfp] as])"
-pd="tcleval([finger [stage_size chain 7 wp] [stage_size chain 7 nfp] pd])"
-ps="tcleval([finger [stage_size chain 7 wp] [stage_size chain 7 nfp] ps])"
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -300 0 0 {name=Mn7
-W="tcleval([finger [stage_size chain 7 wn] [stage_size chain 7 nfn] w])"
-L="tcleval(0.15)"
-nf=1
-mult="tcleval([stage_size chain 7 nfn])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size chain 7 wn] [stage_size chain 7 nfn] ad])"
-as="tcleval([finger [stage_size chain 7 wn] [stage_size chain 7 nfn] as])"
-pd="tcleval([finger [stage_size chain 7 wn] [stage_size chain 7 nfn] pd])"
-ps="tcleval([finger [stage_size chain 7 wn] [stage_size chain 7 nfn] ps])"
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1680 -500 0 0 {name=l53 lab=S6}
-C {devices/lab_pin.sym} 1680 -300 0 0 {name=l54 lab=S6}
-C {devices/lab_pin.sym} 1720 -530 0 1 {name=l55 lab=VDD}
-C {devices/lab_pin.sym} 1720 -500 0 1 {name=l56 lab=VDD}
-C {devices/lab_pin.sym} 1720 -470 0 1 {name=l57 lab=S7}
-C {devices/lab_pin.sym} 1720 -330 0 1 {name=l58 lab=S7}
-C {devices/lab_pin.sym} 1720 -300 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 1720 -270 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -500 0 0 {name=Mp8
-W="tcleval([finger [stage_size chain 8 wp] [stage_size chain 8 nfp] w])"
-L="tcleval(0.35)"
-nf=1
-mult="tcleval([stage_size chain 8 nfp])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size chain 8 wp] [stage_size chain 8 nfp] ad])"
-as="tcleval([finger [stage_size chain 8 wp] [stage_size chain 8 nfp] as])"
-pd="tcleval([finger [stage_size chain 8 wp] [stage_size chain 8 nfp] pd])"
-ps="tcleval([finger [stage_size chain 8 wp] [stage_size chain 8 nfp] ps])"
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -300 0 0 {name=Mn8
-W="tcleval([finger [stage_size chain 8 wn] [stage_size chain 8 nfn] w])"
-L="tcleval(0.15)"
-nf=1
-mult="tcleval([stage_size chain 8 nfn])"
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
-ad="tcleval([finger [stage_size chain 8 wn] [stage_size chain 8 nfn] ad])"
-as="tcleval([finger [stage_size chain 8 wn] [stage_size chain 8 nfn] as])"
-pd="tcleval([finger [stage_size chain 8 wn] [stage_size chain 8 nfn] pd])"
-ps="tcleval([finger [stage_size chain 8 wn] [stage_size chain 8 nfn] ps])"
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1880 -500 0 0 {name=l61 lab=S7}
-C {devices/lab_pin.sym} 1880 -300 0 0 {name=l62 lab=S7}
-C {devices/lab_pin.sym} 1920 -530 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 1920 -500 0 1 {name=l64 lab=VDD}
-C {devices/lab_pin.sym} 1920 -470 0 1 {name=l65 lab=OUT}
-C {devices/lab_pin.sym} 1920 -330 0 1 {name=l66 lab=OUT}
-C {devices/lab_pin.sym} 1920 -300 0 1 {name=l67 lab=VSS}
-C {devices/lab_pin.sym} 1920 -270 0 1 {name=l68 lab=VSS}

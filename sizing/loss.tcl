@@ -366,9 +366,9 @@ proc study::sizes_text {sizes name} {
     lappend lines "# sizes.tcl   Device sizes of the converter"
     lappend lines "# ------------------------------------------------------------------------"
     lappend lines ""
-    lappend lines "# Written by sizing/loss.tcl (candidate $name), do not edit. W is the"
-    lappend lines "# total width in um, nf the number of fingers, rows the number of finger"
-    lappend lines "# rows in the layout."
+    lappend lines "# Written by sizing/loss.tcl (candidate $name), do not edit."
+    lappend lines "# W is the total width in um, nf the number of fingers, rows the number"
+    lappend lines "# of finger rows in the layout."
     lappend lines ""
     lappend lines "set sizes \{"
     set devices {}

@@ -486,11 +486,21 @@ proc stage::figures {folder case} {
         dict set result pin2_mw [measure::pin2_mw $data $period $count $vin]
         dict set result eff_effective_pct [expr {100 * [dict get $result pout_mw]
             / ([dict get $result pin1_mw] - [dict get $result pin2_mw])}]
-        dict set result lx_rise_ps  [measure::lx_rise_ps $data $period $count $vin]
-        dict set result lx_fall_ps  [measure::lx_fall_ps $data $period $count $vin]
         dict set result ref_rise_ps [measure::ref_rise_ps $data $period $count $vin]
         dict set result ref_fall_ps [measure::ref_fall_ps $data $period $count $vin]
-        dict set result ref_fall_ratio [expr {[dict get $result ref_fall_ps] / [dict get $result lx_fall_ps]}]
+
+        # LX misses its fall where the chain swallows the off pulse, which
+        # leaves the run's other figures standing, as in the stage bench
+        if {[catch {
+            dict set result lx_rise_ps [measure::lx_rise_ps $data $period $count $vin]
+            dict set result lx_fall_ps [measure::lx_fall_ps $data $period $count $vin]
+        } message]} {
+            dict unset result lx_rise_ps
+            dict set result lx_edge_error $message
+        } else {
+            dict set result ref_fall_ratio [expr {[dict get $result ref_fall_ps]
+                / [dict get $result lx_fall_ps]}]
+        }
         dict set result ref_swing [edges::swing $data \
             [lsearch -all -inline -glob [dict keys $data] rstage*] $period $count $vin]
     }

@@ -305,6 +305,7 @@ set expected [dict create \
     eff_effective_pct  80     \
     lx_rise_ps         28.8   \
     lx_fall_ps         60     \
+    lx_edge_missed_periods 0  \
     ref_rise_ps        60     \
     ref_fall_ps        100    \
     ref_fall_ratio     1.666667 \
@@ -331,6 +332,7 @@ set tolerance [dict create \
     eff_effective_pct  0.01   \
     lx_rise_ps         0.1    \
     lx_fall_ps         0.1    \
+    lx_edge_missed_periods 0  \
     ref_rise_ps        0.1    \
     ref_fall_ps        0.1    \
     ref_fall_ratio     0.001  \
@@ -906,23 +908,23 @@ proc floored_lx {level} {
         [list 760 $level] {820 1.2} {1000 1.2}
 }
 
-test figures-9.13 {an LX that falls only to 0.25 V in one period voids the run} -body {
-    set status [catch {run lx_high_floor [list lx [list $lx_default 4 [floored_lx 0.25]]]} message]
-    list $status [string match {run voided by line *} $message] \
-        [logged lx_high_floor "Error: LX misses an edge crossing in 1 "] \
-        [printed lx_high_floor lx_fall_ps] [printed lx_high_floor ref_fall_ratio] \
-        [printed lx_high_floor ref_fall_ps]
-} -result {1 1 1 0 0 1}
+test figures-9.13 {an LX that falls only to 0.25 V in one period prints no LX edges and keeps the run} -body {
+    set values [run lx_high_floor [list lx [list $lx_default 4 [floored_lx 0.25]]]]
+    list [expr {int([figure $values lx_edge_missed_periods])}] [printed lx_high_floor lx_fall_ps] \
+        [printed lx_high_floor lx_rise_ps] [printed lx_high_floor ref_fall_ratio] \
+        [printed lx_high_floor ref_fall_ps] [printed lx_high_floor vclk_at_mn_on_mv] \
+        [printed lx_high_floor eff_effective_pct]
+} -result {1 0 0 0 1 1 1}
 
 test figures-9.14 {an LX that falls to 0.23 V in that period is timed} -body {
     compare [run lx_low_floor [list lx [list $lx_default 4 [floored_lx 0.23]]]] \
-        {lx_fall_ps 60 lx_rise_ps 30.463}
+        {lx_fall_ps 60 lx_rise_ps 30.463 lx_edge_missed_periods 0}
 } -result ok
 
-test figures-9.15 {an LX held at VIN voids the run} -body {
-    set status [catch {run lx_flat [list lx 1.2]} message]
-    list $status [logged lx_flat "Error: LX misses an edge crossing in 5 "]
-} -result {1 1}
+test figures-9.15 {an LX held at VIN counts five missed periods and keeps the run} -body {
+    set values [run lx_flat [list lx 1.2]]
+    list [expr {int([figure $values lx_edge_missed_periods])}] [printed lx_flat lx_fall_ps] [printed lx_flat pin1_mw]
+} -result {5 0 1}
 
 # ------------------------------------------------------------------------
 # Clock load floor

@@ -625,4 +625,40 @@ test measure-ngspice-1 {duty, mean and ripple against ngspice's meas} -body {
             [expr {$reference(swing) / $reference(mean) * 100}]]
 } -result {{time vout pwm} match match match}
 
+# ------------------------------------------------------------------------
+# Study figures of a run whose LX misses its fall
+# ------------------------------------------------------------------------
+
+# The study's stage::figures keeps a run whose LX never falls, as the
+# stage bench does, and leaves out only the LX edges and the fall ratio.
+namespace eval :: [list source [file join $root sizing stage.tcl]]
+
+proc study_run {name lx} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    wave $name 8000 [list lx $lx vn {constant 0} vp [list pwl [list $::vp_edges]] \
+        vout {constant 0.6} pwm [list pwl [list {{0 0} {90 0} {110 1.2} {590 1.2} {610 0} {1000 0}}]] \
+        iin {constant 0.02} ivdd {constant 0.005} ipgnd {constant 0.01} ctrl {constant 0.5} \
+        il {constant 0.02} iref {constant 0.01} rout [list pwl [list [rout_edges 100 120]]] \
+        rstage1 [list pwl [list [rout_edges 100 120]]]]
+    file rename -force [file join $::work $name.txt] [file join $folder wave.txt]
+    set corner {name tt process tt vdd 1.2 temp 27}
+    stage::figures $folder [dict create corner $corner iload 0.02 vout 0.6]
+}
+
+test measure-study-1 {a study run with LX held at VIN keeps its figures without the LX edges} -body {
+    set figures [study_run study_flat {constant 1.2}]
+    list [dict exists $figures lx_fall_ps] [dict exists $figures lx_rise_ps] \
+        [dict exists $figures ref_fall_ratio] [string match {lx has no *} [dict get $figures lx_edge_error]] \
+        [round [dict get $figures pin1_mw] 2] [round [dict get $figures ref_fall_ps] 1] \
+        [dict get $figures mn_missed_periods]
+} -result {0 0 0 1 30.00 60.0 5}
+
+test measure-study-2 {a study run whose LX falls has its edges and the fall ratio} -body {
+    set figures [study_run study_edges [list pwl [list [lx_edges 104 130]]]]
+    list [dict exists $figures lx_edge_error] [expr {[dict get $figures lx_fall_ps] > 0}] \
+        [expr {abs([dict get $figures ref_fall_ratio]
+            - [dict get $figures ref_fall_ps] / [dict get $figures lx_fall_ps]) < 1e-9}]
+} -result {0 1 1}
+
 cleanupTests

@@ -16,7 +16,8 @@
 *
 * The measured periods are the last five whole periods, framed at the
 * middle of Mp's on-time so that each frame holds one whole off-time with
-* both of its edges. Measures vn_cross may fail, once per missed period.
+* both of its edges. Measures vn_cross and the lx_rise and lx_fall measures
+* may fail, once per missed period.
 *
 * An edge is timed from the last pass of its start level before the first
 * pass of its end level inside the frame. LX's fall must end after Vp
@@ -205,10 +206,13 @@ print vclk_at_mn_on_mv mn_missed_periods mp_off_ps
 print shoot_through_fc shoot_through_pct duty_pct stretch_ps
 print pin1_mw pin2_mw pout_mw
 
-* Edges, which void the run where a crossing is missing
-if lx_missed gt 0
-  echo "Error: LX misses an edge crossing in $&lx_missed of the measured periods"
-else
+* Edges. LX misses its fall where the chain swallows the off pulse at the
+* slow corners, which the other figures must survive, so such a run only
+* prints the count and leaves the LX edges out. A reference output that
+* misses a crossing voids the run.
+let lx_edge_missed_periods = lx_missed
+print lx_edge_missed_periods
+if lx_missed eq 0
   let lx_rise_ps = 1e12 * lx_rise_sum / 5
   let lx_fall_ps = 1e12 * lx_fall_sum / 5
   print lx_rise_ps lx_fall_ps

@@ -3,9 +3,9 @@
 =======  ==========  ==========  ====  ========  ========  =======  =======  ===============  ==============
 corner   rise delay  fall delay  skew  Vdr rise  Vdr fall  Vp rise  Vp fall  least off pulse  least on pulse
 =======  ==========  ==========  ====  ========  ========  =======  =======  ===============  ==============
-tt       717         726         8     125       90        176      109      290              230
-ss_cold  846         852         6     132       90        181      100      340              250
-ss_hot   1013        1026        13    176       137       249      166      390              330
-ff_cold  522         529         7     92        65        131      79       220              170
-ff_hot   682         700         18    141       105       211      129      300              240
+tt       614         623         9     146       106       178      114      310              250
+ss_cold  729         730         1     156       106       182      105      350              290
+ss_hot   863         877         15    207       162       254      172      410              370
+ff_cold  447         456         9     108       77        132      83       230              180
+ff_hot   577         604         27    165       125       214      135      320              260
 =======  ==========  ==========  ====  ========  ========  =======  =======  ===============  ==============

@@ -3,19 +3,19 @@
 =======  =========  ========  ==========  ==========  ================  ======  =================  =======
 corner   load (mA)  Vout (V)  drift (mV)  ripple (%)  LX at Mn on (mV)  missed  shoot-through (%)  eff (%)
 =======  =========  ========  ==========  ==========  ================  ======  =================  =======
-tt       10         0.5995    0.06        1.37        -111              0       0.00               1712
-tt       20         0.6000    0.06        1.38        1200              5       0.00               101
-tt       30         0.6000    0.00        1.24        1200              5       0.00               76
-ss_cold  10         0.5998    0.03        1.24        1140              5       0.00               302
-ss_cold  20         0.6000    0.01        1.18        1140              5       0.00               93
-ss_cold  30         0.6000    0.00        0.97        1140              5       0.00               77
-ss_hot   10         0.5999    0.03        1.24        1140              5       0.00               2808
-ss_hot   20         0.6000    0.00        1.18        1140              5       0.00               106
-ss_hot   30         0.6000    0.02        0.96        1140              5       0.00               83
-ff_cold  10         0.5994    0.06        1.44        -121              0       0.00               void
-ff_cold  20         0.6001    0.04        1.48        -302              0       0.00               137
-ff_cold  30         0.6003    0.09        1.42        -393              0       0.00               90
-ff_hot   10         0.6000    0.04        1.41        109               0       0.00               void
-ff_hot   20         0.6001    0.00        1.47        -109              0       0.00               166
-ff_hot   30         0.6002    0.06        1.42        -236              0       0.00               91
+tt       10         0.5998    0.01        1.30        143               0       0.00               72
+tt       20         0.6000    0.01        1.27        -10               0       0.00               66
+tt       30         0.6001    0.04        1.17        -97               0       0.00               58
+ss_cold  10         0.5998    0.02        1.20        -23               0       0.00               75
+ss_cold  20         0.6000    0.01        1.13        1140              5       0.00               63
+ss_cold  30         0.6004    1.27        1.11        1140              5       0.00               62
+ss_hot   10         0.5999    0.01        1.20        120               0       0.00               66
+ss_hot   20         0.6000    0.00        1.12        1140              5       0.00               60
+ss_hot   30         0.5998    0.07        0.86        1140              5       0.00               60
+ff_cold  10         0.5997    0.02        1.38        223               0       0.00               68
+ff_cold  20         0.6001    0.02        1.38        100               0       0.00               67
+ff_cold  30         0.6002    0.05        1.31        -3                0       0.00               63
+ff_hot   10         0.6000    0.03        1.44        401               0       0.00               66
+ff_hot   20         0.6001    0.00        1.41        217               0       0.00               59
+ff_hot   30         0.6001    0.02        1.32        84                0       0.00               57
 =======  =========  ========  ==========  ==========  ================  ======  =================  =======

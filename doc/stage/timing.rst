@@ -3,19 +3,19 @@
 =======  =========  ========  ============  =========  ============  ===========  ==============  ================  =============  ===========  =========  =========  ===============
 corner   load (mA)  duty (%)  stretch (ps)  Mp on (%)  study on (%)  Mp off (ps)  study off (ps)  LX at Mn on (mV)  study LX (mV)  LX min (mV)  Pin1 (mW)  Pin2 (mW)  study Pin2 (mW)
 =======  =========  ========  ============  =========  ============  ===========  ==============  ================  =============  ===========  =========  =========  ===============
-tt       10         34.3      83            42.6       45.9          574          529             -111              -142           -127         26.3       25.9       23.0
-tt       20         53.6      96            63.2       59.7          368          383             1200              -300           -384         37.8       25.9       23.0
-tt       30         63.6      107           74.3       69.5          257          296             1200              -300           -472         49.6       25.9       23.0
-ss_cold  10         45.4      115           57.0       53.7          430          463             1140              1140           -156         21.5       19.5       19.5
-ss_cold  20         61.0      138           74.8       70.2          252          298             1140              1140           -344         32.4       19.5       19.5
-ss_cold  30         68.8      166           85.4       80.4          146          196             1140              1140           -303         42.8       19.5       19.5
-ss_hot   10         40.3      55            45.8       51.0          542          490             1140              1140           -88          24.2       24.0       23.0
-ss_hot   20         54.8      133           68.1       65.9          319          341             1140              1140           -242         35.4       24.0       23.0
-ss_hot   30         63.1      170           80.1       77.3          199          227             1140              1140           -168         45.7       24.0       23.0
-ff_cold  10         28.8      68            35.6       39.9          644          576             -121              -98            -133         27.9       28.7       24.5
-ff_cold  20         46.0      74            53.5       52.4          465          422             -302              -250           -302         37.4       28.7       24.5
-ff_cold  30         56.7      74            64.1       60.7          359          347             -393              -327           -401         48.6       28.7       24.5
-ff_hot   10         23.7      -38           19.9       38.6          801          606             109               50             -16          30.1       35.6       27.3
-ff_hot   20         40.4      57            46.1       51.4          539          482             -109              -90            -157         42.8       35.6       27.3
-ff_hot   30         53.9      65            60.4       60.1          396          397             -236              -104           -282         55.3       35.6       27.3
+tt       10         35.2      75            42.7       47.4          573          514             143               -145           -36          23.0       14.7       13.4
+tt       20         51.9      98            61.7       61.5          383          365             -10               -300           -118         32.8       14.7       13.4
+tt       30         63.4      124           75.8       72.5          242          274             -97               1200           -334         45.6       14.7       13.4
+ss_cold  10         46.3      115           57.9       55.8          421          442             -23               1140           -80          18.9       10.9       11.9
+ss_cold  20         61.9      156           77.5       72.6          225          274             1140              1140           -305         30.0       10.9       11.9
+ss_cold  30         68.9      222           91.1       83.4          89           166             1140              1140           -191         40.1       10.9       11.9
+ss_hot   10         42.7      59            48.6       52.9          514          471             120               1140           -70          21.5       12.4       12.9
+ss_hot   20         55.8      153           71.1       68.7          289          313             1140              1140           -190         32.3       12.4       12.9
+ss_hot   30         62.7      211           83.8       81.1          162          189             1140              1140           -44          42.3       12.4       12.9
+ff_cold  10         29.3      67            36.0       41.1          640          562             223               -104           -26          25.0       16.2       14.1
+ff_cold  20         45.4      75            53.0       53.6          470          410             100               -243           -68          34.0       16.2       14.1
+ff_cold  30         56.1      75            63.6       62.1          364          333             -3                -339           -128         44.8       16.2       14.1
+ff_hot   10         26.4      -18           24.6       40.0          754          593             401               48             -26          27.7       18.6       15.0
+ff_hot   20         41.6      63            47.9       52.9          521          467             217               -97            -72          38.8       18.6       15.0
+ff_hot   30         53.9      76            61.5       61.9          385          379             84                -104           -152         50.3       18.6       15.0
 =======  =========  ========  ============  =========  ============  ===========  ==============  ================  =============  ===========  =========  =========  ===============

@@ -97,10 +97,13 @@ doc/cells.rst gives the figures of the capacitor arrays, the chain and the
 reference buffer, from the benches benches/caps.sp, benches/chain.sp and
 benches/ref.sp. doc/stage.rst gives those of buck_stage from the stage
 bench benches/stage.sp, whose figures come from the ngspice include
-benches/lib/figures.inc that the converter bench will share. Mn does
-not turn on at tt with 20 mA and 30 mA or at the slow corners, and the
-10 mA runs at the fast corners are void because Pin1 - Pin2 is not
-positive, so those stage rows stay in signoff/pending (doc/stage.rst).
+benches/lib/figures.inc that the converter bench will share. ref_clock
+is the island's clock buffer of fixed topology with the least power that
+gives the island's rising edge and the stage's own fall, and it sets Pin2
+of row eff_effective. Mn turns on at tt at every load. It does not turn
+on at ss_cold and ss_hot with 20 mA and 30 mA, and the early trip of M1
+at the fast corners misses row vclk_at_mn_on at 10 mA there, so those
+stage rows stay in signoff/pending (doc/stage.rst).
 
 ## 4. Primitives
 
@@ -122,25 +125,28 @@ first row.
 The device sizes in design/sizes.tcl are written by the sizing study,
 which doc/sizing.rst reports. `make` builds gm/ID tables of every device
 type at the five corners of the specification (sizing/gmid.tcl).
-`make -j5 study` sweeps Mp and its drivers through a model of one
-switching period (sizing/model.tcl, sizing/loss.tcl), writes the sizes and
-the report's tables, and runs the stage deck of sizing/stage.tcl at the
-bounding cases for M1 and for the reference clock buffer. The least off
-pulse of the taper chain at each corner comes from the chain bench through
-doc/cells/pulses.tcl, so after a change to the chain or the Vp inverter
-`make characterise` runs first. The study confirms its choice in the stage
-deck at tt and 20 mA. The study's choices that are not computed are in
-sizing/inputs.tcl.
+`make -j5 study` sweeps Mp, its drivers and the taper chain's fanout
+through a model of one switching period (sizing/model.tcl,
+sizing/loss.tcl), then chooses among the model's best designs, each with
+six M1 options, row by row in transient runs of the stage deck of
+sizing/stage.tcl at every corner and load (sizing/rows.tcl). The deck
+loads the models that signoff loads and draws every device as its
+fingers. The study then runs the attempts that it does not choose among
+on the chosen stage (sizing/frontier.tcl) and sizes the reference clock
+buffer (sizing/reference.tcl). The least off pulse of the taper chain at
+each corner comes from the chain bench through doc/cells/pulses.tcl, so
+after a change to the chain or the Vp inverter `make characterise` runs
+first. The study's choices that are not computed are in sizing/inputs.tcl.
 
 The study left the rows below expected to miss. They are held by
-signoff/pending and by section 5 of doc/design_review.rst.
+signoff/pending and by doc/stage.rst.
 
 | Row                          | Case                                          |
 |------------------------------|-----------------------------------------------|
-| vclk_at_mn_on, _10ma, _30ma  | no Mn turn-on at ss_cold and ss_hot           |
+| vclk_at_mn_on_10ma           | early M1 trip at ff_cold and ff_hot           |
+| vclk_at_mn_on, _30ma         | no Mn turn-on at ss_cold and ss_hot           |
 | shoot_through at ss corners  | off pulse shorter than the chain carries at 20 mA and 30 mA |
-| eff_effective                | Pin1 close to or below Pin2 at 10 mA          |
-| eff_raw (stretch)            | 36.5 % at tt and 20 mA in the model           |
+| eff_raw (stretch)            | 36.6 % at tt and 20 mA in the study's transient run |
 
 ## 6. Figures
 
