@@ -343,5 +343,5 @@ section 3 to the plan's own figures at ss_hot and 30 mA (614 ps on,
 
 One stage run at ss_cold and 20 mA took 8.7 s on one core through
 ``signoff sim -j 1``, against a budget of 60 s. A whole ``signoff run``
-took 60 s on 8 cores, of which the 15 stage runs and the 13 fault runs
+took 60 s on 8 cores, of which the 15 stage runs and the 8 stage runs of the faults
 are most.
