@@ -157,12 +157,12 @@ mn_straps_open, stage_dead_time_zvs and stage_dead_time_shoot, and the
 gm/ID tables of the five corners. Each issue that adds a bench or a cell
 runs them again.
 
-| Run                                     | Time    |
-|-----------------------------------------|---------|
-| `signoff run signoff/buck.toml`         | 73 s    |
-| one stage run at ss_cold, one core      | 13.6 s  |
-| `make test` in a built tree             | 159 s   |
-| `.ci/run` on a clean clone, empty HOME  | 309 s   |
-| `make characterise` (not in CI)         | 2.3 min |
-| `make state` (not in CI)                | 11 min  |
-| `make -j5 study` (not in CI)            | 12 min  |
+| Run                                     | Time     |
+|-----------------------------------------|----------|
+| `signoff run signoff/buck.toml`         | 60 s     |
+| one stage run at ss_cold, one core      | 8.7 s    |
+| `make test` in a built tree             | 111 s    |
+| `.ci/run` on a clean clone, empty HOME  | 309 s    |
+| `make characterise` (not in CI)         | 4.8 min  |
+| `make state` (not in CI)                | 6.4 min  |
+| `make -j5 study` (not in CI)            | 24 min   |
