@@ -208,7 +208,10 @@ swing of the chain's stages, as a share of VDD, over the same periods.
 Every stage swings to within 3 % of both rails at every corner, so the
 buffer carries the clock at ss_cold and ss_hot as the island needs it.
 Pin2 at tt is 14.7 mW on this bench, about twice the 7.2 mW of Cclk
-itself. tests/cells.test holds Pin2 at tt within 20 % of the sizing
+itself. Pin2 over its floor (the charge of its own cclk_array times VDD
+and f), row eff_effective and the efficiency against the floor are given
+at every corner and load with the stage bench, which measures the floor
+(doc/stage.rst, section 2). tests/cells.test holds Pin2 at tt within 20 % of the sizing
 model, which counts Cclk as 5 pF.
 
 
