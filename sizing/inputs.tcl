@@ -48,6 +48,35 @@ set fixed_sizes {
     m1  {device pfet_01v8      w 40   l 0.15}
 }
 
+# PWM generator. The loss model does not size it; these are the sizes
+# chosen by the PWM bench's corner sweeps (doc/pwm.rst, section 4). The
+# mirror is nfet_03v3_nvt, whose gate sits near 0.2 V, so its current
+# follows VDD over the n+ diffusion resistor rather than VDD - Vt.
+set pwm_sizes {
+    pwm_rref       {device res_generic_nd  w 0.42  l 65}
+    pwm_mirror     {device nfet_03v3_nvt   w 4     l 0.6}
+    pwm_cbias      {device nfet_01v8       w 4     l 4}
+    pwm_drvn       {device nfet_01v8_lvt   w 1.68  l 0.15}
+    pwm_drvp       {device pfet_01v8_lvt   w 4     l 0.35}
+    pwm_detn       {device nfet_01v8_lvt   w 0.42  l 0.15}
+    pwm_switch     {device nfet_01v8_lvt   w 4     l 0.15}
+    pwm_cramp      {device nfet_01v8       w 0.5   l 0.5}
+    pwm_stretch_a  {device nfet_03v3_nvt   w 3.6   l 0.6}
+    pwm_stretch_b  {device nfet_03v3_nvt   w 3.0   l 0.6}
+    pwm_ramp       {device nfet_01v8_lvt   w 8     l 0.5}
+    pwm_pdiode     {device pfet_01v8_lvt   w 4     l 1}
+    pwm_hold_a     {device pfet_01v8_lvt   w 24    l 1}
+    pwm_hold_b     {device pfet_01v8_lvt   w 2     l 1}
+    pwm_ndiode     {device nfet_01v8_lvt   w 4     l 0.5}
+    pwm_cgate      {device nfet_01v8       w 2     l 2}
+    pwm_rp         {device res_high_po     w 0.35  l 1.5}
+    pwm_vp         {device pfet_01v8_lvt   w 8     l 1}
+    pwm_vn         {device nfet_01v8_lvt   w 1     l 0.5}
+    pwm_rn         {device res_xhigh_po    w 0.35  l 16}
+    pwm_nandn      {device nfet_01v8_lvt   w 1.68  l 0.15}
+    pwm_nandp      {device pfet_01v8_lvt   w 2     l 0.35}
+}
+
 # Capacitor arrays. Cclk takes equal widths of nfet_01v8_lvt and pfet_01v8
 # at the shortest length, as clock pins do, sized from the gate charge
 # per width at tt. Cf is pfet_01v8 in accumulation; its width gives 500 pF

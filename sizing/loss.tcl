@@ -389,6 +389,10 @@ proc study::sizes_text {sizes name} {
         }
     }
     lappend lines [format "    %-5s \{%s\}" ref $ref]
+    foreach {name size} $::pwm_sizes {
+        lappend lines [format "    %-14s \{device %-14s w %-5g l %g\}" $name \
+            [dict get $size device] [dict get $size w] [dict get $size l]]
+    }
     lappend lines "\}"
     append text [join $lines \n] \n {
 # Size lookup
