@@ -19,6 +19,11 @@ xload vload vss pwm vdr taper_chain
 
 .control
 set num_threads=1
+* Static current with the clock low and Vctrl at 0 V: the mirror and the
+* standing currents of both lines
+op
+let idd_static_ua = -i(vvdd) * 1e6
+print idd_static_ua
 tran 3p 103n
 
 let a = v(xpwm.a)

@@ -18,21 +18,23 @@ set sizes {
     cf    {device pfet_01v8      w 17875  l 4     nf 3575 rows 143}
     chain {stages 6 fanout 2.269 first_wn 1.256 ratio 3.5 wn {1.26 2.85 6.47 14.67 33.29 75.54} wp {4.40 9.97 22.63 51.35 116.52 264.38} nfn {1 1 2 3 7 16} nfp {1 2 3 7 15 34}}
     ref   {wn 160 wp 2095 nfn 32 nfp 419 chain {stages 5 fanout 2.917 first_wn 1.256 ratio 3.5 wn {1.26 3.66 10.69 31.17 90.92} wp {4.40 12.83 37.41 109.11 318.22} nfn {1 1 3 7 19} nfp {1 2 5 14 40}}}
-    pwm_rref       {device res_generic_nd w 0.42  l 65}
-    pwm_mirror     {device nfet_03v3_nvt  w 4     l 0.6}
+    pwm_rref       {device res_generic_nd w 0.42  l 90}
+    pwm_mirror     {device nfet_03v3_nvt  w 4.2   l 0.55}
     pwm_cbias      {device nfet_01v8      w 4     l 4}
     pwm_drvn       {device nfet_01v8_lvt  w 1.68  l 0.15}
     pwm_drvp       {device pfet_01v8_lvt  w 4     l 0.35}
-    pwm_detn       {device nfet_01v8_lvt  w 0.42  l 0.15}
+    pwm_pullup     {device pfet_01v8_lvt  w 8     l 0.35}
+    pwm_detn       {device nfet_01v8_lvt  w 1.68  l 0.15}
     pwm_switch     {device nfet_01v8_lvt  w 4     l 0.15}
     pwm_cramp      {device nfet_01v8      w 0.5   l 0.5}
-    pwm_stretch_a  {device nfet_03v3_nvt  w 3.6   l 0.6}
-    pwm_stretch_b  {device nfet_03v3_nvt  w 3     l 0.6}
-    pwm_ramp       {device nfet_01v8_lvt  w 8     l 0.5}
+    pwm_keep       {device nfet_01v8_lvt  w 1     l 0.15}
+    pwm_stretch_a  {device nfet_03v3_nvt  w 5.2   l 0.55}
+    pwm_stretch_b  {device nfet_03v3_nvt  w 4.2   l 0.55}
+    pwm_ramp       {device nfet_01v8_lvt  w 4     l 0.5}
     pwm_pdiode     {device pfet_01v8_lvt  w 4     l 1}
     pwm_hold_a     {device pfet_01v8_lvt  w 24    l 1}
     pwm_hold_b     {device pfet_01v8_lvt  w 2     l 1}
-    pwm_ndiode     {device nfet_01v8_lvt  w 4     l 0.5}
+    pwm_ndiode     {device nfet_01v8_lvt  w 2     l 0.5}
     pwm_cgate      {device nfet_01v8      w 2     l 2}
     pwm_rp         {device res_high_po    w 0.35  l 1.5}
     pwm_vp         {device pfet_01v8_lvt  w 8     l 1}

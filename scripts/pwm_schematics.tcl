@@ -158,9 +158,11 @@ set devices {
     pwm_cbias      nfet_01v8
     pwm_drvn       nfet_01v8_lvt
     pwm_drvp       pfet_01v8_lvt
+    pwm_pullup     pfet_01v8_lvt
     pwm_detn       nfet_01v8_lvt
     pwm_switch     nfet_01v8_lvt
     pwm_cramp      nfet_01v8
+    pwm_keep       nfet_01v8_lvt
     pwm_stretch_a  nfet_03v3_nvt
     pwm_stretch_b  nfet_03v3_nvt
     pwm_ramp       nfet_01v8_lvt
@@ -179,23 +181,29 @@ set devices {
 
 # One delay line: a clock inverter, the stretch stage on BIAS with its
 # detector and driver, then the rise-delay stage on the gate net and its
-# detector. Nets carry the prefix of nothing, as each line is a cell.
+# detector. A keeper on each ramp pulls it to ground once its detector has
+# switched, so that every ramp ends at 0 V and the next reset starts from
+# the same level whatever the ramp's speed. The keeper returns through the
+# stage's switch, so it lets go as soon as the pull-up turns on and never
+# fights it.
 proc line_devices {stretch gate} {
     return [list \
         [list MI1N pwm_drvn   {D INB G IN S VSS B VSS}] \
         [list MI1P pwm_drvp   {D INB G IN S VDD B VDD}] \
-        [list MS2P pwm_drvp   {D N2 G INB S VDD B VDD}] \
+        [list MS2P pwm_pullup {D N2 G INB S VDD B VDD}] \
         [list MS2S $stretch   {D N2 G BIAS S X2 B VSS}] \
         [list MS2W pwm_switch {D X2 G INB S VSS B VSS}] \
         [list MS2C pwm_cramp  {D VSS G N2 S VSS B VSS}] \
+        [list MS2K pwm_keep   {D N2 G N2B S X2 B VSS}] \
         [list MDAN pwm_detn   {D N2B G N2 S VSS B VSS}] \
         [list MDAP pwm_drvp   {D N2B G N2 S VDD B VDD}] \
         [list MWN  pwm_drvn   {D WIN G N2B S VSS B VSS}] \
         [list MWP  pwm_drvp   {D WIN G N2B S VDD B VDD}] \
-        [list MS1P pwm_drvp   {D R G WIN S VDD B VDD}] \
+        [list MS1P pwm_pullup {D R G WIN S VDD B VDD}] \
         [list MS1S pwm_ramp   [list D R G $gate S X1 B VSS]] \
         [list MS1W pwm_switch {D X1 G WIN S VSS B VSS}] \
         [list MS1C pwm_cramp  {D VSS G R S VSS B VSS}] \
+        [list MS1K pwm_keep   {D R G OUT S X1 B VSS}] \
         [list MDBN pwm_detn   {D OUT G R S VSS B VSS}] \
         [list MDBP pwm_drvp   {D OUT G R S VDD B VDD}]]
 }

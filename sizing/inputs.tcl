@@ -53,21 +53,23 @@ set fixed_sizes {
 # mirror is nfet_03v3_nvt, whose gate sits near 0.2 V, so its current
 # follows VDD over the n+ diffusion resistor rather than VDD - Vt.
 set pwm_sizes {
-    pwm_rref       {device res_generic_nd  w 0.42  l 65}
-    pwm_mirror     {device nfet_03v3_nvt   w 4     l 0.6}
+    pwm_rref       {device res_generic_nd  w 0.42  l 90}
+    pwm_mirror     {device nfet_03v3_nvt   w 4.2   l 0.55}
     pwm_cbias      {device nfet_01v8       w 4     l 4}
     pwm_drvn       {device nfet_01v8_lvt   w 1.68  l 0.15}
     pwm_drvp       {device pfet_01v8_lvt   w 4     l 0.35}
-    pwm_detn       {device nfet_01v8_lvt   w 0.42  l 0.15}
+    pwm_pullup     {device pfet_01v8_lvt   w 8     l 0.35}
+    pwm_detn       {device nfet_01v8_lvt   w 1.68  l 0.15}
     pwm_switch     {device nfet_01v8_lvt   w 4     l 0.15}
     pwm_cramp      {device nfet_01v8       w 0.5   l 0.5}
-    pwm_stretch_a  {device nfet_03v3_nvt   w 3.6   l 0.6}
-    pwm_stretch_b  {device nfet_03v3_nvt   w 3.0   l 0.6}
-    pwm_ramp       {device nfet_01v8_lvt   w 8     l 0.5}
+    pwm_keep       {device nfet_01v8_lvt   w 1     l 0.15}
+    pwm_stretch_a  {device nfet_03v3_nvt   w 5.2   l 0.55}
+    pwm_stretch_b  {device nfet_03v3_nvt   w 4.2   l 0.55}
+    pwm_ramp       {device nfet_01v8_lvt   w 4     l 0.5}
     pwm_pdiode     {device pfet_01v8_lvt   w 4     l 1}
     pwm_hold_a     {device pfet_01v8_lvt   w 24    l 1}
     pwm_hold_b     {device pfet_01v8_lvt   w 2     l 1}
-    pwm_ndiode     {device nfet_01v8_lvt   w 4     l 0.5}
+    pwm_ndiode     {device nfet_01v8_lvt   w 2     l 0.5}
     pwm_cgate      {device nfet_01v8       w 2     l 2}
     pwm_rp         {device res_high_po     w 0.35  l 1.5}
     pwm_vp         {device pfet_01v8_lvt   w 8     l 1}
