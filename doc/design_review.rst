@@ -67,7 +67,7 @@ items.
        edge within 10 ps over the Vctrl range, which is not a row of the
        specification yet. The locked pending list holds
        ``buck:spec:lx_edge*`` for it, and it waits on
-       ``unbuilt:schematic:pwm`` and ``unbuilt:schematic:buck``.
+       ``unbuilt:schematic:buck``. The PWM bench's runs are in section 10.
    * - 3
      - A NAND of two reshaped clocks limits the on-time to the window
        widths. A stretch made of plain gate delay moves by x0.6 to x2.8 over
@@ -91,8 +91,8 @@ items.
        current, so the delay moves over the whole range. The row requires at
        least 0.05 points a step (0.5 ps).
      - Row duty_monotonic over 40 samples (``buck:spec:duty_monotonic*``).
-       A test that compares the smallest step with the timing error of the
-       bench comes with the PWM bench (``unbuilt:schematic:pwm``).
+       tests/pwm_bench.test compares the smallest step with the timing
+       error of the bench (section 10).
    * - 5
      - A bench that voids itself on drift turns a fault into a crash, which
        is not a catch. With mp_eighth, VOUT slews for longer than the run,
@@ -253,9 +253,9 @@ and nothing was simulated for it. Its two cases are listed below.
      - The case holds for the plan. An ngspice deck of two ideal windows
        and a NAND (benches/review/pwm_windows.sp, run by tests/review.test
        in ``make test``) gives 40.0 %, 50.0 % and 72.0 % for the three
-       windows above, as the hand figures do. The rows wait on the PWM
-       bench, not built yet (``buck:spec:duty_low*``,
-       ``buck:spec:duty_high*``, ``unbuilt:schematic:pwm``).
+       windows above, as the hand figures do. The PWM bench's rows
+       duty_low_window_a and duty_high_b_fall are given in section 10
+       (``buck:spec:duty_low_window_a*``, ``buck:spec:duty_high_b_fall*``).
 
 
 3  Findings from the layout of switch_core
@@ -360,7 +360,7 @@ five corners).
      - PWM bench rows duty_low_window_a, duty_high_b_fall, duty_low and
        duty_monotonic at every corner and over 40 samples
        (``buck:spec:duty_low*``, ``buck:spec:duty_high*``,
-       ``buck:spec:duty_monotonic*``, ``unbuilt:schematic:pwm``).
+       ``buck:spec:duty_monotonic*``). The runs are in section 10.
    * - 14
      - Correct negative readings failed the stage bench. Only the converter
        bench listed vclk_at_mn_on_mv under as_printed. A weak M1 reads
@@ -446,9 +446,9 @@ five corners).
        section 2). Its Vp edges are 120 ps to 235 ps and its least
        off pulse 210 ps to 380 ps. Stage bench at ss_cold and ss_hot in
        ``signoff run``: mp_off_ps of 146 ps to 541 ps, and Mn does not
-       turn on (doc/stage.rst, ``buck:spec:stage_vclk_at_mn_on*``). PWM
-       bench at the
-       same corners (``unbuilt:schematic:pwm``). See finding 6.1.
+       turn on (doc/stage.rst, ``buck:spec:stage_vclk_at_mn_on*``). The
+       PWM bench gives no figure at the same corners (finding 10.3). See
+       finding 6.1.
    * - 19
      - The converter bench starts from a stored steady state and cannot see
        a second operating mode. At tt, 30 mA and Mp of 1600 um, a weak M1
@@ -1082,3 +1082,121 @@ and ``signoff run`` named in those documents.
        slow-corner rows that it affects miss with any chain tried.
      - Chain bench (``make characterise``, doc/cells.rst section 2).
        doc/sizing/rows.txt.
+
+
+10  Findings of the PWM generator
+=================================
+
+The findings below came up while the PWM generator was drawn and its
+bench written (doc/pwm.rst). Their runs are the ``signoff run`` of that
+change and the corner sweeps recorded in doc/pwm.rst, section 5.
+
+.. list-table:: Findings of the PWM generator
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10.1
+     - A single degenerated device on Vctrl cannot move the delay over the
+       whole range at 1.14 V. A pfet with a threshold of 0.4 V to 0.6 V is
+       off for Vctrl above about 0.6 V to 0.75 V, and its subthreshold
+       current there moved the ramp by femtoseconds a step, which is the
+       case of finding 4. An nfet alone is off at the low end in the same
+       way.
+     - high
+     - Change of the plan's section 4.3: Vctrl drives a degenerated pfet
+       and a degenerated nfet into one lvt diode that carries a standing
+       current. The pfet's share adds to the ramp current over the lower
+       part of the range and the nfet's share takes from it over the upper
+       part, so one of them is always conducting.
+     - Row duty_monotonic and duty_monotonic_corners. The least step reads
+       0.58, 0.77 and 0.32 points at tt, ff_cold and ff_hot, against 0.05
+       (``buck:spec:duty_monotonic*``).
+   * - 10.2
+     - The nfet_03v3_nvt model changes bin at L = 0.6 um, and the diode's
+       gate voltage moved from 0.135 V to 0.192 V between a deck that set
+       L through a subcircuit parameter and the netlist that set it
+       directly. The two decks of one circuit gave windows 5 points apart.
+     - medium
+     - Every native device is drawn at L = 0.55 um, inside one bin, and
+       the sizes are tuned on the netlist that signoff runs.
+     - doc/pwm.rst, section 5, attempt 4.
+   * - 10.3
+     - At ss_cold and ss_hot the internal window of each line is longer
+       than the period. The stretch ramp's detector takes about 200 ps on
+       a slow ramp at ss_cold against about 140 ps at tt, so the window's
+       fall path ends about 610 ps after the clock's fall, and the
+       rise-delay stage's reset has under 170 ps. Line A then never falls
+       and the run gives no figure. Narrower windows leave ff_hot below
+       67 %.
+     - high
+     - None found in this change. Attempts 5 to 9 of doc/pwm.rst, section
+       5, are recorded.
+     - Every PWM row at ss_cold and ss_hot (``buck:spec:duty_*``
+       /schematic rows of the pending list).
+   * - 10.4
+     - Mismatch at tt voids 7 of 40 samples, where line B never rises at
+       Vctrl = 0, and spreads duty_mid by 6.8 points (sigma) over the
+       other 33. The Vctrl path is a sum and a difference of small
+       currents in devices of a few square micrometres.
+     - high
+     - None found in this change. Larger devices on the Vctrl path slowed
+       the reset of the rise-delay stage (attempt 6).
+     - Rows duty_low to duty_monotonic and duty_sigma over 40 samples
+       (``buck:spec:duty_*``).
+   * - 10.5
+     - A row with samples runs at tt alone, so the locked PWM rows do not
+       hold the corners that the plan's section 2 asks for.
+     - medium
+     - Each PWM row is written again without samples (rows ending in
+       _corners), and row duty_low_b_rise holds B's rise after A at
+       Vctrl = 0 at tt over the samples and at every corner.
+     - ``signoff run``, rows ending in _corners.
+   * - 10.6
+     - The generator draws 0.77 mW at tt and 1.08 mW at ff_hot, which counts
+       in Pin1 and takes about 3 points from row eff_effective at 10 mA.
+     - medium
+     - None in this change. The figure is printed as pwm_power_uw.
+     - PWM bench, doc/pwm.rst, section 4.
+
+The findings of the earlier reviews that the PWM bench now covers are
+listed below with the runs that cover them.
+
+.. list-table:: Earlier findings and the PWM runs
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - No.
+     - What the run shows
+     - Run
+   * - 2
+     - The duty rises with Vctrl at tt, ff_cold and ff_hot, from 28.3 % to
+       71.3 % at tt. The slow corners give no figure (finding 10.3).
+     - PWM bench in ``signoff run``, rows duty_monotonic and
+       duty_monotonic_corners.
+   * - 3
+     - The windows are starved from the mirror. Line A reads 73.8 %, 70.0 %
+       and 63.8 % at tt, ff_cold and ff_hot, and the slow corners give no
+       figure.
+     - Rows duty_low, duty_high and their _corners rows.
+   * - 4
+     - The least step over the sweep is 0.32 to 0.77 points at the
+       corners with a figure. tests/pwm_bench.test holds the bench's
+       timing error under 0.05 ps against the least step of 0.5 ps, and
+       reads 0.034 ps.
+     - Row duty_monotonic; tests/pwm_bench.test, case pwm_bench-1.1.
+   * - 13
+     - Each window is the clock's high half plus a starved ramp. B rises
+       after A at Vctrl = 0 by 19 ps to 51 ps at the corners with a
+       figure, and by -82 ps to 80 ps over the 33 samples with a figure.
+     - Rows duty_low_window_a, duty_low_b_rise and their _corners rows.
+   * - 2.2
+     - B falls after A's fall and before A's next rise at tt, ff_cold and
+       ff_hot (margins 21 ps, 27 ps and 20 ps). Over the samples it reads
+       -1024 ps to 58 ps.
+     - Rows duty_high_b_fall and duty_high_b_fall_corners;
+       tests/pwm.test on synthetic waveforms.

@@ -34,7 +34,7 @@ the duty:
   share of a degenerated pfet on Vctrl, less the share of a degenerated
   nfet on Vctrl, collected in an lvt diode. The pfet carries the lower
   part of the Vctrl range and the nfet the upper part, so the delay keeps
-  moving from 0 V to VDD (section 6, finding 10.1).
+  moving from 0 V to VDD (finding 10.1 of the design review).
 
 Each ramp drives a detector inverter, and a keeper returns the ramp to
 ground through the stage's own switch once the detector has switched. The
@@ -153,17 +153,25 @@ that every corner is held as well as the 40 samples at tt, and add
 duty_low_b_rise for B's rise after A at Vctrl = 0.
 
 The time step is 3 ps. tests/pwm_bench.test runs the bench cut to three
-points at 3 ps and 1 ps. The duties differ by less than 0.05 ps of edge
+points at 3 ps and at 1 ps. The duties differ by at most 0.034 ps of edge
 time, against the least step of 0.5 ps of row duty_monotonic (finding 4),
-and the post step's duty and window agree with ngspice's own crossings of
-the same period. One sample takes 19 s at tt and 26 s at ss_cold on one
-core, against a budget of 20 s (section 5).
+and the test fails above 0.05 ps. The post step's duty and line A's
+window agree with ngspice's own crossings of the same period. One sample
+took 19.4 s at tt and 23.8 s at ss_cold on one core, against a budget of
+20 s. A step of 4 ps would have kept the budget, but ngspice stopped on a
+time step too small 31.5 ns into that run, so the bench keeps 3 ps.
+
+Each point is read in the third period after its Vctrl step. In the
+three-point run of the test, whose steps are 0.6 V, the output's low
+pulse still moved by 14 ps between the third and fourth periods. The
+bench's steps are 50 mV, so the lag is about a twelfth of that, and it is
+the same at every point, which leaves the steps of the sweep in order.
 
 4  Results
 ==========
 
-The figures below come from ``signoff sim signoff/buck.toml pwm`` on the
-schematic of this change, which makes the same runs as ``signoff run``.
+The figures below come from the PWM runs of ``signoff run`` on the
+schematic of this change.
 At tt, ff_cold and ff_hot the duty rises over the whole sweep. At ss_cold
 and ss_hot line A never falls within the measured period of the first
 point, so the run gives no figure and every PWM row fails there.
@@ -313,11 +321,27 @@ below.
 
 The generator draws 0.77 mW at tt and 1.08 mW at ff_hot, which counts in
 Pin1. Row eff_effective at 10 mA (stage_eff_effective 56.7 % at its
-lowest) loses about 3 points to it. The static part, printed as
-idd_static_ua, holds the mirror's reference current of about 45 uA at tt
-((1.2 V - 0.1 V) over the resistor's 90 / 0.42 squares of 120 ohm, a hand
-figure), the standing currents of both lines, and the Vctrl pfet's current
-at Vctrl = 0.
+lowest) loses about 3 points to it. Its static current with the clock low
+and Vctrl at 0 V (idd_static_ua) is given below from ``signoff run`` of
+this change. It holds the mirror's reference current, about 43 uA at tt
+by hand ((1.2 V - 0.1 V) over 90 / 0.42 squares of 120 ohm), the standing
+currents of both lines and the Vctrl pfet's current.
+
+.. list-table:: Static current of the generator
+   :header-rows: 1
+
+   * - Corner
+     - idd_static_ua (uA)
+   * - tt
+     - 303
+   * - ss_cold
+     - 219
+   * - ss_hot
+     - 238
+   * - ff_cold
+     - 397
+   * - ff_hot
+     - 409
 
 5  Attempts
 ===========
@@ -351,6 +375,17 @@ samples at tt.
 6. Doubling the length and width of the Vctrl path and of the ramp
    devices, for matching, made the rise-delay stage's reset too slow: 12
    to 14 of 16 samples were void and tt gave no figure.
+7. Schmitt triggers in place of the detector inverters, to cut the
+   detector's delay on a slow ramp. Their input capacitance slowed the
+   ramps, and with the feedback pair weak or strong no corner gave a
+   figure.
+8. Narrower windows (stretch devices up to 10 um). ff_hot fell to 58 %
+   and the slow corners still gave no figure, because at ss_cold the
+   window's fall path alone is about 610 ps after the clock's fall.
+9. A pfet_01v8 gate capacitor on each stretch ramp, which inverts near the
+   end of the ramp at the fast corners only. It lifted line A at ff_hot
+   from 63.8 % to 71.5 %, but with 4 um2 it also widened tt and the slow
+   corners past the period, and with 1 um2 its effect was lost.
 
 At ss_cold and ss_hot the internal window of each line exceeds the
 period. The stretch ramp and its detector take about 470 ps after the
@@ -370,6 +405,8 @@ shrinks at the slow corners, and is left open.
   (63.8 %), and mismatch voids 7 of 40 samples at tt.
 * The stretch row duty_sigma reads 6.8 points over the 33 samples that
   give a figure, against 2 points.
-* The generator's power of 0.77 mW to 1.08 mW is a third of the mirror and
-  standing currents and two thirds switching, and has not been reduced.
-* One sample at ss_cold takes 26 s on one core, 6 s over the budget.
+* The generator's power of 0.77 mW to 1.08 mW is about half static (the
+  mirror, the standing currents and the Vctrl pfet) and half switching,
+  and has not been reduced.
+* One sample at ss_cold takes 23.8 s on one core, 3.8 s over the budget
+  of 20 s.

@@ -58,18 +58,25 @@ proc short_run {name step} {
         log [file join $copy run.log]]
 }
 
-# Point 2 holds from 11 ns and its measured period starts at 13 ns. Line A
-# rises about 0.5 ns after the clock and falls about 0.8 ns after that.
+# Point 2 holds from 11 ns and its measured period starts at the clock's
+# rise near 13 ns. Each later crossing is searched after the one before,
+# and the output's high pulse must end inside that period.
 proc measures {} {
     return [join {
-        {meas tran pwm_fall when v(pwm)=0.6 fall=1 from=13.02n}
-        {meas tran pwm_rise when v(pwm)=0.6 rise=1 from=13.02n}
-        {meas tran a_rise when v(xpwm.a)=0.6 rise=1 from=13.02n}
-        {meas tran a_fall when v(xpwm.a)=0.6 fall=1 from=13.6n}
-        {let low_ps = (pwm_rise - pwm_fall) * 1e12}
+        {meas tran clk_rise when v(clk)=0.6 rise=1 from=12.9n}
+        {meas tran pwm_rise when v(pwm)=0.6 rise=1 from=$&clk_rise}
+        {meas tran pwm_fall when v(pwm)=0.6 fall=1 from=$&pwm_rise}
+        {meas tran a_rise when v(xpwm.a)=0.6 rise=1 from=$&clk_rise}
+        {meas tran a_fall when v(xpwm.a)=0.6 fall=1 from=$&a_rise}
+        {meas tran iavg avg i(vvdd) from=$&clk_rise to=$&clk_rise+1e-9}
+        {let power_uw = -iavg * 1.2 * 1e6}
+        {let high_ps = (pwm_fall - pwm_rise) * 1e12}
+        {let inside_ps = (clk_rise + 1e-9 - pwm_fall) * 1e12}
         {let window_ps = (a_fall - a_rise) * 1e12}
-        {echo "check low_ps = $&low_ps"}
+        {echo "check high_ps = $&high_ps"}
+        {echo "check inside_ps = $&inside_ps"}
         {echo "check window_ps = $&window_ps"}
+        {echo "check power_uw = $&power_uw"}
     } \n]
 }
 
@@ -78,7 +85,7 @@ proc checks {log} {
     set text [read $channel]
     close $channel
     set found {}
-    foreach name {low_ps window_ps} {
+    foreach name {high_ps inside_ps window_ps power_uw} {
         if {![regexp "check $name = (\\S+)" $text -> value] || ![string is double -strict $value]} {
             error "$log has no $name"
         }
@@ -87,8 +94,12 @@ proc checks {log} {
     return $found
 }
 
-set coarse [short_run step3 3p]
-set fine [short_run step1 1p]
+# The bench's own step against 1 ps
+if {![regexp -line {^tran (\S+) \S+$} [exec cat [file join $folder run.sp]] -> bench_step]} {
+    error "the pwm deck has no tran line"
+}
+set coarse [short_run bench $bench_step]
+set fine [short_run fine 1p]
 
 # ------------------------------------------------------------------------
 # Cases
@@ -96,7 +107,7 @@ set fine [short_run step1 1p]
 
 # Design review finding 4: the least duty step of row duty_monotonic is
 # 0.05 points, 0.5 ps of a 1 ns period. The bench's own step moves no
-# point by more than a tenth of that.
+# point by more than a tenth of that against a 1 ps step.
 test pwm_bench-1.1 {the bench's time step moves every duty by under 0.05 ps} -body {
     set worst 0.0
     foreach index {00 01 02} {
@@ -116,9 +127,12 @@ test pwm_bench-1.2 {the timing error is under the least step of 0.5 ps} -body {
 # The post step's duty and window against ngspice's own crossings of the
 # same period
 test pwm_bench-2.1 {duty of the last point against ngspice's measure} -body {
-    set low [dict get [checks [dict get $coarse log]] low_ps]
+    set found [checks [dict get $coarse log]]
+    if {[dict get $found inside_ps] <= 0} {
+        error "the high pulse ends after the measured period"
+    }
     set duty [dict get $coarse figures duty_p02_pct]
-    set hand [expr {100.0 - $low / 10.0}]
+    set hand [expr {[dict get $found high_ps] / 10.0}]
     expr {abs($duty - $hand) < 0.05 ? "ok" : "post $duty against ngspice $hand"}
 } -result ok
 
@@ -129,7 +143,18 @@ test pwm_bench-2.2 {window of line A against ngspice's measure} -body {
     expr {abs($figure - $window / 10.0) < 0.1 ? "ok" : "post $figure against ngspice [expr {$window / 10.0}]"}
 } -result ok
 
-test pwm_bench-2.3 {duty rises with Vctrl at tt} -body {
+# The post step's power of the last point against ngspice's mean of the
+# supply current over the same period
+test pwm_bench-2.3 {power of the last point against ngspice's measure} -body {
+    set data [measure::read [file join [file dirname [dict get $coarse log]] pwm.txt]]
+    set settings [pwm::parse {-period 1e-9 -points 3 -hold 4 -start 3e-9 -vdd 1.2}]
+    set t0 [dict get [pwm::point_edges $data $settings 2] t0]
+    set post [expr {1e6 * [pwm::power $data 1.2 $t0 1e-9]}]
+    set hand [dict get [checks [dict get $coarse log]] power_uw]
+    expr {abs($post - $hand) < 0.01 * $hand ? "ok" : "post $post uW against ngspice $hand uW"}
+} -result ok
+
+test pwm_bench-2.4 {duty rises with Vctrl at tt} -body {
     set figures [dict get $coarse figures]
     expr {[dict get $figures duty_p02_pct] > [dict get $figures duty_p00_pct] ? "ok" : "no rise"}
 } -result ok

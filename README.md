@@ -92,6 +92,7 @@ The cells built so far are listed below.
 | taper_chain | schem/taper_chain.sch | not yet                      | VDD VSS IN OUT               |
 | ref_clock   | schem/ref_clock.sch   | not yet                      | VDD VSS CLK OUT              |
 | buck_stage  | schem/buck_stage.sch  | not yet                      | VIN VDD VSS PGND PWM LX      |
+| pwm         | schem/pwm.sch         | not yet                      | VDD VSS CLK VCTRL PWM        |
 
 doc/cells.rst gives the figures of the capacitor arrays, the chain and the
 reference buffer, from the benches benches/caps.sp, benches/chain.sp and
@@ -104,6 +105,15 @@ of row eff_effective. Mn turns on at tt at every load. It does not turn
 on at ss_cold and ss_hot with 20 mA and 30 mA, and the early trip of M1
 at the fast corners misses row vclk_at_mn_on at 10 mA there, so those
 stage rows stay in signoff/pending (doc/stage.rst).
+
+pwm holds the bias mirror (pwm_bias), the delay lines delay_fixed and
+delay_vctrl and the output NAND (pwm_nand). Their schematics are written
+by scripts/pwm_schematics.tcl from device lists, with sizes read from
+design/sizes.tcl. doc/pwm.rst gives the duty over a 25-point Vctrl sweep
+from benches/pwm.sp and benches/lib/pwm.tcl. Every PWM row misses on the
+schematic: the slow corners give no figure, ff_hot misses the low end and
+line A's window, and mismatch voids 7 of 40 samples at tt, so the rows
+stay in signoff/pending (doc/pwm.rst, section 5).
 
 ## 4. Primitives
 
@@ -151,16 +161,17 @@ signoff/pending and by doc/stage.rst.
 ## 6. Figures
 
 The times below are wall times of single runs on an 8-core machine, with
-switch_core laid out, five cells on the schematic only (cclk_array,
-cf_array, taper_chain, ref_clock, buck_stage), 15 stage runs, the faults
-mn_straps_open, stage_dead_time_zvs and stage_dead_time_shoot, and the
-gm/ID tables of the five corners. Each issue that adds a bench or a cell
-runs them again.
+switch_core laid out, six cells on the schematic only (cclk_array,
+cf_array, taper_chain, ref_clock, buck_stage, pwm), 15 stage runs, 45 PWM
+runs (five corners and 40 samples at tt), the faults mn_straps_open,
+stage_dead_time_zvs and stage_dead_time_shoot, and the gm/ID tables of the
+five corners. Each issue that adds a bench or a cell runs them again.
 
 | Run                                     | Time     |
 |-----------------------------------------|----------|
-| `signoff run signoff/buck.toml`         | 60 s     |
+| `signoff run signoff/buck.toml`         | 222 s    |
 | one stage run at ss_cold, one core      | 8.7 s    |
+| one PWM sample at ss_cold, one core     | 23.8 s   |
 | `make test` in a built tree             | 111 s    |
 | `.ci/run` on a clean clone, empty HOME  | 309 s    |
 | `make characterise` (not in CI)         | 4.8 min  |
