@@ -298,19 +298,10 @@ proc edges::main {arguments} {
     if {![dict exists $options $bench]} {
         error "unknown bench '$bench'\n$usage"
     }
-    # Under signoff's post step the run folder and VDD come from the
-    # environment.
-    if {[info exists ::env(SIGNOFF_DIR)] && [file pathtype $file] eq "relative"} {
-        set file [file join $::env(SIGNOFF_DIR) $file]
-    }
-    if {[info exists ::env(SIGNOFF_VDD)] && "-vdd" ni $arguments} {
-        lappend arguments -vdd $::env(SIGNOFF_VDD)
-    }
+    lassign [measure::post_inputs $file $arguments] file arguments
     set settings [parse $bench $arguments]
     set figures [$bench [measure::read $file] $settings]
-    dict for {name value} $figures {
-        puts "$name = [measure::format_value $value]"
-    }
+    measure::print_figures $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

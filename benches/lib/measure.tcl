@@ -668,6 +668,24 @@ proc measure::parse {arguments {options {}} {context {}}} {
     return $settings
 }
 
+# File and options of a post step. Under signoff the run folder and VDD
+# come from the environment.
+proc measure::post_inputs {file arguments} {
+    if {[info exists ::env(SIGNOFF_DIR)] && [file pathtype $file] eq "relative"} {
+        set file [file join $::env(SIGNOFF_DIR) $file]
+    }
+    if {[info exists ::env(SIGNOFF_VDD)] && "-vdd" ni $arguments} {
+        lappend arguments -vdd $::env(SIGNOFF_VDD)
+    }
+    return [list $file $arguments]
+}
+
+proc measure::print_figures {figures} {
+    dict for {name value} $figures {
+        puts "$name = [format_value $value]"
+    }
+}
+
 proc measure::main {arguments} {
     variable figures
     set usage "usage: measure.tcl stage|converter FILE -period S -vin V -vdd V -iload A ?-count N?"

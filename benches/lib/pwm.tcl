@@ -272,19 +272,10 @@ proc pwm::main {arguments} {
     if {$file eq "" || [string index $file 0] eq "-"} {
         error $usage
     }
-    # Under signoff's post step the run folder and VDD come from the
-    # environment.
-    if {[info exists ::env(SIGNOFF_DIR)] && [file pathtype $file] eq "relative"} {
-        set file [file join $::env(SIGNOFF_DIR) $file]
-    }
-    if {[info exists ::env(SIGNOFF_VDD)] && "-vdd" ni $arguments} {
-        lappend arguments -vdd $::env(SIGNOFF_VDD)
-    }
+    lassign [measure::post_inputs $file $arguments] file arguments
     set settings [parse $arguments]
     set figures [figures [measure::read $file] $settings]
-    dict for {name value} $figures {
-        puts "$name = [measure::format_value $value]"
-    }
+    measure::print_figures $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
