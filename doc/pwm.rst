@@ -324,7 +324,7 @@ Pin1. Row eff_effective at 10 mA (stage_eff_effective 56.7 % at its
 lowest) loses about 3 points to it. Its static current with the clock low
 and Vctrl at 0 V (idd_static_ua) is given below from ``signoff run`` of
 this change. It holds the mirror's reference current, about 43 uA at tt
-by hand ((1.2 V - 0.1 V) over 90 / 0.42 squares of 120 ohm), the standing
+as (1.2 V - 0.1 V) over 90 / 0.42 squares of 120 ohm, the standing
 currents of both lines and the Vctrl pfet's current.
 
 .. list-table:: Static current of the generator
@@ -348,9 +348,12 @@ currents of both lines and the Vctrl pfet's current.
 
 Every PWM row misses on the schematic. Each ROW/schematic item stays
 pending under its exact key with the best figure, and the attempts are
-recorded below. Each was run at the five corners with a nine-point sweep
-of the same bench and post step, and the last two also over mismatch
-samples at tt.
+recorded below. Attempts 1 and 2 were run on a first deck of the circuit
+at the five corners with a nine-point sweep. Attempts 3 to 10 were run on
+the netlist of the schematic with the bench cut to nine points and the
+post step of the bench, attempts 5 and 6 also over 16 mismatch samples at
+tt. Attempt 11 was an operating point of the bias alone at the five
+corners.
 
 1. Mirror from a high_po resistor into an nfet_01v8_lvt diode. The starved
    ramps moved by a factor of 1.65 over the corners (0.84 at ff_hot to
@@ -386,6 +389,17 @@ samples at tt.
    end of the ramp at the fast corners only. It lifted line A at ff_hot
    from 63.8 % to 71.5 %, but with 4 um2 it also widened tt and the slow
    corners past the period, and with 1 um2 its effect was lost.
+10. The stretch stage driven by the clock itself and charged from a pfet
+    copy of the mirror current, so that the window's end is detected by
+    the detector's nfet and two inverters leave the path. Line A held
+    72.7 % to 74.0 % at ff_cold and ff_hot, but at tt the ramp and its
+    detection took about 450 ps after the clock's fall and no slow or
+    typical corner gave a figure.
+11. A current of Vgs over a resistor added to the mirror, to raise the
+    ramp current at the slow corners. At 1.14 V the loop of two stacked
+    gate voltages has no headroom, with lvt devices or with a native
+    follower, and its current fell at ss_cold (7.2 uA against 11.7 uA at
+    tt) in place of rising.
 
 At ss_cold and ss_hot the internal window of each line exceeds the
 period. The stretch ramp and its detector take about 470 ps after the

@@ -172,8 +172,8 @@ five corners. Each issue that adds a bench or a cell runs them again.
 | `signoff run signoff/buck.toml`         | 222 s    |
 | one stage run at ss_cold, one core      | 8.7 s    |
 | one PWM sample at ss_cold, one core     | 23.8 s   |
-| `make test` in a built tree             | 111 s    |
-| `.ci/run` on a clean clone, empty HOME  | 309 s    |
+| `make test` in a built tree             | 164 s    |
+| `.ci/run` on a clean clone, empty HOME  | 496 s    |
 | `make characterise` (not in CI)         | 4.8 min  |
 | `make state` (not in CI)                | 6.4 min  |
 | `make -j5 study` (not in CI)            | 24 min   |
