@@ -394,7 +394,10 @@ corners.
     the detector's nfet and two inverters leave the path. Line A held
     72.7 % to 74.0 % at ff_cold and ff_hot, but at tt the ramp and its
     detection took about 450 ps after the clock's fall and no slow or
-    typical corner gave a figure.
+    typical corner gave a figure. Wider stretch pfets (20 um to 40 um)
+    did not shorten the ramp, because their drains load the ramp node in
+    proportion, and a pfet diode of 1 / 0.35 for more current per width
+    narrowed ff_hot to 53 % to 60 % with tt still without a figure.
 11. A current of Vgs over a resistor added to the mirror, to raise the
     ramp current at the slow corners. At 1.14 V the loop of two stacked
     gate voltages has no headroom, with lvt devices or with a native
