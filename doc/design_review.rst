@@ -1134,7 +1134,7 @@ change and the corner sweeps recorded in doc/pwm.rst, section 5.
        and the run gives no figure. Narrower windows leave ff_hot below
        67 %.
      - high
-     - None found in this change. Attempts 5 to 11 of doc/pwm.rst, section
+     - None found in this change. Attempts 5 to 12 of doc/pwm.rst, section
        5, are recorded.
      - Every PWM row at ss_cold and ss_hot (``buck:spec:duty_*``
        /schematic rows of the pending list).

@@ -353,7 +353,7 @@ at the five corners with a nine-point sweep. Attempts 3 to 10 were run on
 the netlist of the schematic with the bench cut to nine points and the
 post step of the bench, attempts 5 and 6 also over 16 mismatch samples at
 tt. Attempt 11 was an operating point of the bias alone at the five
-corners.
+corners, and attempt 12 was run as attempts 3 to 10.
 
 1. Mirror from a high_po resistor into an nfet_01v8_lvt diode. The starved
    ramps moved by a factor of 1.65 over the corners (0.84 at ff_hot to
@@ -403,6 +403,14 @@ corners.
     gate voltages has no headroom, with lvt devices or with a native
     follower, and its current fell at ss_cold (7.2 uA against 11.7 uA at
     tt) in place of rising.
+12. Each line's output as the window ANDed with its ramp's detector (a
+    NAND and an inverter), so that the output falls with the window and
+    the ramp's reset need not reach the output. Without a ramp in line A,
+    B rose 210 ps to 300 ps after A at Vctrl = 0 and the low end was 40 %
+    to 55 %. With a ramp of fixed current in line A as well, line A's
+    window fell to 53 % to 66 %, and the slow corners still gave no
+    figure, because at ss_cold the window's low time of about 150 ps was
+    shorter than two gate delays of the output.
 
 At ss_cold and ss_hot the internal window of each line exceeds the
 period. The stretch ramp and its detector take about 470 ps after the
