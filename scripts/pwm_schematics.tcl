@@ -8,6 +8,7 @@
 # (tcleval of design/sizes.tcl), so one size change reaches the netlist.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root design sizes.tcl]
 set version "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 
 # ------------------------------------------------------------------------
@@ -54,7 +55,7 @@ proc res_record {name key device x y} {
 }
 
 # Device list entries: {name size_key {pin net ...}}
-proc schematic {cell title ports devices sizes_keys} {
+proc schematic {cell title ports devices} {
     global pins pmos_pins version
     set lines [list $version]
     lappend lines "T {$cell.sch   $title} 130 -1065 0 0 0.6 0.6 {}"
@@ -82,7 +83,7 @@ proc schematic {cell title ports devices sizes_keys} {
             set column 0
             incr row
         }
-        set device [dict get $sizes_keys $key]
+        set device [size $key device]
         if {[kind $device] eq "res"} {
             lappend lines [res_record $name $key $device $x $y]
             set layout [dict get $pins res]
@@ -150,34 +151,6 @@ proc write_file {path text} {
 # ------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------
-
-# Size key to device, for the symbol choice; the sizes file holds the rest
-set devices {
-    pwm_rref       res_generic_nd
-    pwm_mirror     nfet_03v3_nvt
-    pwm_cbias      nfet_01v8
-    pwm_drvn       nfet_01v8_lvt
-    pwm_drvp       pfet_01v8_lvt
-    pwm_pullup     pfet_01v8_lvt
-    pwm_detn       nfet_01v8_lvt
-    pwm_switch     nfet_01v8_lvt
-    pwm_cramp      nfet_01v8
-    pwm_keep       nfet_01v8_lvt
-    pwm_stretch_a  nfet_03v3_nvt
-    pwm_stretch_b  nfet_03v3_nvt
-    pwm_ramp       nfet_01v8_lvt
-    pwm_pdiode     pfet_01v8_lvt
-    pwm_hold_a     pfet_01v8_lvt
-    pwm_hold_b     pfet_01v8_lvt
-    pwm_ndiode     nfet_01v8_lvt
-    pwm_cgate      nfet_01v8
-    pwm_rp         res_high_po
-    pwm_vp         pfet_01v8_lvt
-    pwm_vn         nfet_01v8_lvt
-    pwm_rn         res_xhigh_po
-    pwm_nandn      nfet_01v8_lvt
-    pwm_nandp      pfet_01v8_lvt
-}
 
 # One delay line: a clock inverter, the stretch stage on BIAS with its
 # detector and driver, then the rise-delay stage on the gate net and its
@@ -310,7 +283,7 @@ proc top_schematic {cells} {
 set folder [file join $root schem]
 dict for {cell spec} $cells {
     write_file [file join $folder $cell.sch] \
-        [schematic $cell [dict get $spec title] [dict get $spec ports] [dict get $spec devices] $devices]
+        [schematic $cell [dict get $spec title] [dict get $spec ports] [dict get $spec devices]]
     write_file [file join $folder $cell.sym] [symbol $cell [dict get $spec title] [dict get $spec ports]]
 }
 write_file [file join $folder pwm.sch] [top_schematic $cells]

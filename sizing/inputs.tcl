@@ -49,8 +49,8 @@ set fixed_sizes {
 }
 
 # PWM generator. The loss model does not size it; these are the sizes
-# chosen by the PWM bench's corner sweeps (doc/pwm.rst, section 4). The
-# mirror is nfet_03v3_nvt, whose gate sits near 0.2 V, so its current
+# chosen by the PWM bench's corner sweeps (doc/pwm.rst, section 5). The
+# mirror is nfet_03v3_nvt, whose gate sits near 0.1 V, so its current
 # follows VDD over the n+ diffusion resistor rather than VDD - Vt.
 set pwm_sizes {
     pwm_rref       {device res_generic_nd  w 0.42  l 90}
