@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 
 NETLIST_DIR   := build/netlist
-NETLIST_CELLS := switch_core cclk_array cf_array taper_chain ref_clock buck_stage pwm
+NETLIST_CELLS := switch_core cclk_array cf_array taper_chain ref_clock buck_stage pwm buck
 NETLISTS      := $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice)
 # xschem writes each subcell's .subckt into the netlist of every cell
 # that uses it, so a netlist depends on every schematic.

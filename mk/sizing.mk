@@ -73,17 +73,31 @@ characterise: netlist gmid
 
 # make state rewrites benches/stage_state.inc, which is committed with its
 # generator: two settle rounds of 120 ns and eight start rounds of the
-# bench, about 11 minutes on 8 cores. It is not part of CI.
+# bench, about 11 minutes on 8 cores. make converter-state rewrites the
+# stored states of the converter and open-loop benches, which hold every
+# node of the PWM generator and the driver path, so settle rounds alone
+# serve: about 25 minutes on 8 cores. Neither is part of CI.
 STATE_DIR := build/state
 
-.PHONY: state stage-tables
+.PHONY: state converter-state stage-tables converter-tables
 state: netlist
-	tclsh benches/lib/state.tcl $(CONFIG) benches/stage_state.inc $(STATE_DIR) \
+	tclsh benches/lib/state.tcl $(CONFIG) benches/stage_state.inc $(STATE_DIR)/stage \
 	    -mode settle -rounds 2 -jobs 8
-	tclsh benches/lib/state.tcl $(CONFIG) benches/stage_state.inc $(STATE_DIR) \
+	tclsh benches/lib/state.tcl $(CONFIG) benches/stage_state.inc $(STATE_DIR)/stage \
 	    -mode start -rounds 8 -jobs 8
+
+converter-state: netlist
+	tclsh benches/lib/state.tcl $(CONFIG) benches/converter_state.inc $(STATE_DIR)/converter \
+	    -bench converter -mode settle -rounds 2 -jobs 8
+	tclsh benches/lib/state.tcl $(CONFIG) benches/openloop_state.inc $(STATE_DIR)/openloop \
+	    -bench openloop -mode settle -rounds 2 -stop 60n -jobs 8
 
 # Tables of doc/stage.rst from the stage runs of the last signoff run
 stage-tables:
 	test -d build/signoff/buck/spec/stage
 	tclsh benches/lib/stage_sheet.tcl build/signoff/buck doc/stage
+
+# Tables of doc/converter.rst from the converter, open-loop and recovery
+# runs of the last signoff run
+converter-tables:
+	tclsh benches/lib/converter_sheet.tcl build/signoff/buck doc/converter

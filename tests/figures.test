@@ -93,7 +93,7 @@ proc judge {file allowed} {
         regexp {^No. of Data Rows : (\d+)} $line -> rows
         if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line -> name]
                 || [regexp -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+)\s.*failed!\s*$} $line -> name]} {
-            if {[string tolower $name] ni $allowed} {
+            if {[string tolower $name] ni $allowed || [string match "*no such vector*" $line]} {
                 error "run voided by line $number: [string trim $line]"
             }
             continue

@@ -207,7 +207,7 @@ test state-5.8 {the study's operating rows are read} -body {
     set study [stage_sheet::study [log operating.rst]]
     list [dict keys $study] [dict get $study tt 20] [dict get $study ss_cold 10 lx] \
         [dict get $study ff_hot 30]
-} -result {{tt ss_cold ff_hot} {on 59.7 off 383 lx -300 pin2 23.0 eff 110 raw 35.4} 1140 {on 60.1 off 397 lx -104 pin2 27.3 eff 84 raw 36.9}}
+} -result {{tt ss_cold ff_hot} {on 59.7 off 383 lx -300 pin1 33.9 pin2 23.0 eff 110 raw 35.4} 1140 {on 60.1 off 397 lx -104 pin1 48.8 pin2 27.3 eff 84 raw 36.9}}
 
 test state-5.9 {a table without operating rows is an error} -body {
     stage_sheet::study [log no_rows.rst]
@@ -284,5 +284,189 @@ test state-6.7 {a room case without the fall of a void run reads void} -body {
     regexp -line {^ss_cold\s+20\s.*$} $table line
     lrange [regexp -all -inline {\S+} $line] 4 6
 } -result {void void void}
+
+# ------------------------------------------------------------------------
+# Bench profiles and cases
+# ------------------------------------------------------------------------
+
+test state-7.1 {a bench without stored states is an error} -body {
+    state::profile nokit
+} -returnCodes error -result {no stored state for bench 'nokit'}
+
+test state-7.2 {a case splits into its load and end} -body {
+    list [state::case 20m] [state::case 20m_low] [state::case 20m_high]
+} -result {{20m {}} {20m 0} {20m 1}}
+
+test state-7.3 {the converter and open-loop benches keep every node of the PWM generator} -body {
+    set wanted [concat {vc0 i0 v0} [pwm_state::keys]]
+    list [expr {[dict get [state::profile converter] keys] eq $wanted}] \
+        [expr {[dict get [state::profile openloop] keys] eq $wanted}] \
+        [dict get [state::profile openloop] cases]
+} -result {1 1 {20m_low 20m_high}}
+
+# ------------------------------------------------------------------------
+# Converter and open-loop state files
+# ------------------------------------------------------------------------
+
+# A converter state with a value of its own for every key
+proc node_state {first} {
+    set state [dict create vc0 0.612341 i0 0.0213456 v0 0.598764]
+    set index 0
+    foreach key [pwm_state::keys] {
+        incr index
+        dict set state $key [expr {$first + 0.0123456 * $index}]
+    }
+    return $state
+}
+
+# Keys whose value read back is not the printed one
+proc changed_keys {written read} {
+    set changed {}
+    dict for {key value} $written {
+        if {![dict exists $read $key] || [dict get $read $key] ne [state::format_value $key $value]} {
+            lappend changed $key
+        }
+    }
+    return $changed
+}
+
+# The if-line that follows a state's comment line
+proc if_line {text corner case} {
+    set lines [split $text \n]
+    set at [lsearch -glob $lines "\\* state $corner $case *"]
+    if {$at < 0} {
+        error "no state $corner $case"
+    }
+    return [lindex $lines [expr {$at + 1}]]
+}
+
+test state-8.1 {a converter round trip keeps vc0, i0, v0 and every node} -body {
+    set file [file join $work converter_round_trip.inc]
+    set written [node_state 0.1]
+    state::write $file [state::text [dict create "tt 20m" $written] $corners converter]
+    set read [dict get [state::read $file converter] "tt 20m"]
+    list [expr {[lsort [dict keys $read]] eq [lsort [dict keys $written]]}] \
+        [changed_keys $written $read] [dict get $read vc0] [dict get $read i0] [dict get $read s_b_sn]
+} -result {1 {} 0.61234 0.021346 0.40864}
+
+test state-8.2 {an open-loop round trip keeps both ends of a corner apart} -body {
+    set file [file join $work openloop_round_trip.inc]
+    set ends [dict create "tt 20m_low" [node_state 0.1] "tt 20m_high" [node_state 0.5]]
+    state::write $file [state::text $ends $corners openloop]
+    set read [state::read $file openloop]
+    list [lsort [dict keys $read]] [dict get $read "tt 20m_low" s_bias] [dict get $read "tt 20m_high" s_bias]
+} -result {{{tt 20m_high} {tt 20m_low}} 0.11235 0.51235}
+
+test state-8.3 {an open-loop state is picked by corner_end as well} -body {
+    set text [state::text [dict create "tt 20m_low" [node_state 0.1] "tt 20m_high" [node_state 0.5]] \
+        $corners openloop]
+    list [if_line $text tt 20m_low] [if_line $text tt 20m_high]
+} -result {{if abs(corner_vdd - 1.2) lt 1e-3 & abs(corner_temp - (27)) lt 0.5 & abs(corner_load - 0.02) lt 1e-6 & corner_end eq 0} {if abs(corner_vdd - 1.2) lt 1e-3 & abs(corner_temp - (27)) lt 0.5 & abs(corner_load - 0.02) lt 1e-6 & corner_end eq 1}}
+
+test state-8.4 {a converter state is picked without corner_end} -body {
+    set text [state::text [dict create "tt 20m" [node_state 0.1]] $corners converter]
+    list [if_line $text tt 20m] [regexp {corner_end} $text]
+} -result {{if abs(corner_vdd - 1.2) lt 1e-3 & abs(corner_temp - (27)) lt 0.5 & abs(corner_load - 0.02) lt 1e-6} 0}
+
+test state-8.5 {each converter state sets every key once} -body {
+    set text [state::text [dict create "tt 20m" [node_state 0.1]] $corners converter]
+    set counts {}
+    foreach key [concat {vc0 i0 v0} [pwm_state::keys]] {
+        lappend counts [llength [lines_of $text "^  alterparam $key = "]]
+    }
+    lsort -unique $counts
+} -result 1
+
+test state-8.6 {a converter state without one node is an error} -body {
+    state::read [log converter_missing_key.inc] converter
+} -returnCodes error -match glob -result "[log converter_missing_key.inc]: '\\* state tt 20m vc0 0.61234 *s_b_pb 0.88000 s_b_sp *' is not a state line"
+
+test state-8.7 {a converter state that sets a node twice is an error} -body {
+    state::read [log converter_twice.inc] converter
+} -returnCodes error -match glob -result "[log converter_twice.inc]: '\\* state tt 20m vc0 0.61234 *s_a 0.08000 s_a 0.08000 *' is not a state line"
+
+test state-8.8 {a converter state with a garbled number is an error} -body {
+    state::read [log converter_garbled.inc] converter
+} -returnCodes error -match glob -result "[log converter_garbled.inc]: '\\* state tt 20m *s_a_win 0.4O000 *' is not a state line"
+
+test state-8.9 {a stage state file read as a converter one is an error} -body {
+    set file [file join $work stage_as_converter.inc]
+    state::write $file [state::text $states $corners]
+    state::read $file converter
+} -returnCodes error -result "[file join $work stage_as_converter.inc]: '* state ss_cold 10m d0 0.45322 i0 0.013141 v0 0.60149' is not a state line"
+
+test state-8.10 {a converter state file read as a stage one is an error} -body {
+    state::read [log converter_missing_key.inc]
+} -returnCodes error -match glob -result "[log converter_missing_key.inc]: '\\* state tt 20m vc0 *' is not a state line"
+
+# ------------------------------------------------------------------------
+# End states of converter and open-loop runs
+# ------------------------------------------------------------------------
+
+# Figures of a run that printed the untagged state and both ends' states,
+# with the leading digit telling them apart (3, 1 and 2)
+proc end_figures {} {
+    set figures [dict create vout_v 0.6]
+    set index 0
+    foreach key [concat {vc0 i0 v0} [pwm_state::keys]] {
+        incr index
+        dict set figures state_$key [format 3.%02d $index]
+        dict set figures state_low_$key [format 1.%02d $index]
+        dict set figures state_high_$key [format 2.%02d $index]
+    }
+    return $figures
+}
+
+# Keys of a state, and the leading digits of its values
+proc leading {state} {
+    set digits {}
+    foreach value [dict values $state] {
+        lappend digits [string index $value 0]
+    }
+    list [expr {[dict keys $state] eq [concat {vc0 i0 v0} [pwm_state::keys]]}] [lsort -unique $digits]
+}
+
+test state-9.1 {the low end takes the state_low_ figures} -body {
+    set state [state::end_state [end_figures] openloop 20m_low]
+    list {*}[leading $state] [dict get $state vc0] [dict get $state s_b_sn]
+} -result {1 1 1.01 1.28}
+
+test state-9.2 {the high end takes the state_high_ figures} -body {
+    set state [state::end_state [end_figures] openloop 20m_high]
+    list {*}[leading $state] [dict get $state vc0] [dict get $state s_b_sn]
+} -result {1 2 2.01 2.28}
+
+test state-9.3 {the converter takes the untagged figures} -body {
+    set state [state::end_state [end_figures] converter 20m]
+    list {*}[leading $state] [dict get $state i0]
+} -result {1 3 3.02}
+
+test state-9.4 {a missing figure of the high end is an error naming it} -body {
+    state::end_state [dict remove [end_figures] state_high_s_b_gv] openloop 20m_high
+} -returnCodes error -result {the run printed no state_high_s_b_gv}
+
+test state-9.5 {a missing figure of the low end is an error naming it} -body {
+    state::end_state [dict remove [end_figures] state_low_vc0] openloop 20m_low
+} -returnCodes error -result {the run printed no state_low_vc0}
+
+test state-9.6 {a missing figure of the converter is an error naming it} -body {
+    state::end_state [dict remove [end_figures] state_i0] converter 20m
+} -returnCodes error -result {the run printed no state_i0}
+
+# ------------------------------------------------------------------------
+# Converter commands
+# ------------------------------------------------------------------------
+
+test state-10.1 {a converter settle run names its bench and passes its stop time} -body {
+    state::command signoff/buck.toml tt 20m 200n build/state/tt_20m converter
+} -result {signoff sim signoff/buck.toml converter --schematic --corner tt --at iload=20m --at tstop=200n --out build/state/tt_20m}
+
+test state-10.2 {a converter start run keeps the bench's stop time} -body {
+    state::command signoff/buck.toml ss_cold 30m "" build/state/ss_cold_30m converter
+} -result {signoff sim signoff/buck.toml converter --schematic --corner ss_cold --at iload=30m --out build/state/ss_cold_30m}
+
+test state-10.3 {an open-loop run holds both ends at its load} -body {
+    state::command signoff/buck.toml tt [lindex [state::case 20m_high] 0] "" build/state/tt_20m openloop
+} -result {signoff sim signoff/buck.toml openloop --schematic --corner tt --at iload=20m --out build/state/tt_20m}
 
 cleanupTests

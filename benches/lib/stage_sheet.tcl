@@ -67,12 +67,12 @@ proc stage_sheet::study {file} {
                 error "$file: '$line' is not a row of 12 fields"
             }
             lassign $fields corner load on off pulse margin when lx pin1 pin2 eff raw
-            foreach value [list $on $off $lx $pin2 $raw] {
+            foreach value [list $on $off $lx $pin1 $pin2 $raw] {
                 if {![string is double -strict $value]} {
                     error "$file: '$value' in '$line' is not a number"
                 }
             }
-            dict set result $corner $load [dict create on $on off $off lx $lx pin2 $pin2 eff $eff raw $raw]
+            dict set result $corner $load [dict create on $on off $off lx $lx pin1 $pin1 pin2 $pin2 eff $eff raw $raw]
         }
     }
     if {[dict size $result] == 0} {

@@ -1,18 +1,49 @@
 # ------------------------------------------------------------------------
-# state.tcl   Stored steady states of the stage bench
+# state.tcl   Stored steady states of the stage, converter and open-loop benches
 # ------------------------------------------------------------------------
 
 namespace eval state {
     variable root   [file normalize [file join [file dirname [info script]] .. ..]]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable loads  {10m 20m 30m}
-    variable keys   {d0 i0 v0}
-
-    # First guess where no state is stored
-    variable guess  {d0 0.6 i0 0.02 v0 0.6}
 }
 source [file join $state::root sizing table.tcl]
 source [file join $state::root sizing corners.tcl]
+source [file join $state::root benches lib pwm_state.tcl]
+
+# Each bench's stored state: its keys, its cases (a load, and for the
+# open-loop bench the end of the Vctrl range), the first guess where no
+# state is stored, and the measures that may fail in its runs. A case
+# LOAD_END is picked by corner_end, 0 at the low end and 1 at the high.
+proc state::profile {bench} {
+    set edges {vn_cross lx_fall_end lx_fall_start lx_rise_end lx_rise_start}
+    set nodes [pwm_state::keys]
+    set guess [dict merge [dict create vc0 0.6 i0 0.02 v0 0.6] [pwm_state::levels 1.2]]
+    switch -- $bench {
+        stage {
+            return [dict create keys {d0 i0 v0} cases {10m 20m 30m} \
+                guess {d0 0.6 i0 0.02 v0 0.6} allowed {vn_cross} tags {{} {}}]
+        }
+        converter {
+            return [dict create keys [concat {vc0 i0 v0} $nodes] cases {10m 20m 30m} \
+                guess $guess allowed $edges tags {{} {}}]
+        }
+        openloop {
+            return [dict create keys [concat {vc0 i0 v0} $nodes] cases {20m_low 20m_high} \
+                guess $guess allowed {clk_cross lx_cross} \
+                tags {20m_low low_ 20m_high high_}]
+        }
+    }
+    error "no stored state for bench '$bench'"
+}
+
+# Load and end of a case
+proc state::case {case} {
+    if {[regexp {^(\S+)_(low|high)$} $case -> load end]} {
+        return [list $load [expr {$end eq "high"}]]
+    }
+    return [list $case ""]
+}
 
 # ------------------------------------------------------------------------
 # State file
@@ -25,10 +56,10 @@ proc state::amps {load} {
     return [expr {$milli / 1000.0}]
 }
 
-# States of a file written by text, as a dict "CORNER LOAD" -> {d0 i0 v0}
-proc state::read {file} {
+# States of a file written by text, as a dict "CORNER CASE" -> {KEY VALUE ...}
+proc state::read {file {bench stage}} {
     variable number
-    variable keys
+    set keys [dict get [profile $bench] keys]
     if {![file isfile $file]} {
         error "state file $file not found"
     }
@@ -38,11 +69,23 @@ proc state::read {file} {
     set states [dict create]
     foreach line [split $text \n] {
         if {![string match "\\* state *" $line]} continue
-        set pattern "^\\* state (\\w+) (\\S+) d0 ($number) i0 ($number) v0 ($number)\$"
-        if {![regexp $pattern $line -> corner load d0 i0 v0]} {
+        set words [lrange [split [string trim $line]] 2 end]
+        set pairs [lrange $words 2 end]
+        set state [dict create]
+        foreach {key value} $pairs {
+            if {$value eq "" || ![regexp "^$number\$" $value] || [dict exists $state $key]} {
+                set state ""
+                break
+            }
+            dict set state $key $value
+        }
+        if {[llength $words] < 2 || $state eq "" || [lsort [dict keys $state]] ne [lsort $keys]} {
             error "$file: '$line' is not a state line"
         }
-        dict set states "$corner $load" [dict create d0 $d0 i0 $i0 v0 $v0]
+        if {[lindex $words 1] ni [dict get [profile $bench] cases]} {
+            error "$file: '$line' is not a case of the $bench bench"
+        }
+        dict set states "[lindex $words 0] [lindex $words 1]" $state
     }
     if {[dict size $states] == 0} {
         error "$file holds no state"
@@ -50,31 +93,50 @@ proc state::read {file} {
     return $states
 }
 
+# Printed digits of a key's value
+proc state::format_value {key value} {
+    switch -- $key {
+        i0      { return [format %.6f $value] }
+        default { return [format %.5f $value] }
+    }
+}
+
 # The control-language include that picks the state of the run's corner
-# and load. The bench measures the temperature, supply and load first.
-proc state::text {states corners} {
+# and case. The bench measures the temperature, supply and load first,
+# and the open-loop bench sets corner_end.
+proc state::text {states corners {bench stage}} {
+    set keys [dict get [profile $bench] keys]
     set lines {}
     lappend lines "* ------------------------------------------------------------------------"
-    lappend lines "* stage_state.inc   Stored steady states of the stage bench"
+    lappend lines "* ${bench}_state.inc   Stored steady states of the $bench bench"
     lappend lines "* ------------------------------------------------------------------------"
     lappend lines "*"
-    lappend lines "* Written by benches/lib/state.tcl (make state), do not edit."
+    set target [expr {$bench eq "stage" ? "make state" : "make converter-state"}]
+    lappend lines "* Written by benches/lib/state.tcl ($target), do not edit."
     lappend lines ""
     lappend lines "let state_found = 0"
     foreach key [lsort -dictionary [dict keys $states]] {
-        lassign $key corner load
+        lassign $key corner case
         if {![dict exists $corners $corner]} {
             error "state of unknown corner $corner"
         }
+        lassign [case $case] load end
         set state [dict get $states $key]
         set vdd  [dict get $corners $corner vdd]
         set temp [dict get $corners $corner temp]
+        set words [list "* state" $corner $case]
+        foreach name $keys {
+            lappend words $name [format_value $name [dict get $state $name]]
+        }
         lappend lines ""
-        lappend lines [format "* state %s %s d0 %.5f i0 %.6f v0 %.5f" $corner $load \
-            [dict get $state d0] [dict get $state i0] [dict get $state v0]]
-        lappend lines [format "if abs(corner_vdd - %g) lt 1e-3 & abs(corner_temp - (%g)) lt 0.5 & abs(corner_load - %g) lt 1e-6" \
+        lappend lines [join $words " "]
+        set test [format "if abs(corner_vdd - %g) lt 1e-3 & abs(corner_temp - (%g)) lt 0.5 & abs(corner_load - %g) lt 1e-6" \
             $vdd $temp [amps $load]]
-        foreach name {d0 i0 v0} {
+        if {$end ne ""} {
+            append test " & corner_end eq $end"
+        }
+        lappend lines $test
+        foreach name $keys {
             lappend lines [format "  alterparam %s = %.6g" $name [dict get $state $name]]
         }
         lappend lines "  let state_found = 1"
@@ -82,7 +144,7 @@ proc state::text {states corners} {
     }
     lappend lines ""
     lappend lines "if state_found eq 0"
-    lappend lines "  echo \"Error: no stored state of the stage bench for this corner and load\""
+    lappend lines "  echo \"Error: no stored state of the $bench bench for this corner and load\""
     lappend lines "end"
     return [join $lines \n]\n
 }
@@ -113,7 +175,10 @@ proc state::log {file allowed} {
     set errors {}
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set line [lindex $lines $i]
-        if {[regexp {^Error: measure\s+(\w+)\s} $line -> name] && $name in $allowed} {
+        # A measure that may fail is passed over where it found no
+        # crossing, never where its vector is missing.
+        if {[regexp {^Error: measure\s+(\w+)\s} $line -> name] && $name in $allowed
+                && ![string match "*no such vector*" $line]} {
             incr i
             continue
         }
@@ -141,8 +206,8 @@ proc state::figures {file allowed} {
     return [dict get $run figures]
 }
 
-proc state::command {config corner load stop out} {
-    set command [list signoff sim $config stage --schematic --corner $corner --at iload=$load]
+proc state::command {config corner load stop out {bench stage}} {
+    set command [list signoff sim $config $bench --schematic --corner $corner --at iload=$load]
     if {$stop ne ""} {
         lappend command --at tstop=$stop
     }
@@ -192,97 +257,178 @@ proc state::finish {channel index} {
 # Command line
 # ------------------------------------------------------------------------
 
+# New state of a converter or open-loop case: the state that the run
+# printed for that case one period before its end
+proc state::end_state {figures bench case} {
+    set profile [profile $bench]
+    if {$case ni [dict get $profile cases]} {
+        error "$case is not a case of the $bench bench"
+    }
+    set tag ""
+    if {[dict exists $profile tags $case]} {
+        set tag [dict get $profile tags $case]
+    }
+    set state [dict create]
+    foreach key [dict get $profile keys] {
+        set name state_$tag$key
+        if {![dict exists $figures $name]} {
+            error "the run printed no $name"
+        }
+        dict set state $key [dict get $figures $name]
+    }
+    return $state
+}
+
 # A settle round runs long from the stored state and stores the state at
-# its end. A start round runs the bench as it is, moves the stored Vout by
-# the error of Vout over periods 3 to 5, and moves the duty by half the
-# error of Vout over the measured periods, taken at VIN volts a unit duty.
-# The operating point at t = 0 cannot hold the chain's 0.5 ns to 1 ns of
-# PWM history, so the first periods kick Vout, and the stage's output
-# resistance lets that kick decay over tens of ns.
+# its end. A start round runs the bench as it is. On the stage bench it
+# moves the stored Vout by the error of Vout over periods 3 to 5, and
+# moves the duty by half the error of Vout over the measured periods,
+# taken at VIN volts a unit duty: the operating point at t = 0 cannot
+# hold the chain's 0.5 ns to 1 ns of PWM history, so the first periods
+# kick Vout, and the stage's output resistance lets that kick decay over
+# tens of ns. The converter and open-loop benches store every node of the
+# PWM generator, so a start round stores the state at the run's end, as a
+# settle round does.
 #
-# state.tcl CONFIG STATE_FILE WORK ?-mode settle|start? ?-rounds N? ?-stop T? ?-jobs J?
+# state.tcl CONFIG STATE_FILE WORK ?-bench stage|converter|openloop? ?-mode settle|start?
+#           ?-rounds N? ?-stop T? ?-jobs J? ?-corners LIST?
 proc state::main {arguments} {
     variable root
-    variable loads
-    variable guess
     lassign $arguments config file work
     if {$work eq "" || [llength $arguments] % 2 == 0} {
-        error "usage: state.tcl CONFIG STATE_FILE WORK ?-mode settle|start? ?-rounds N? ?-stop T? ?-jobs J?"
+        error "usage: state.tcl CONFIG STATE_FILE WORK ?-bench B? ?-mode settle|start? ?-rounds N? ?-stop T? ?-jobs J? ?-corners LIST?"
     }
-    set options [dict create -mode settle -rounds 2 -stop 120n -jobs 4]
+    set options [dict create -bench stage -mode settle -rounds 2 -stop 120n -jobs 4 -corners {}]
     foreach {key value} [lrange $arguments 3 end] {
         if {![dict exists $options $key]} {
             error "unknown option $key"
         }
         dict set options $key $value
     }
+    set bench [dict get $options -bench]
+    set profile [profile $bench]
     set mode [dict get $options -mode]
     if {$mode ni {settle start}} {
         error "unknown mode $mode"
     }
     set stop [expr {$mode eq "settle" ? [dict get $options -stop] : ""}]
     set corners [corners::load [file join $root signoff buck.limits.toml]]
-    set states [expr {[file exists $file] ? [read $file] : [dict create]}]
+    set chosen [dict get $options -corners]
+    if {$chosen eq ""} {
+        set chosen [dict keys $corners]
+    }
+    foreach corner $chosen {
+        if {![dict exists $corners $corner]} {
+            error "unknown corner $corner"
+        }
+    }
+    # A case without a stored state starts from tt's state of the same
+    # case where there is one, because a node forced far from its level
+    # at t = 0 can stop the run at its first step.
+    set states [expr {[file exists $file] ? [read $file $bench] : [dict create]}]
     foreach corner [dict keys $corners] {
-        foreach load $loads {
-            if {![dict exists $states "$corner $load"]} {
-                dict set states "$corner $load" $guess
+        foreach case [dict get $profile cases] {
+            if {[dict exists $states "$corner $case"]} continue
+            if {[dict exists $states "tt $case"]} {
+                dict set states "$corner $case" [dict get $states "tt $case"]
+            } else {
+                dict set states "$corner $case" [dict get $profile guess]
             }
         }
     }
-    write $file [text $states $corners]
+    write $file [text $states $corners $bench]
 
+    # One run for each corner and load; the open-loop run holds both ends
+    set runs {}
+    foreach corner $chosen {
+        foreach case [dict get $profile cases] {
+            set load [lindex [case $case] 0]
+            dict lappend runs "$corner $load" $case
+        }
+    }
+
+    # A converter or open-loop run that fails keeps its case's state, and
+    # the failures are listed at the end.
+    set failed {}
     for {set round 1} {$round <= [dict get $options -rounds]} {incr round} {
         set commands {}
-        set cases {}
-        foreach corner [dict keys $corners] {
-            foreach load $loads {
-                set out [file join $work ${corner}_$load]
-                lappend commands [command $config $corner $load $stop $out]
-                lappend cases [list $corner $load $out]
-            }
+        dict for {run cases} $runs {
+            lassign $run corner load
+            lappend commands [command $config $corner $load $stop \
+                [file join $work ${corner}_$load] $bench]
         }
         set messages [run_all $commands [dict get $options -jobs]]
         set index 0
-        foreach case $cases {
-            lassign $case corner load out
+        dict for {run cases} $runs {
+            lassign $run corner load
+            set out [file join $work ${corner}_$load]
             # signoff sim also exits 1 where a row misses, so the run is
             # judged from its log and the exit message only explains.
             set message ""
             if {[dict exists $messages $index]} {
                 set message " ([lindex [split [dict get $messages $index] \n] end])"
             }
-            set logs [glob -nocomplain [file join $out spec stage * run.log]]
+            incr index
+            set logs [glob -nocomplain [file join $out spec $bench * run.log]]
             if {[llength $logs] != 1} {
                 error "$corner $load: expected one run log under $out$message"
             }
-            set figures [figures [lindex $logs 0] {vn_cross}]
-            foreach name {state_d0 state_i0_ma state_v0 start_vout vout_v drift_mv} {
-                if {![dict exists $figures $name]} {
-                    error "$corner $load: the run printed no $name"
+            if {$bench ne "stage" && [catch {figures [lindex $logs 0] [dict get $profile allowed]} figures]} {
+                lappend failed "$corner $load: $figures"
+                continue
+            }
+            if {$bench eq "stage"} {
+                set figures [figures [lindex $logs 0] [dict get $profile allowed]]
+                set states [stage_update $states $figures $corner $load $mode \
+                    [dict get $corners $corner vdd]]
+                continue
+            }
+            foreach case $cases {
+                if {[catch {end_state $figures $bench $case} state]} {
+                    error "$corner $case: $state"
                 }
+                dict set states "$corner $case" $state
+                set shown {}
+                foreach name {vout_v drift_mv vout_min_v vout_max_v} {
+                    if {[dict exists $figures $name]} {
+                        lappend shown "$name [dict get $figures $name]"
+                    }
+                }
+                puts [format "%s %d  %-8s %-9s vctrl %.4f V  %s" $mode $round $corner $case \
+                    [dict get $state vc0] [join $shown {  }]]
             }
-            if {$mode eq "settle"} {
-                dict set states "$corner $load" [dict create \
-                    d0 [dict get $figures state_d0] \
-                    i0 [expr {[dict get $figures state_i0_ma] / 1000.0}] \
-                    v0 [dict get $figures state_v0]]
-            } else {
-                set v0 [dict get $states "$corner $load" v0]
-                set d0 [dict get $states "$corner $load" d0]
-                set vin [dict get $corners $corner vdd]
-                dict set states "$corner $load" v0 \
-                    [expr {$v0 - ([dict get $figures start_vout] - 0.6)}]
-                dict set states "$corner $load" d0 \
-                    [expr {$d0 - 0.5 * ([dict get $figures vout_v] - 0.6) / $vin}]
-            }
-            puts [format "%s %d  %-8s %-4s d0 %.4f  start %.4f V  vout %.4f V  drift %.2f mV" \
-                $mode $round $corner $load [dict get $figures state_d0] \
-                [dict get $figures start_vout] [dict get $figures vout_v] [dict get $figures drift_mv]]
-            incr index
         }
-        write $file [text $states $corners]
+        write $file [text $states $corners $bench]
     }
+    if {[llength $failed]} {
+        error "runs that stored no state:\n[join $failed \n]"
+    }
+}
+
+# The stage bench's rules of a settle or start round, as described above
+proc state::stage_update {states figures corner load mode vin} {
+    foreach name {state_d0 state_i0_ma state_v0 start_vout vout_v drift_mv} {
+        if {![dict exists $figures $name]} {
+            error "$corner $load: the run printed no $name"
+        }
+    }
+    if {$mode eq "settle"} {
+        dict set states "$corner $load" [dict create \
+            d0 [dict get $figures state_d0] \
+            i0 [expr {[dict get $figures state_i0_ma] / 1000.0}] \
+            v0 [dict get $figures state_v0]]
+    } else {
+        set v0 [dict get $states "$corner $load" v0]
+        set d0 [dict get $states "$corner $load" d0]
+        dict set states "$corner $load" v0 \
+            [expr {$v0 - ([dict get $figures start_vout] - 0.6)}]
+        dict set states "$corner $load" d0 \
+            [expr {$d0 - 0.5 * ([dict get $figures vout_v] - 0.6) / $vin}]
+    }
+    puts [format "%s  %-8s %-4s d0 %.4f  start %.4f V  vout %.4f V  drift %.2f mV" \
+        $mode $corner $load [dict get $figures state_d0] \
+        [dict get $figures start_vout] [dict get $figures vout_v] [dict get $figures drift_mv]]
+    return $states
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
