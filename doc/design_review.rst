@@ -978,8 +978,8 @@ sign-off models), and from the review of the plan as revised for them.
        the first falling pass after Vp rises through VIN/2, its rise the
        first rising pass after Vp falls through VIN/2, and the undershoot
        is printed apart.
-     - tests/figures.test, cases figures-9.*, and tests/measure.test,
-       cases measure-lx-*, on synthetic waveforms with a sag and an
+     - tests/figures.test, cases ``figures-9.*``, and tests/measure.test,
+       cases ``measure-lx-*``, on synthetic waveforms with a sag and an
        undershoot. lx_min_mv is printed apart.
    * - 32
      - A fanout-4 reference with pfet_01v8 pull-ups cannot carry the clock
@@ -1200,3 +1200,143 @@ listed below with the runs that cover them.
        -1024 ps to 58 ps.
      - Rows duty_high_b_fall and duty_high_b_fall_corners;
        tests/pwm.test on synthetic waveforms.
+
+
+11  Findings of the whole converter
+===================================
+
+The findings below came up while buck was drawn and its converter,
+open-loop and recovery benches written (doc/converter.rst). Their runs are
+the ``signoff run`` of that change and the attempts of doc/converter.rst,
+section 6.
+
+.. list-table:: Findings of the whole converter
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11.1
+     - The operating point at t = 0 holds the PWM generator as if the clock
+       had been low forever, and the taper chain holds the PWM level of
+       t = 0 where the real chain carries the edge of 0.8 ns earlier. From
+       Vout, inductor current and Vctrl alone, Mp stayed on for the first
+       3 ns at tt and 30 mA and Vout rose by about 150 mV, so the
+       integrator started from a kick.
+     - medium
+     - The stored state holds every node of the PWM generator and of the
+       driver path up to Vp and Vn, set with .ic and sampled one period
+       before the end of a run (benches/lib/pwm_state.tcl).
+     - Converter bench at tt and 20 mA: 0.41 mV of drift from the stored
+       state; tests/pwm_state.test.
+   * - 11.2
+     - At Vctrl = VIN the PWM low pulse is shorter than the least pulse
+       that the taper chain carries. Vp reaches 0.86 V and LX falls only
+       to 0.675 V at tt, so LX has no edge through VIN/2 and the island's
+       clock stops. Rows vout_high and vout_high_tt are met only because
+       Mp is nearly always on.
+     - high
+     - None in this change. The row lx_edge_shift has no figure at any
+       corner and stays pending.
+     - Open-loop bench, row lx_edge_shift (``buck:spec:lx_edge_shift``).
+   * - 11.3
+     - The PWM generator's least duty is 33.8 % at ff_cold and 42.2 % at
+       ff_hot, above the duty that holds 0.6 V at 10 mA there. Vctrl rests
+       at 0 V and Vout reads 0.654 V and 0.942 V. At ff_hot and 10 mA the
+       inductor current is too small to pull LX down within the off-time,
+       M1 trips at 566 mV and LX never falls below 431 mV.
+     - high
+     - None in this change. Attempts 1 to 3 of doc/converter.rst, section
+       6, are recorded. The wider rise-delay pull-up of attempt 3 moves the
+       duty range down at the fast corners and loses tt.
+     - Rows settled_vout, vclk_at_mn_on_10ma and vout_low
+       (``buck:spec:settled_vout/schematic`` and the others).
+   * - 11.4
+     - At ss_cold and ss_hot the PWM generator gives no pulse (finding
+       10.3), so Mp stays off, Mn holds LX near 0 V and the load pulls Vout
+       to -0.154 V and -0.186 V. With no Vp crossing the converter and
+       recovery runs have no frame and are void.
+     - high
+     - None in this change. A stage order in each delay line with the
+       rise-delay stage first, whose ramp then resets in the clock's low
+       half, was tried once in a copy and capped line B's delay at the
+       clock's high half.
+     - Every converter and recovery row at ss_cold and ss_hot.
+   * - 11.5
+     - The recovery bench's stored Vn (0.98 V at ff_hot and 30 mA) fought
+       the bench switch at t = 0, so the run did not start in the diode
+       mode.
+     - medium
+     - The recovery deck sets the stored Vn to 0 V, and fails where Vn
+       rises above 0.3 V during the hold.
+     - Recovery bench at ff_hot: Vn at most 13.1 mV during the hold.
+   * - 11.6
+     - vout_high misses at ss_cold and ss_hot without a fault, so
+       mp_eighth had no passing item to fail.
+     - medium
+     - Row vout_high_tt of the project's own holds row 6's high end at tt,
+       and mp_eighth points at it, as dead_time_zvs points at
+       vclk_at_mn_on_tt.
+     - Faults mp_eighth and dead_time_zvs in ``signoff run``, both caught.
+   * - 11.7
+     - state::log passed over a failed measure of an allowed name even
+       where its vector was missing, and so did the log judge of
+       tests/figures.test, where signoff voids such a run.
+     - medium
+     - Both void a run whose allowed measure reports a missing vector.
+     - tests/openloop.test, cases 5.1 to 5.3.
+
+The findings of the earlier reviews that the converter benches now cover
+are listed below with the runs that cover them.
+
+.. list-table:: Earlier findings and the converter runs
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - No.
+     - What the run shows
+     - Run
+   * - 2
+     - LX's rising edge sits 66 ps after the clock at tt with Vctrl at 0 V,
+       and has no edge at Vctrl = VIN (finding 11.2), so the shift has no
+       figure.
+     - Open-loop bench, row lx_edge_shift.
+   * - 5
+     - No converter or open-loop run voids itself for drift. The converter
+       prints at most 0.92 mV and the open loop at most 0.25 mV where the
+       PWM generator works. dead_time_zvs and mp_eighth are caught by rows.
+     - Rows settled, settled_openloop; faults dead_time_zvs and mp_eighth.
+   * - 6
+     - dead_time_shoot is not caught. shoot_through misses at the slow
+       corners without the fault, and on the stage bench the fault moved
+       no charge into the gated window.
+     - Fault dead_time_shoot (``buck:faults:dead_time_shoot``).
+   * - 11
+     - A whole ``signoff run`` took 7 min 5 s on 8 cores and 40.5
+       core-minutes, about 20 minutes on 2 cores.
+     - doc/converter.rst, section 8.
+   * - 17
+     - Mn turns on at tt at every load on the converter bench (147 mV,
+       -9 mV and -97 mV) with Mp's off-time of 575 ps, 384 ps and 242 ps.
+     - Converter bench, rows vclk_at_mn_on_tt and vclk_at_mn_on*.
+   * - 19, 21
+     - Entering from the diode side at 30 mA, the converter finds the ZVS
+       branch again at tt, ff_cold and ff_hot (Mn on at -97 mV, -3 mV and
+       84 mV). The slow corners give no pulse.
+     - Recovery bench, rows recovery_vout and recovery_vclk_at_mn_on.
+   * - 20
+     - A period without a Vn crossing counts as VIN in figures.inc. No
+       converter run where the PWM generator works missed one.
+     - Converter bench, mn_missed_periods.
+   * - 22
+     - One recovery run lasts 25 ns, and one converter run of the same
+       length took 30.2 s at tt on one core.
+     - doc/converter.rst, section 8.
+   * - 23
+     - Row 6's high end reads 0.969 V to 1.087 V where the PWM generator
+       works, with LX not falling to VIN/2 (finding 11.2), and -0.154 V and
+       -0.186 V at the slow corners.
+     - Open-loop bench, rows vout_high and vout_high_tt.

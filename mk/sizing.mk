@@ -76,7 +76,8 @@ characterise: netlist gmid
 # bench, about 11 minutes on 8 cores. make converter-state rewrites the
 # stored states of the converter and open-loop benches, which hold every
 # node of the PWM generator and the driver path, so settle rounds alone
-# serve: about 25 minutes on 8 cores. Neither is part of CI.
+# serve: about 25 minutes on 8 cores, from the times of its single rounds.
+# Neither is part of CI.
 STATE_DIR := build/state
 
 .PHONY: state converter-state stage-tables converter-tables

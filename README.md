@@ -35,8 +35,11 @@ through `signoff sim` and rewrites the tables under doc/cells/, which the
 study reads for the chain's least pulses (section 5). `make state`
 rewrites the stored start states of the stage bench
 (benches/stage_state.inc), and `make stage-tables` rewrites the tables
-under doc/stage/ from the last `signoff run`. Both are committed with
-their generators and are not part of CI.
+under doc/stage/ from the last `signoff run`. `make converter-state`
+rewrites the stored states of the converter and open-loop benches
+(benches/converter_state.inc, benches/openloop_state.inc), and `make
+converter-tables` rewrites the tables under doc/converter/. All four are
+committed with their generators and are not part of CI.
 
 `.ci/run` installs the Debian packages that it needs (tcl, make, patch,
 git), then runs `make test` and `make`, prints signoff/pending and fails
@@ -93,12 +96,13 @@ The cells built so far are listed below.
 | ref_clock   | schem/ref_clock.sch   | not yet                      | VDD VSS CLK OUT              |
 | buck_stage  | schem/buck_stage.sch  | not yet                      | VIN VDD VSS PGND PWM LX      |
 | pwm         | schem/pwm.sch         | not yet                      | VDD VSS CLK VCTRL PWM        |
+| buck        | schem/buck.sch        | not yet                      | VIN VDD VSS PGND CLK VCTRL LX VOUT |
 
 doc/cells.rst gives the figures of the capacitor arrays, the chain and the
 reference buffer, from the benches benches/caps.sp, benches/chain.sp and
 benches/ref.sp. doc/stage.rst gives those of buck_stage from the stage
 bench benches/stage.sp, whose figures come from the ngspice include
-benches/lib/figures.inc that the converter bench will share. ref_clock
+benches/lib/figures.inc that the converter bench shares. ref_clock
 is the island's clock buffer of fixed topology with the least power that
 gives the island's rising edge and the stage's own fall, and it sets Pin2
 of row eff_effective. Mn turns on at tt at every load. It does not turn
@@ -114,6 +118,19 @@ from benches/pwm.sp and benches/lib/pwm.tcl. Every PWM row misses on the
 schematic: the slow corners give no figure, ff_hot misses the low end and
 line A's window, and mismatch voids 7 of 40 samples at tt, so the rows
 stay in signoff/pending (doc/pwm.rst, section 5).
+
+buck joins pwm, buck_stage, cclk_array and cf_array. doc/converter.rst
+gives its figures from three benches. The converter bench
+(benches/converter.sp) holds VOUT at 0.6 V with an integrator on VCTRL,
+the open-loop bench (benches/openloop.sp) runs VCTRL at 0 V and at VIN,
+and the recovery bench (benches/recovery.sp) holds Vn low for 3 ns and
+releases it. Each starts from a stored state that holds every node of
+the PWM generator and the driver path. The converter regulates at tt at
+every load and at the fast corners at 20 mA and 30 mA. At ss_cold and
+ss_hot the PWM generator gives no pulse and every converter run there is
+void. At the fast corners with 10 mA its least duty is too high to reach
+0.6 V, and at Vctrl = VIN LX does not fall to VIN/2, so every binding
+row stays in signoff/pending (doc/converter.rst, section 4).
 
 ## 4. Primitives
 
@@ -158,20 +175,27 @@ signoff/pending and by doc/stage.rst.
 | shoot_through at ss corners  | off pulse shorter than the chain carries at 20 mA and 30 mA |
 | eff_raw (stretch)            | 36.6 % at tt and 20 mA in the study's transient run |
 
+The converter bench adds the PWM generator's misses to these
+(doc/converter.rst, section 4).
+
 ## 6. Figures
 
 The times below are wall times of single runs on an 8-core machine, with
-switch_core laid out, six cells on the schematic only (cclk_array,
-cf_array, taper_chain, ref_clock, buck_stage, pwm), 15 stage runs, 45 PWM
-runs (five corners and 40 samples at tt), the faults mn_straps_open,
-stage_dead_time_zvs and stage_dead_time_shoot, and the gm/ID tables of the
-five corners. Each issue that adds a bench or a cell runs them again.
+switch_core laid out, seven cells on the schematic only (cclk_array,
+cf_array, taper_chain, ref_clock, buck_stage, pwm, buck), 15 stage runs,
+45 PWM runs (five corners and 40 samples at tt), 15 converter runs, 5
+open-loop and 5 recovery runs, the faults mn_straps_open,
+stage_dead_time_zvs, stage_dead_time_shoot, dead_time_zvs,
+dead_time_shoot and mp_eighth, and the gm/ID tables of the five corners.
+Each issue that adds a bench or a cell runs them again.
 
 | Run                                     | Time     |
 |-----------------------------------------|----------|
-| `signoff run signoff/buck.toml`         | 222 s    |
+| `signoff run signoff/buck.toml`         | 425 s    |
 | one stage run at ss_cold, one core      | 8.7 s    |
 | one PWM sample at ss_cold, one core     | 23.8 s   |
+| one converter run at tt, one core       | 30.2 s   |
+| one open-loop run at ss_cold, one core  | 55.6 s   |
 | `make test` in a built tree             | 164 s    |
 | `.ci/run` on a clean clone, empty HOME  | 496 s    |
 | `make characterise` (not in CI)         | 4.8 min  |
