@@ -35,17 +35,10 @@ alterparam s_vn = 0
 reset
 tran 1p $&run_stop 0 1p
 
-* The switch must have held Vn low, or the run did not start in the
-* diode mode: Vn's peak during the hold, and the least Vout there.
+let probe_hold_vn = v(xdut.xstage.xcore.vn)
+let probe_hold_lx = v(lx)
 let hold_end = 3e-9
-meas tran hold_vn_max max v(xdut.xstage.xcore.vn) from=0 to=$&hold_end
-meas tran hold_lx_min min v(lx) from=0 to=$&hold_end
-let hold_vn_max_mv = 1000 * hold_vn_max
-let hold_lx_min_mv = 1000 * hold_lx_min
-print hold_vn_max_mv hold_lx_min_mv
-if hold_vn_max gt 0.3
-  echo "Error: Vn reached $&hold_vn_max_mv mV during the hold, so the switch did not hold it low"
-end
+.include $ROOT/benches/lib/recovery_hold.inc
 .include $ROOT/benches/lib/converter_run.inc
 .endc
 .end

@@ -369,8 +369,22 @@ line is the design of this commit in the same runs.
    19.9 ps). tt then gives no pulse, and the slow corners still give
    none.
 
-None of the three holds a whole row, because each leaves a corner without
-a pulse. A PWM generator that works at all five corners needs a change
+4. Each delay line with its stages in the other order: the rise-delay
+   stage on the clock, whose ramp then resets in the clock's 500 ps low
+   half, and the stretch stage after it. This attempt ran the PWM bench
+   alone at every corner, in a copy. With today's sizes line B stopped
+   rising above the 10th to 16th point of the sweep, because its rise
+   delay must now end inside the clock's high half. With the stretch
+   devices at 9 um and 7.5 um and the standing currents of both lines
+   raised (hold pfets of 48 um and 8 um), every corner gave a figure for
+   the first time, but the duty spanned only 38.1 % to 48.4 % at tt and
+   32.1 % to 49.5 % at ss_cold, so duty_high missed at every corner. Line
+   B's delay at Vctrl = VDD spread from 266 ps at ff_hot to 452 ps at
+   ss_cold, so a span of 320 ps above line A inside the clock's high half
+   is out of reach at one corner or the other.
+
+None of the four holds a whole row, because each leaves a corner without
+a pulse or without the duty range. A PWM generator that works at all five corners needs a change
 to its delay lines that doc/pwm.rst (section 5) leaves open, and the rows
 stay pending with the figures of section 4.
 

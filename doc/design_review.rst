@@ -1262,8 +1262,8 @@ section 6.
      - high
      - None in this change. A stage order in each delay line with the
        rise-delay stage first, whose ramp then resets in the clock's low
-       half, was tried once in a copy and capped line B's delay at the
-       clock's high half.
+       half, gave a figure at every corner but a duty span of 6 to 17
+       points (doc/converter.rst, section 6, attempt 4).
      - Every converter and recovery row at ss_cold and ss_hot.
    * - 11.5
      - The recovery bench's stored Vn (0.98 V at ff_hot and 30 mA) fought

@@ -51,24 +51,21 @@ proc study {corner load key} {
     return [dict get $table $corner $load $key]
 }
 
-# The converter at tt and 20 mA, and the PWM generator's sweep at tt, each
-# through signoff sim. signoff sim exits 1 where a row misses, so each
-# run is judged from its own log.
+# The converter at tt with 20 mA and 10 mA, and the PWM generator's sweep
+# at tt, each through signoff sim and run side by side. At 10 mA the duty
+# is far from 50 %, so a swapped sense shows. signoff sim exits 1 where a
+# row misses, so each run is judged from its own log.
 set edges {vn_cross lx_fall_end lx_fall_start lx_rise_end lx_rise_start}
 set sim [file join $work converter]
-catch {exec signoff sim $config converter --schematic --corner tt --at iload=20m --out $sim \
-    > [file join $work converter.txt] 2>@1}
-set nominal [read_log [lindex [glob [file join $sim spec converter * run.log]] 0] $edges]
-
-# At 10 mA the duty is far from 50 %, so a swapped sense shows
 set light_sim [file join $work converter_10ma]
-catch {exec signoff sim $config converter --schematic --corner tt --at iload=10m --out $light_sim \
-    > [file join $work converter_10ma.txt] 2>@1}
-set light [read_log [lindex [glob [file join $light_sim spec converter * run.log]] 0] $edges]
-
 set pwm_sim [file join $work pwm]
-catch {exec signoff sim $config pwm --schematic --corner tt --samples 0 --out $pwm_sim \
-    > [file join $work pwm.txt] 2>@1}
+set commands [list \
+    "signoff sim $config converter --schematic --corner tt --at iload=20m --out $sim > $work/converter.txt 2>&1" \
+    "signoff sim $config converter --schematic --corner tt --at iload=10m --out $light_sim > $work/converter_10ma.txt 2>&1" \
+    "signoff sim $config pwm --schematic --corner tt --samples 0 --out $pwm_sim > $work/pwm.txt 2>&1"]
+catch {exec sh -c "[join $commands { & }] & wait"}
+set nominal [read_log [lindex [glob [file join $sim spec converter * run.log]] 0] $edges]
+set light [read_log [lindex [glob [file join $light_sim spec converter * run.log]] 0] $edges]
 set sweep [read_log [file join $pwm_sim spec pwm tt post.log] {}]
 
 # Duty of the sweep at one Vctrl, between its 25 points
