@@ -23,8 +23,6 @@ set run_stop = "$&run_stop"
 set corner_temp = "$&corner_temp"
 set corner_vdd = "$&corner_vdd"
 set corner_load = "$&corner_load"
-let period = 1e-9
-let tclk = 250e-12
 
 * Low end
 let corner_end = 0

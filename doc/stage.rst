@@ -88,7 +88,7 @@ state of the commit that holds this document came from two settle rounds
 and eight start rounds of ``make state`` on the sizes given above.
 
 The figures are computed by benches/lib/figures.inc, an ngspice include
-that the converter bench will share. Their definitions are those of
+that the converter bench shares. Their definitions are those of
 section 5 of the plan, with the additions below.
 
 .. list-table:: Figures of the stage bench beyond the plan's

@@ -42,9 +42,9 @@ proc signoff_folder {name {changes {}} {without {}}} {
     set folder [file join $::work $name]
     file delete -force $folder
     set benches {
-        converter  {10 20 30}  converter_settled.log
-        openloop   20          openloop_settled.log
-        recovery   30          recovery_settled.log
+        converter  {10 20 30}  converter_settled.txt
+        openloop   20          openloop_settled.txt
+        recovery   30          recovery_settled.txt
     }
     foreach {bench loads settled} $benches {
         if {$bench in $without} continue
@@ -138,60 +138,60 @@ test converter_sheet-1.6 {a missing signoff file is an error} -body {
 # ------------------------------------------------------------------------
 
 test converter_sheet-2.1 {a clean run keeps the last value of each name} -body {
-    set figures [figures_of converter converter_settled.log]
+    set figures [figures_of converter converter_settled.txt]
     lmap name {vn_cross vout_v idd_ma vctrl_v} {dict get $figures $name}
 } -result {1.190972e-07 6.0002680000e-01 1.0121570000e+01 5.8235020000e-01}
 
 test converter_sheet-2.2 {failed LX edge measures leave the run clean, without its edges} -body {
-    set figures [figures_of converter converter_edge_missed.log]
+    set figures [figures_of converter converter_edge_missed.txt]
     list [dict exists $figures error] [dict get $figures lx_edge_missed_periods] \
         [dict exists $figures lx_rise_ps] [dict exists $figures lx_fall_ps]
 } -result {0 5.0000000000e+00 0 0}
 
 test converter_sheet-2.3 {a voided run keeps only its first error} -body {
-    figures_of converter converter_void.log
+    figures_of converter converter_void.txt
 } -result {error {measure  frame_on  when(WHEN) : out of interval}}
 
 test converter_sheet-2.4 {a timestep line voids the run and is kept whole} -body {
-    figures_of converter converter_timestep.log
+    figures_of converter converter_timestep.txt
 } -result {error {doAnalyses: TRAN:  Timestep too small; time = 4e-16, timestep = 5e-26: trouble with node "xdut.xpwm.xa.inb"}}
 
 test converter_sheet-2.5 {a failed measure the bench does not allow voids the run} -body {
-    converter_sheet::run [log converter_edge_missed.log] {vn_cross} [converter_sheet::names converter]
+    converter_sheet::run [log converter_edge_missed.txt] {vn_cross} [converter_sheet::names converter]
 } -result {error {measure  lx_fall_end  when(WHEN) : out of interval}}
 
 # state::log reads the leading digits of a garbled value and passes over a
 # value without any, so both would reach the tables unnoticed.
 test converter_sheet-2.6 {state::log reads a garbled value in part or not at all} -body {
-    set digits [variant converter_settled.log digits.log "vout_v = 6.0002680000e-01" "vout_v = 6.00O2680000e-01"]
-    set word [variant converter_settled.log word.log "idd_ma = 1.0121570000e+01" "idd_ma = nan"]
+    set digits [variant converter_settled.txt digits.log "vout_v = 6.0002680000e-01" "vout_v = 6.00O2680000e-01"]
+    set word [variant converter_settled.txt word.log "idd_ma = 1.0121570000e+01" "idd_ma = nan"]
     list [dict get [state::log $digits {}] figures vout_v] \
         [dict exists [state::log $word {}] figures idd_ma]
 } -result {6.00 0}
 
 test converter_sheet-2.7 {a value with garbled digits is an error} -body {
-    set file [variant converter_settled.log digits.log "vout_v = 6.0002680000e-01" "vout_v = 6.00O2680000e-01"]
+    set file [variant converter_settled.txt digits.log "vout_v = 6.0002680000e-01" "vout_v = 6.00O2680000e-01"]
     converter_sheet::run $file {} [converter_sheet::names converter]
 } -returnCodes error -result "[file join $work digits.log]: 'vout_v = 6.00O2680000e-01' is not a figure"
 
 test converter_sheet-2.8 {a value that is no number is an error} -body {
-    set file [variant converter_settled.log word.log "idd_ma = 1.0121570000e+01" "idd_ma = nan"]
+    set file [variant converter_settled.txt word.log "idd_ma = 1.0121570000e+01" "idd_ma = nan"]
     converter_sheet::run $file {} [converter_sheet::names converter]
 } -returnCodes error -result "[file join $work word.log]: 'idd_ma = nan' is not a figure"
 
 test converter_sheet-2.9 {an empty value is an error} -body {
-    set file [variant recovery_settled.log empty.log "hold_vn_max_mv = 8.3991840000e-01" "hold_vn_max_mv ="]
+    set file [variant recovery_settled.txt empty.log "hold_vn_max_mv = 8.3991840000e-01" "hold_vn_max_mv ="]
     converter_sheet::run $file {} [converter_sheet::names recovery]
 } -returnCodes error -result "[file join $work empty.log]: 'hold_vn_max_mv =' is not a figure"
 
 test converter_sheet-2.10 {a garbled value of a name that no table prints is passed over} -body {
-    set file [variant converter_settled.log unprinted.log "stretch_ps = 9.8698700000e+01" "stretch_ps = nan"]
+    set file [variant converter_settled.txt unprinted.log "stretch_ps = 9.8698700000e+01" "stretch_ps = nan"]
     set figures [converter_sheet::run $file {} [converter_sheet::names converter]]
     list [dict exists $figures stretch_ps] [dict get $figures vout_v]
 } -result {0 6.0002680000e-01}
 
 test converter_sheet-2.11 {a garbled value in a voided run is passed over} -body {
-    set file [variant converter_void.log voided.log "duty_pct = 0.0000000000e+00" "duty_pct = nan"]
+    set file [variant converter_void.txt voided.log "duty_pct = 0.0000000000e+00" "duty_pct = nan"]
     converter_sheet::run $file {} [converter_sheet::names converter]
 } -result {error {measure  frame_on  when(WHEN) : out of interval}}
 
@@ -281,9 +281,9 @@ test converter_sheet-4.7 {the tables are valid simple tables of five or fifteen 
 
 test converter_sheet-4.8 {a voided run reads void in every cell and is listed with its first error} -body {
     set folder [signoff_folder voided [list \
-        [list converter ss_hot 20 [log converter_void.log]] \
-        [list converter ss_cold 10 [log converter_timestep.log]] \
-        [list recovery ff_hot 30 [log converter_void.log]]]]
+        [list converter ss_hot 20 [log converter_void.txt]] \
+        [list converter ss_cold 10 [log converter_timestep.txt]] \
+        [list recovery ff_hot 30 [log converter_void.txt]]]]
     set out [sheet $folder voided_out]
     list [lsort -unique [concat [row $out rows.rst ss_hot 20] [row $out power.rst ss_hot 20] \
         [row $out rows.rst ss_cold 10] [row $out recovery.rst ff_hot]]] \
@@ -291,12 +291,12 @@ test converter_sheet-4.8 {a voided run reads void in every cell and is listed wi
 } -result {void {0.6000 0.01 1.27 -9 0 0.00 63.6 35.8 -118 0.5824 51.8} {{converter ss_cold 10 doAnalyses: TRAN: Timestep too small; time = 4e-16, timestep = 5e-26: trouble with node "xdut.xpwm.xa.inb"} {converter ss_hot 20 measure frame_on when(WHEN) : out of interval} {recovery ff_hot 30 measure frame_on when(WHEN) : out of interval}}}
 
 # No open-loop run of the bench has caught an LX edge at the high end, so
-# openloop_settled.log is the tt run of openloop_edge_missed.log with the
-# high end's crossings, rise and edge shift written in by hand.
+# openloop_settled.txt is the tt run of openloop_edge_missed.txt with made-up
+# lines for the high end's crossings, rise and edge shift added to it.
 test converter_sheet-4.9 {a figure that a clean run left unprinted reads none} -body {
     set folder [signoff_folder unprinted [list \
-        [list converter ff_hot 10 [log converter_edge_missed.log]] \
-        [list openloop tt 20 [log openloop_edge_missed.log]]]]
+        [list converter ff_hot 10 [log converter_edge_missed.txt]] \
+        [list openloop tt 20 [log openloop_edge_missed.txt]]]]
     set out [sheet $folder unprinted_out]
     list [row $out power.rst ff_hot 10] [row $out openloop.rst tt] \
         [lindex [split [text $out voids.rst] \n] 2]
@@ -317,7 +317,7 @@ test converter_sheet-4.11 {a missing bench folder fails and writes no table} -bo
 } -result [list 1 "[file join $work no_recovery spec recovery]: no such folder, so the recovery bench has no runs there" 0]
 
 test converter_sheet-4.12 {a garbled value fails and writes no table} -body {
-    set file [variant converter_settled.log raw.log "eff_raw_pct = 3.5793390688e+01" "eff_raw_pct = 3.57933x0688e+01"]
+    set file [variant converter_settled.txt raw.log "eff_raw_pct = 3.5793390688e+01" "eff_raw_pct = 3.57933x0688e+01"]
     set folder [signoff_folder garbled [list [list converter ff_cold 30 $file]]]
     set out [file join $work garbled_out]
     file delete -force $out

@@ -5,7 +5,6 @@
 namespace eval state {
     variable root   [file normalize [file join [file dirname [info script]] .. ..]]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable loads  {10m 20m 30m}
 }
 source [file join $state::root sizing table.tcl]
 source [file join $state::root sizing corners.tcl]
@@ -22,11 +21,11 @@ proc state::profile {bench} {
     switch -- $bench {
         stage {
             return [dict create keys {d0 i0 v0} cases {10m 20m 30m} \
-                guess {d0 0.6 i0 0.02 v0 0.6} allowed {vn_cross} tags {{} {}}]
+                guess {d0 0.6 i0 0.02 v0 0.6} allowed {vn_cross} tags {}]
         }
         converter {
             return [dict create keys [concat {vc0 i0 v0} $nodes] cases {10m 20m 30m} \
-                guess $guess allowed $edges tags {{} {}}]
+                guess $guess allowed $edges tags {}]
         }
         openloop {
             return [dict create keys [concat {vc0 i0 v0} $nodes] cases {20m_low 20m_high} \
@@ -287,8 +286,8 @@ proc state::end_state {figures bench case} {
 # hold the chain's 0.5 ns to 1 ns of PWM history, so the first periods
 # kick Vout, and the stage's output resistance lets that kick decay over
 # tens of ns. The converter and open-loop benches store every node of the
-# PWM generator, so a start round stores the state at the run's end, as a
-# settle round does.
+# PWM generator and the driver path, so a start round stores the state at
+# the run's end, as a settle round does.
 #
 # state.tcl CONFIG STATE_FILE WORK ?-bench stage|converter|openloop? ?-mode settle|start?
 #           ?-rounds N? ?-stop T? ?-jobs J? ?-corners LIST?
