@@ -212,7 +212,7 @@ below.
    * - settled_vout
      - missed
      - void at ss_cold and ss_hot; 0.6537 V at ff_cold and 10 mA,
-       0.9424 V at ff_hot and 10 mA, 0.6036 V at ff_hot and 20 mA
+       0.9424 V at ff_hot and 10 mA
    * - lx_edge_shift
      - missed
      - no figure at any corner
@@ -309,11 +309,12 @@ The miss stays in signoff/pending under buck:faults:dead_time_shoot.
 
 Every converter row whose schematic item misses does so at ss_cold and
 ss_hot, where the PWM generator gives no pulse, or through the PWM's
-least duty at the fast corners. The attempts below changed the PWM
+least duty at the fast corners. Attempts 1 to 3 changed the PWM
 generator's sizes in a copy of the project and ran the open-loop bench at
 every corner with 40 ns, and the converter bench at 10 mA at tt, ff_cold
 and ff_hot with 60 ns, from the stored states of this commit. The first
-line is the design of this commit in the same runs.
+line of the table is the design of this commit in the same runs.
+Attempts 4 and 5 changed the delay lines and ran the PWM bench alone.
 
 .. list-table:: Attempts on the converter rows (open loop at 20 mA, converter at 10 mA)
    :header-rows: 1
@@ -383,7 +384,19 @@ line is the design of this commit in the same runs.
    ss_cold, so a span of 320 ps above line A inside the clock's high half
    is out of reach at one corner or the other.
 
-None of the four holds a whole row, because each leaves a corner without
+5. The stretch ramp discharged through a high_po resistor in place of the
+   starved native device, so that its slope is an RC of smaller corner
+   spread, again on the PWM bench alone in a copy, over 15 sizings of the
+   resistor, the detector and the stretch pull-up. The ramp itself fell
+   from 0.9 VDD to 0.5 VDD in 183 ps to 258 ps at every corner, but it
+   started 145 ps to 215 ps after the clock's fall, and the detector at
+   ss_cold took 205 ps from its input to its output against 98 ps at tt.
+   The best spread of line A's low time over the corners was 110 ps, at a
+   window of 55 % to 57 %. A longer resistor for a wider window brought
+   back the failure at ss_cold, and no sizing gave a figure at all five
+   corners with window A above 67 %.
+
+None of the five holds a whole row, because each leaves a corner without
 a pulse or without the duty range. A PWM generator that works at all five corners needs a change
 to its delay lines that doc/pwm.rst (section 5) leaves open, and the rows
 stay pending with the figures of section 4.

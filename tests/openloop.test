@@ -323,6 +323,7 @@ set tolerance [dict create \
     drift_mv           0.01  \
     lx_missed_periods  0     \
     lx_rise_at_ps      0.5   \
+    lx_min_mv          0.01  \
     vout_min_v         1e-5  \
     vout_max_v         1e-5  \
     lx_edge_shift_ps   0.01]
@@ -365,6 +366,16 @@ test openloop-1.3 {an LX crossing on a missing vector voids the run} -body {
 
 test openloop-1.4 {the default waveforms give every hand figure} -body {
     compare [low defaults] {vout_low_v 0.6 drift_low_mv 0 lx_missed_periods_low 0 lx_rise_at_low_ps 100}
+} -result ok
+
+test openloop-1.5 {an LX that falls only to 0.675 V gives that level and misses every frame} -body {
+    set values [low sag [list lx [pwl {{0 1.2} {8000 1.2}}] lx_dip [pwl {{0 0.675} {8000 0.675}}]] \
+        {probe_lx v(lx_dip_low)}]
+    list [compare $values {lx_min_low_mv 675 lx_missed_periods_low 5}] [dict exists $values lx_rise_at_low_ps]
+} -result {ok 0}
+
+test openloop-1.6 {the default train gives its low level of 0 V} -body {
+    compare [low defaults_min] {lx_min_low_mv 0}
 } -result ok
 
 # ------------------------------------------------------------------------

@@ -18,8 +18,8 @@
 * crossing is counted in lx_missed_periods_TAG and leaves the edge
 * unprinted. run_stop must be a whole number of periods.
 *
-* Prints vout_TAG_v, drift_TAG_mv, lx_missed_periods_TAG and, where no
-* frame missed, lx_rise_at_TAG_ps. Keeps each in the variable of the same
+* Prints vout_TAG_v, drift_TAG_mv, lx_missed_periods_TAG, lx_min_TAG_mv
+* and, where no frame missed, lx_rise_at_TAG_ps. Keeps each in the variable of the same
 * name for the deck's figures over both ends.
 
 let frame_end = run_stop - period + tclk + period / 2
@@ -56,10 +56,14 @@ while frame lt 5
   let frame = frame + 1
 end
 
+* Lowest LX, which shows how far LX falls where it has no edge
+meas tran end_lx_min min probe_lx from=$&frame_start to=$&frame_end
+
 let vout_{$end_tag}_v = end_vout
 let drift_{$end_tag}_mv = 1000 * abs(end_last - end_first)
 let lx_missed_periods_{$end_tag} = phase_missed
-print vout_{$end_tag}_v drift_{$end_tag}_mv lx_missed_periods_{$end_tag}
+let lx_min_{$end_tag}_mv = 1000 * end_lx_min
+print vout_{$end_tag}_v drift_{$end_tag}_mv lx_missed_periods_{$end_tag} lx_min_{$end_tag}_mv
 set vout_{$end_tag}_v = "$&end_vout"
 let end_drift = 1000 * abs(end_last - end_first)
 set drift_{$end_tag}_mv = "$&end_drift"
