@@ -72,8 +72,10 @@ benches/lib/converter_run.inc, shared with the recovery deck.
 The operating point at t = 0 holds the PWM generator as if the clock had
 been low forever. Its lines then need three periods to reach their steady
 pulses, and the taper chain delays the PWM edge by about 0.8 ns, longer
-than either PWM pulse. From an operating point alone, Mp stayed on for
-the first 3 ns and Vout rose by about 150 mV.
+than either PWM pulse. In an early run of the recovery deck at tt and
+30 mA, started from an operating point alone and with its waveforms
+written out, Mp stayed on for the first 3 ns and Vout rose by about
+150 mV.
 
 The stored state therefore holds, for each corner and load, Vctrl, the
 inductor current, Vout, and the voltage of every node of the PWM
@@ -248,11 +250,14 @@ Four causes account for every miss.
   10 mA.
 * At Vctrl = VIN the PWM low pulse (29 % of the period at tt) is shorter
   than the least pulse that the taper chain carries (310 ps at tt, in the
-  sizing study). Vp rises only to 0.86 V, Mp turns off briefly, and LX
-  falls to 0.675 V and no further, so LX has no rising edge through VIN/2
-  at the high end at tt, ff_cold or ff_hot. The island's clock would stop
-  there. Row lx_edge_shift has no figure, and rows vout_high and
-  vout_high_tt are met only because Mp is nearly always on.
+  sizing study). Vp rises only to 0.86 V at tt, in a rerun of the
+  open-loop deck with its waveforms written out, and Mp turns off
+  briefly.
+  The open-loop bench prints LX's lowest level at that end as 675 mV at
+  tt, 855 mV at ff_cold and 1118 mV at ff_hot, so LX has no rising edge
+  through VIN/2 there and the island's clock would stop. Row
+  lx_edge_shift has no figure, and rows vout_high and vout_high_tt are
+  met only because Mp is nearly always on.
 
 The recovery bench found no latch in the diode mode where the PWM
 generator works. During the hold LX falls to -423 mV, -622 mV and -574 mV
@@ -433,6 +438,6 @@ generator.
 One converter run on one core through ``signoff sim`` took 30.2 s at tt
 and 23.4 s at ss_cold, where the converter does not switch, against a
 budget of 60 s. One open-loop run (both ends) took 55.6 s at ss_cold. The
-whole ``signoff run signoff/buck.toml`` took 7 min 5 s on 8 cores and
-40.5 core-minutes of user time, which implies about 20 minutes on 2
+whole ``signoff run signoff/buck.toml`` took 7 min 18 s on 8 cores and
+43.0 core-minutes of user time, which implies about 22 minutes on 2
 cores if the runs share both cores as they share eight.

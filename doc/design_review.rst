@@ -1222,10 +1222,11 @@ section 6.
    * - 11.1
      - The operating point at t = 0 holds the PWM generator as if the clock
        had been low forever, and the taper chain holds the PWM level of
-       t = 0 where the real chain carries the edge of 0.8 ns earlier. From
-       Vout, inductor current and Vctrl alone, Mp stayed on for the first
-       3 ns at tt and 30 mA and Vout rose by about 150 mV, so the
-       integrator started from a kick.
+       t = 0 where the real chain carries the edge of 0.8 ns earlier. In an
+       early run of the recovery deck at tt and 30 mA that stored Vout,
+       inductor current and Vctrl alone, Mp stayed on for the first 3 ns
+       and Vout rose by about 150 mV, so the integrator started from a
+       kick.
      - medium
      - The stored state holds every node of the PWM generator and of the
        driver path up to Vp and Vn, set with .ic and sampled one period
@@ -1234,9 +1235,11 @@ section 6.
        state; tests/pwm_state.test.
    * - 11.2
      - At Vctrl = VIN the PWM low pulse is shorter than the least pulse
-       that the taper chain carries. Vp reaches 0.86 V and LX falls only
-       to 0.675 V at tt, so LX has no edge through VIN/2 and the island's
-       clock stops. Rows vout_high and vout_high_tt are met only because
+       that the taper chain carries. Vp reaches 0.86 V at tt (a rerun of
+       the open-loop deck with its waveforms written out), and LX
+       falls only to 675 mV at tt, 855 mV at ff_cold and 1118 mV at
+       ff_hot, so LX has no edge through VIN/2 and the island's clock
+       stops. Rows vout_high and vout_high_tt are met only because
        Mp is nearly always on.
      - high
      - None in this change. The row lx_edge_shift has no figure at any
@@ -1315,8 +1318,8 @@ are listed below with the runs that cover them.
        no charge into the gated window.
      - Fault dead_time_shoot (``buck:faults:dead_time_shoot``).
    * - 11
-     - A whole ``signoff run`` took 7 min 5 s on 8 cores and 40.5
-       core-minutes, about 20 minutes on 2 cores.
+     - A whole ``signoff run`` took 7 min 18 s on 8 cores and 43.0
+       core-minutes, about 22 minutes on 2 cores.
      - doc/converter.rst, section 8.
    * - 17
      - Mn turns on at tt at every load on the converter bench (147 mV,

@@ -191,13 +191,13 @@ Each issue that adds a bench or a cell runs them again.
 
 | Run                                     | Time     |
 |-----------------------------------------|----------|
-| `signoff run signoff/buck.toml`         | 425 s    |
+| `signoff run signoff/buck.toml`         | 438 s    |
 | one stage run at ss_cold, one core      | 8.7 s    |
 | one PWM sample at ss_cold, one core     | 23.8 s   |
 | one converter run at tt, one core       | 30.2 s   |
 | one open-loop run at ss_cold, one core  | 55.6 s   |
-| `make test` in a built tree             | 164 s    |
-| `.ci/run` on a clean clone, empty HOME  | 496 s    |
+| `make test` in a built tree             | 224 s    |
+| `.ci/run` on a clean clone, empty HOME  | 745 s    |
 | `make characterise` (not in CI)         | 4.8 min  |
 | `make state` (not in CI)                | 6.4 min  |
 | `make -j5 study` (not in CI)            | 24 min   |
