@@ -353,7 +353,8 @@ at the five corners with a nine-point sweep. Attempts 3 to 10 were run on
 the netlist of the schematic with the bench cut to nine points and the
 post step of the bench, attempts 5 and 6 also over 16 mismatch samples at
 tt. Attempt 11 was an operating point of the bias alone at the five
-corners, and attempt 12 was run as attempts 3 to 10.
+corners, and attempt 12 was run as attempts 3 to 10. Attempts 13 and 14
+ran the whole bench at the five corners without mismatch.
 
 1. Mirror from a high_po resistor into an nfet_01v8_lvt diode. The starved
    ramps moved by a factor of 1.65 over the corners (0.84 at ff_hot to
@@ -411,6 +412,13 @@ corners, and attempt 12 was run as attempts 3 to 10.
     window fell to 53 % to 66 %, and the slow corners still gave no
     figure, because at ss_cold the window's low time of about 150 ps was
     shorter than two gate delays of the output.
+
+13. Each line with the rise-delay stage first, on the clock, and the
+    stretch stage after it. Every corner gave a figure, but the duty
+    spanned 6 to 17 points (attempt 4 of doc/converter.rst, section 6).
+14. The stretch ramp discharged through a high_po resistor. No sizing
+    gave a figure at all five corners with line A at or above 67 %
+    (attempt 5 of doc/converter.rst, section 6).
 
 At ss_cold and ss_hot the internal window of each line exceeds the
 period. The stretch ramp and its detector take about 470 ps after the
