@@ -8,11 +8,11 @@
 *   per tedge tclk     clock period, edge time and first rise
 *   iload              load current
 *   i0 v0              stored inductor current and Vout at t = 0
-*   s_*                stored node voltages of the PWM generator (state_ic.inc)
+*   s_*                stored voltages of the PWM generator and driver nodes
 *   tstop              length of the run
 *
-* The run starts with the clock low, before its first rise at tclk, where
-* the stored state is taken: all lines idle and the PWM output high.
+* The run starts with the clock low, tclk before its first rise, which is
+* the phase at which a run samples its end state.
 
 * Supplies, each through its own source
 vvin vin 0 {vdd}
