@@ -18,29 +18,49 @@ set sizes {
     cf    {device pfet_01v8      w 17875  l 4     nf 3575 rows 143}
     chain {stages 6 fanout 2.269 first_wn 1.256 ratio 3.5 wn {1.26 2.85 6.47 14.67 33.29 75.54} wp {4.40 9.97 22.63 51.35 116.52 264.38} nfn {1 1 2 3 7 16} nfp {1 2 3 7 15 34}}
     ref   {wn 160 wp 2095 nfn 32 nfp 419 chain {stages 5 fanout 2.917 first_wn 1.256 ratio 3.5 wn {1.26 3.66 10.69 31.17 90.92} wp {4.40 12.83 37.41 109.11 318.22} nfn {1 1 3 7 19} nfp {1 2 5 14 40}}}
-    pwm_rref       {device res_generic_nd w 0.42  l 90}
-    pwm_mirror     {device nfet_03v3_nvt  w 4.2   l 0.55}
-    pwm_cbias      {device nfet_01v8      w 4     l 4}
-    pwm_drvn       {device nfet_01v8_lvt  w 1.68  l 0.15}
-    pwm_drvp       {device pfet_01v8_lvt  w 4     l 0.35}
-    pwm_pullup     {device pfet_01v8_lvt  w 8     l 0.35}
-    pwm_detn       {device nfet_01v8_lvt  w 1.68  l 0.15}
-    pwm_switch     {device nfet_01v8_lvt  w 4     l 0.15}
-    pwm_cramp      {device nfet_01v8      w 0.5   l 0.5}
-    pwm_keep       {device nfet_01v8_lvt  w 1     l 0.15}
-    pwm_stretch_a  {device nfet_03v3_nvt  w 5.2   l 0.55}
-    pwm_stretch_b  {device nfet_03v3_nvt  w 4.2   l 0.55}
-    pwm_ramp       {device nfet_01v8_lvt  w 4     l 0.5}
-    pwm_pdiode     {device pfet_01v8_lvt  w 4     l 1}
-    pwm_hold_a     {device pfet_01v8_lvt  w 24    l 1}
-    pwm_hold_b     {device pfet_01v8_lvt  w 2     l 1}
-    pwm_ndiode     {device nfet_01v8_lvt  w 2     l 0.5}
-    pwm_cgate      {device nfet_01v8      w 2     l 2}
-    pwm_rp         {device res_high_po    w 0.35  l 1.5}
-    pwm_vp         {device pfet_01v8_lvt  w 8     l 1}
-    pwm_vn         {device nfet_01v8_lvt  w 1     l 0.5}
-    pwm_rn         {device res_xhigh_po   w 0.35  l 16}
-    pwm_nandn      {device nfet_01v8_lvt  w 1.68  l 0.15}
+    pwm_clkn       {device nfet_01v8_lvt  w 2     l 0.15}
+    pwm_clkp       {device pfet_01v8_lvt  w 4     l 0.35}
+    pwm_ckn        {device nfet_01v8_lvt  w 3     l 0.15}
+    pwm_ckp        {device pfet_01v8_lvt  w 6     l 0.35}
+    pwm_bufn       {device nfet_01v8_lvt  w 1     l 0.15}
+    pwm_bufp       {device pfet_01v8_lvt  w 2     l 0.35}
+    pwm_upswitch   {device pfet_01v8_lvt  w 2     l 0.35}
+    pwm_upsource   {device pfet_01v8_lvt  w 5.3   l 1}
+    pwm_dnswitch   {device nfet_01v8_lvt  w 1     l 0.15}
+    pwm_dnsource   {device nfet_01v8_lvt  w 2     l 1}
+    pwm_rpump      {device res_high_po    w 0.35  l 60}
+    pwm_ndiode     {device nfet_01v8_lvt  w 2     l 1}
+    pwm_pdiode     {device pfet_01v8_lvt  w 2     l 1}
+    pwm_vbcap      {device cap_mim_m3_1   w 8.5   l 8.5}
+    pwm_biascap    {device cap_mim_m3_1   w 3     l 3}
+    pwm_sreset     {device nfet_01v8_lvt  w 4     l 0.15}
+    pwm_ssource    {device pfet_01v8_lvt  w 8.5   l 0.5}
+    pwm_scap       {device cap_mim_m3_1   w 2.84  l 2.84}
+    pwm_sdetn      {device nfet_01v8_lvt  w 3.1   l 0.15}
+    pwm_sdetp      {device pfet_01v8_lvt  w 4.6   l 0.35}
+    pwm_wbn        {device nfet_01v8_lvt  w 3     l 0.15}
+    pwm_wbp        {device pfet_01v8_lvt  w 4.6   l 0.35}
+    pwm_wbq        {device pfet_01v8      w 3     l 0.15}
+    pwm_ynode      {device nfet_01v8_lvt  w 3     l 0.15}
+    pwm_ypull      {device pfet_01v8_lvt  w 7.5   l 0.5}
+    pwm_acap       {device cap_mim_m3_1   w 1.2   l 1.2}
+    pwm_aoutn      {device nfet_01v8_lvt  w 1.4   l 0.15}
+    pwm_detn       {device nfet_01v8_lvt  w 1.5   l 0.15}
+    pwm_detp       {device pfet_01v8_lvt  w 1.5   l 0.35}
+    pwm_liftn      {device nfet_01v8_lvt  w 0.8   l 0.15}
+    pwm_liftp      {device pfet_01v8_lvt  w 4     l 0.35}
+    pwm_tgdn       {device nfet_01v8_lvt  w 1.9   l 0.15}
+    pwm_bfall      {device nfet_01v8_lvt  w 0.42  l 0.25}
+    pwm_bnode      {device nfet_01v8_lvt  w 3     l 0.15}
+    pwm_bsource    {device pfet_01v8_lvt  w 2.9   l 0.5}
+    pwm_bcap       {device cap_mim_m3_1   w 1.25  l 1.25}
+    pwm_icap       {device cap_mim_m3_1   w 3.2   l 3.2}
+    pwm_tgn        {device nfet_01v8_lvt  w 1.9   l 0.15}
+    pwm_tgp        {device pfet_01v8_lvt  w 8.7   l 0.35}
+    pwm_lift       {device pfet_01v8_lvt  w 3     l 0.35}
+    pwm_holdn      {device nfet_01v8_lvt  w 20    l 6}
+    pwm_holdp      {device pfet_01v8_lvt  w 20    l 6}
+    pwm_nandn      {device nfet_01v8_lvt  w 2     l 0.15}
     pwm_nandp      {device pfet_01v8_lvt  w 2     l 0.35}
 }
 

@@ -12,9 +12,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 220 {}
-L 4 -80 220 80 220 {}
-L 4 -80 -20 -80 220 {}
+L 4 80 -20 80 260 {}
+L 4 -80 260 80 260 {}
+L 4 -80 -20 -80 260 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=in}
 T {VDD} -75 -7 0 0 0.2 0.2 {}
@@ -25,13 +25,16 @@ L 4 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=IN dir=in}
 T {IN} -75 73 0 0 0.2 0.2 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=BIAS dir=in}
-T {BIAS} -75 113 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=WB dir=in}
+T {WB} -75 113 0 0 0.2 0.2 {}
 L 4 -100 160 -80 160 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=VCTRL dir=in}
-T {VCTRL} -75 153 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=VB dir=in}
+T {VB} -75 153 0 0 0.2 0.2 {}
+L 4 -100 200 -80 200 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=VCTRL dir=in}
+T {VCTRL} -75 193 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
 T {OUT} 75 -7 0 1 0.2 0.2 {}
-T {@symname} 0 225 0 0 0.25 0.25 {hcenter=true}
+T {@symname} 0 265 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -35 0 0 0.2 0.2 {hcenter=true}

@@ -19,12 +19,16 @@ set version "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\n
 set pins {
     mos {D 20 -30 right G -20 0 left S 20 30 right B 20 0 right}
     res {P 0 -30 right M 0 30 right B -20 0 left}
+    cap {c0 0 -30 right c1 0 30 right}
 }
 set pmos_pins {S 20 -30 right G -20 0 left D 20 30 right B 20 0 right}
 
 proc kind {device} {
     if {[string match res_* $device]} {
         return res
+    }
+    if {[string match cap_* $device]} {
+        return cap
     }
     return mos
 }
@@ -51,6 +55,13 @@ proc res_record {name key device x y} {
     set text "C {sky130_fd_pr/$device.sym} $x $y 0 0 \{name=$name\n"
     append text "W=\"tcleval(\[size $key w\])\"\nL=\"tcleval(\[size $key l\])\"\n"
     append text "model=$device\nspiceprefix=X\nmult=1\n\}"
+    return $text
+}
+
+proc cap_record {name key device x y} {
+    set text "C {sky130_fd_pr/$device.sym} $x $y 0 0 \{name=$name\n"
+    append text "W=\"tcleval(\[size $key w\])\"\nL=\"tcleval(\[size $key l\])\"\n"
+    append text "model=$device\nspiceprefix=X\nMF=1\n\}"
     return $text
 }
 
@@ -87,6 +98,9 @@ proc schematic {cell title ports devices} {
         if {[kind $device] eq "res"} {
             lappend lines [res_record $name $key $device $x $y]
             set layout [dict get $pins res]
+        } elseif {[kind $device] eq "cap"} {
+            lappend lines [cap_record $name $key $device $x $y]
+            set layout [dict get $pins cap]
         } else {
             lappend lines [mos_record $name $key $device $x $y]
             set layout [expr {[string match pfet* $device] ? $pmos_pins : [dict get $pins mos]}]
@@ -152,70 +166,89 @@ proc write_file {path text} {
 # Cells
 # ------------------------------------------------------------------------
 
-# One delay line: a clock inverter, the stretch stage on BIAS with its
-# detector and driver, then the rise-delay stage on the gate net and its
-# detector. A keeper on each ramp pulls it to ground once its detector has
-# switched, so that every ramp ends at 0 V and the next reset starts from
-# the same level whatever the ramp's speed. The keeper returns through the
-# stage's switch, so it lets go as soon as the pull-up turns on and never
-# fights it.
-proc line_devices {stretch gate} {
+proc inverter {name in out n p} {
     return [list \
-        [list MI1N pwm_drvn   {D INB G IN S VSS B VSS}] \
-        [list MI1P pwm_drvp   {D INB G IN S VDD B VDD}] \
-        [list MS2P pwm_pullup {D N2 G INB S VDD B VDD}] \
-        [list MS2S $stretch   {D N2 G BIAS S X2 B VSS}] \
-        [list MS2W pwm_switch {D X2 G INB S VSS B VSS}] \
-        [list MS2C pwm_cramp  {D VSS G N2 S VSS B VSS}] \
-        [list MS2K pwm_keep   {D N2 G N2B S X2 B VSS}] \
-        [list MDAN pwm_detn   {D N2B G N2 S VSS B VSS}] \
-        [list MDAP pwm_drvp   {D N2B G N2 S VDD B VDD}] \
-        [list MWN  pwm_drvn   {D WIN G N2B S VSS B VSS}] \
-        [list MWP  pwm_drvp   {D WIN G N2B S VDD B VDD}] \
-        [list MS1P pwm_pullup {D R G WIN S VDD B VDD}] \
-        [list MS1S pwm_ramp   [list D R G $gate S X1 B VSS]] \
-        [list MS1W pwm_switch {D X1 G WIN S VSS B VSS}] \
-        [list MS1C pwm_cramp  {D VSS G R S VSS B VSS}] \
-        [list MS1K pwm_keep   {D R G OUT S X1 B VSS}] \
-        [list MDBN pwm_detn   {D OUT G R S VSS B VSS}] \
-        [list MDBP pwm_drvp   {D OUT G R S VDD B VDD}]]
-}
-
-# The standing current into an lvt diode, copied from BIAS through a
-# pfet mirror
-proc hold_devices {hold gate} {
-    return [list \
-        [list MHN pwm_mirror {D PB G BIAS S VSS B VSS}] \
-        [list MHD pwm_pdiode {D PB G PB S VDD B VDD}] \
-        [list MHS $hold      [list D $gate G PB S VDD B VDD]] \
-        [list MGD pwm_ndiode [list D $gate G $gate S VSS B VSS]] \
-        [list MGC pwm_cgate  [list D VSS G $gate S VSS B VSS]]]
+        [list ${name}N $n [list D $out G $in S VSS B VSS]] \
+        [list ${name}P $p [list D $out G $in S VDD B VDD]]]
 }
 
 set cells {}
 
+# Bias loop. The pump pulls VB down while line A is high and pushes it
+# up, three times as hard, while A is low, so A settles high for three
+# quarters of the period. Every ramp of the generator runs from a pfet on
+# VB, so each is locked to the period with all of line A's gate delays
+# inside the loop.
 dict set cells pwm_bias [dict create \
-    title "Bias mirror input of the PWM generator" \
-    ports {VDD in VSS in BIAS out} \
-    devices [list \
-        {RREF pwm_rref   {P VDD M BIAS B VSS}} \
-        {MDA  pwm_mirror {D BIAS G BIAS S VSS B VSS}} \
-        {MDB  pwm_mirror {D BIAS G BIAS S VSS B VSS}} \
-        {MCB  pwm_cbias  {D VSS G BIAS S VSS B VSS}}]]
+    title "Bias loop of the PWM generator" \
+    ports {VDD in VSS in CLK in A in CK out VB out} \
+    devices [concat \
+        [inverter I1 CLK CKB pwm_clkn pwm_clkp] \
+        [inverter I2 CKB CK pwm_ckn pwm_ckp] \
+        [list \
+            {MUS pwm_upswitch {D VB G A S UPN B VDD}} \
+            {MUP pwm_upsource {D UPN G PBP S VDD B VDD}} \
+            {MDS pwm_dnswitch {D VB G A S DNN B VSS}} \
+            {MDN pwm_dnsource {D DNN G NBP S VSS B VSS}} \
+            {RPB pwm_rpump    {P VDD M NBP B VSS}} \
+            {MNB pwm_ndiode   {D NBP G NBP S VSS B VSS}} \
+            {MNM pwm_ndiode   {D PBP G NBP S VSS B VSS}} \
+            {MPB pwm_pdiode   {D PBP G PBP S VDD B VDD}} \
+            {CVB pwm_vbcap    {c0 VB c1 VDD}} \
+            {CNB pwm_biascap  {c0 NBP c1 VSS}} \
+            {CPB pwm_biascap  {c0 PBP c1 VDD}}]]]
 
+# Stretch. S rises as the clock rises and falls once the ramp on VB,
+# started by the clock's fall, has crossed.
+dict set cells pwm_stretch [dict create \
+    title "Stretch of the PWM generator" \
+    ports {VDD in VSS in CK in VB in S out} \
+    devices [concat \
+        [list \
+            {MXR pwm_sreset  {D X G CK S VSS B VSS}} \
+            {MXS pwm_ssource {D X G VB S VDD B VDD}} \
+            {CX  pwm_scap    {c0 X c1 VSS}}] \
+        [inverter I1 X S pwm_sdetn pwm_sdetp]]]
+
+# Line A: plain gates on S, with a loaded node that slows both edges
+# alike. WB, S inverted, also resets line B, so that both lines fall from
+# one edge. WB's pull-up pairs both pfet types, each the faster at one
+# end of the temperature range, because S's low pulse is narrow.
 dict set cells delay_fixed [dict create \
     title "Fixed delay line A of the PWM generator" \
-    ports {VDD in VSS in IN in BIAS in OUT out} \
-    devices [concat [line_devices pwm_stretch_a GA] [hold_devices pwm_hold_a GA]]]
+    ports {VDD in VSS in IN in OUT out WB out} \
+    devices [concat \
+        [inverter I1 IN WB pwm_wbn pwm_wbp] \
+        [list {M1P pwm_wbq {D WB G IN S VDD B VDD}}] \
+        [inverter I2 WB YA pwm_ynode pwm_ypull] \
+        [list {CY pwm_acap {c0 YA c1 VSS}}] \
+        [inverter I3 YA YAB pwm_detn pwm_detp] \
+        [inverter I4 YAB OUT pwm_aoutn pwm_bufp]]]
 
+# Line B: a ramp on VB, held at ground while S is low and started by S's
+# rise. The injection capacitor's far end is held at Vctrl during the
+# reset and lifted to VDD once the window opens, so B's rise moves
+# linearly with Vctrl. WD rises fast and falls slowly, so the lift comes
+# only once the reset has let go. The output's pull-down is weak, so that
+# B falls after A.
 dict set cells delay_vctrl [dict create \
     title "Vctrl delay line B of the PWM generator" \
-    ports {VDD in VSS in IN in BIAS in VCTRL in OUT out} \
-    devices [concat [line_devices pwm_stretch_b GV] [hold_devices pwm_hold_b GV] [list \
-        {MVP pwm_vp {D GV G VCTRL S SP B VDD}} \
-        {RP  pwm_rp {P VDD M SP B VSS}} \
-        {MVN pwm_vn {D GV G VCTRL S SN B VSS}} \
-        {RN  pwm_rn {P SN M VSS B VSS}}]]]
+    ports {VDD in VSS in IN in WB in VB in VCTRL in OUT out} \
+    devices [concat \
+        [inverter I2 IN WD pwm_liftn pwm_liftp] \
+        [inverter I3 WD WDB pwm_tgdn pwm_bufp] \
+        [list \
+            {MYR pwm_bnode   {D YB G WB S VSS B VSS}} \
+            {MYS pwm_bsource {D YB G VB S VDD B VDD}} \
+            {CY  pwm_bcap    {c0 YB c1 VSS}} \
+            {CI  pwm_icap    {c0 YB c1 DD}} \
+            {MTN pwm_tgn     {D DD G WD S VCTRL B VSS}} \
+            {MTP pwm_tgp     {D DD G WDB S VCTRL B VDD}} \
+            {MLP pwm_lift    {D DD G WD S VDD B VDD}} \
+            {MHN pwm_holdn   {D VSS G VCTRL S VSS B VSS}} \
+            {MHP pwm_holdp   {D VDD G VCTRL S VDD B VDD}}] \
+        [inverter I4 YB YBB pwm_detn pwm_detp] \
+        [inverter I5 YBB OUT pwm_bfall pwm_bufp]]]
 
 dict set cells pwm_nand [dict create \
     title "Output NAND of the PWM generator" \
@@ -233,7 +266,7 @@ dict set cells pwm_nand [dict create \
 proc top_schematic {cells} {
     global version
     set lines [list $version]
-    lappend lines "T {pwm.sch   PWM generator from two delay lines and a NAND} 130 -1065 0 0 0.6 0.6 {}"
+    lappend lines "T {pwm.sch   PWM generator on a locked bias} 130 -1065 0 0 0.6 0.6 {}"
     lappend lines "T {Written by scripts/pwm_schematics.tcl.} 130 -1020 0 0 0.3 0.3 {}"
     set index 1
     set y -960
@@ -246,10 +279,11 @@ proc top_schematic {cells} {
     set label 1
     set x 600
     foreach {name cell nets} {
-        xbias pwm_bias    {VDD VDD VSS VSS BIAS BIAS}
-        xa    delay_fixed {VDD VDD VSS VSS IN CLK BIAS BIAS OUT A}
-        xb    delay_vctrl {VDD VDD VSS VSS IN CLK BIAS BIAS VCTRL VCTRL OUT B}
-        xnand pwm_nand    {VDD VDD VSS VSS A A B B Y PWM}
+        xbias    pwm_bias    {VDD VDD VSS VSS CLK CLK A A CK CK VB VB}
+        xstretch pwm_stretch {VDD VDD VSS VSS CK CK VB VB S S}
+        xa       delay_fixed {VDD VDD VSS VSS IN S OUT A WB WB}
+        xb       delay_vctrl {VDD VDD VSS VSS IN S WB WB VB VB VCTRL VCTRL OUT B}
+        xnand    pwm_nand    {VDD VDD VSS VSS A A B B Y PWM}
     } {
         set y -700
         lappend lines "C {$cell.sym} $x $y 0 0 {name=$name}"

@@ -276,17 +276,24 @@ proc reference::study_sizes {sizes_file} {
     return [list $sizes $name $text]
 }
 
-# New sizes text with the chosen ref entry. Every other line must come
-# out as it was, so a change of the writer cannot slip into the file.
-proc reference::rewrite {sizes_file buffer} {
-    lassign [study_sizes $sizes_file] sizes name old
-    set text [study::sizes_text [dict replace $sizes ref $buffer] $name]
-    set old_lines [lsearch -all -inline -not -regexp [split $old \n] {^\s+ref\s}]
-    set new_lines [lsearch -all -inline -not -regexp [split $text \n] {^\s+ref\s}]
+# New sizes text from new sizes. Every line but those that the pattern
+# matches must come out as it was, so a change of the writer cannot slip
+# into the file.
+proc reference::replace {sizes_file sizes name old pattern what} {
+    set text [study::sizes_text $sizes $name]
+    set old_lines [lsearch -all -inline -not -regexp [split $old \n] $pattern]
+    set new_lines [lsearch -all -inline -not -regexp [split $text \n] $pattern]
     if {$old_lines ne $new_lines} {
-        error "rewriting $sizes_file would change more than its ref entry"
+        error "rewriting $sizes_file would change more than its $what"
     }
     return $text
+}
+
+# New sizes text with the chosen ref entry
+proc reference::rewrite {sizes_file buffer} {
+    lassign [study_sizes $sizes_file] sizes name old
+    return [replace $sizes_file [dict replace $sizes ref $buffer] $name $old \
+        {^\s+ref\s} "ref entry"]
 }
 
 # ------------------------------------------------------------------------

@@ -465,4 +465,54 @@ test loss-8.8 {a pulse that is not a positive number fails} -body {
         [catch {study::apply_chain $evaluated [pulses a/1 2x0] tt} m2] $m2
 } -result {1 {least off pulse at tt is not a positive number: '0'} 1 {least off pulse at tt is not a positive number: '2x0'}}
 
+# ------------------------------------------------------------------------
+# PWM entries of the sizes file
+# ------------------------------------------------------------------------
+
+namespace eval :: [list source [file join $root sizing pwm.tcl]]
+
+# A copy of the committed sizes file, with one edit applied
+proc sizes_copy {name {from ""} {to ""}} {
+    set channel [open [file join $::root design sizes.tcl]]
+    set text [read $channel]
+    close $channel
+    if {$from ne ""} {
+        set text [string map [list $from $to] $text]
+    }
+    set file [file join $::work $name.tcl]
+    study::write $file $text
+    return $file
+}
+
+test loss-9.1 {the committed sizes file is the writer's output for sizing/inputs.tcl} -body {
+    set file [sizes_copy committed]
+    namespace eval :: [list source $file]
+    set channel [open $file]
+    set old [read $channel]
+    close $channel
+    expr {[pwm_sizes::rewrite $file] eq $old}
+} -result 1
+
+test loss-9.2 {a PWM entry that differs from the inputs is written over} -body {
+    set file [sizes_copy pwm_edit "pwm_bcap       \{device cap_mim_m3_1   w 1.25" \
+        "pwm_bcap       \{device cap_mim_m3_1   w 9.99"]
+    namespace eval :: [list source $file]
+    set text [pwm_sizes::rewrite $file]
+    list [string match "*w 9.99*" [exec cat $file]] [string match "*w 9.99*" $text]
+} -result {1 0}
+
+# The writer lays out every line alike, so a line outside the PWM entries
+# in another layout is one that a rewrite would change.
+test loss-9.3 {a line outside the PWM entries that would change fails} -body {
+    set file [sizes_copy mp_edit "mp    \{device pfet_01v8_lvt  w 2000   l" "mp    \{device pfet_01v8_lvt w 2000 l"]
+    namespace eval :: [list source $file]
+    pwm_sizes::rewrite $file
+} -returnCodes error -match glob -result {rewriting * would change more than its PWM entries}
+
+test loss-9.4 {a sizes file that names no candidate fails} -body {
+    set file [sizes_copy nameless "(candidate " "(design "]
+    namespace eval :: [list source $file]
+    pwm_sizes::rewrite $file
+} -returnCodes error -match glob -result {* names no candidate}
+
 cleanupTests

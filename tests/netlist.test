@@ -144,4 +144,30 @@ test netlist-14 {M1 of the built switch_core has the model and size of design/si
         [expr {$fingers == [dict get $m1 nf]}]
 } -result {1 1 1 1}
 
+# ------------------------------------------------------------------------
+# Device types
+# ------------------------------------------------------------------------
+
+namespace eval :: [list source [file join $root scripts device_types.tcl]]
+
+test netlist-15 {the built pwm, buck_stage and buck use only the allowed device types} -body {
+    lmap cell {pwm buck_stage buck} {
+        device_types::check [file join $root build netlist $cell.spice]
+    }
+} -result {{} {} {}}
+
+test netlist-16 {an nfet_01v8, a native device and an lvt pfet just under 0.35 um are found} -body {
+    lmap item [device_types::check [file join $cases types_bad.spice]] {lindex $item 0}
+} -result {XM1 XM2 XM4}
+
+test netlist-17 {a device without a length and a call of an unknown cell fail} -body {
+    list [catch {device_types::check [file join $cases types_garbled.spice]} one] $one \
+        [catch {device_types::check [file join $cases types_stranger.spice]} two] $two
+} -match glob -result {1 {XM1 has no length} 1 {unparsed line*}}
+
+test netlist-18 {an empty or missing netlist fails} -body {
+    list [catch {device_types::check [file join $cases no_such.spice]}] \
+        [catch {device_types::check [file join $cases types_empty.spice]} message] $message
+} -result {1 1 {no devices in the netlist}}
+
 cleanupTests
