@@ -31,7 +31,7 @@ let run_stop = v(stop)[0]
 set run_stop = "$&run_stop"
 .include $ROOT/benches/converter_state.inc
 * The switch holds Vn low from t = 0, so the stored Vn gives way to it
-alterparam s_vn = 0
+alterparam s_xstage_xcore_vn = 0
 reset
 tran 1p $&run_stop 0 1p
 

@@ -80,7 +80,7 @@ characterise: netlist gmid
 # Neither is part of CI.
 STATE_DIR := build/state
 
-.PHONY: state converter-state stage-tables converter-tables
+.PHONY: state converter-state pwm-state stage-tables converter-tables
 state: netlist
 	tclsh benches/lib/state.tcl $(CONFIG) benches/stage_state.inc $(STATE_DIR)/stage \
 	    -mode settle -rounds 2 -jobs 8
@@ -92,6 +92,20 @@ converter-state: netlist
 	    -bench converter -mode settle -rounds 2 -jobs 8
 	tclsh benches/lib/state.tcl $(CONFIG) benches/openloop_state.inc $(STATE_DIR)/openloop \
 	    -bench openloop -mode settle -rounds 2 -stop 60n -jobs 8
+
+# make pwm-state rewrites the stored states of the PWM bench at every
+# corner and of the 10 kohm source bench at tt, which hold every node of
+# the generator and its taper-chain load, and the start includes, whose
+# levels come from the PWM bench's state at tt. The node lists are
+# written first, so that the runs probe the circuit as it is built.
+# About 6 minutes at 3 runs at a time, and not part of CI.
+pwm-state: netlist
+	tclsh benches/lib/pwm_state.tcl
+	tclsh benches/lib/state.tcl $(CONFIG) benches/pwm_state.inc $(STATE_DIR)/pwm \
+	    -bench pwm -mode settle -rounds 2 -stop 120n -jobs 3
+	tclsh benches/lib/pwm_state.tcl
+	tclsh benches/lib/state.tcl $(CONFIG) benches/pwm_source_state.inc $(STATE_DIR)/pwm_source \
+	    -bench pwm_source -mode settle -rounds 2 -stop 150n -jobs 1
 
 # Tables of doc/stage.rst from the stage runs of the last signoff run
 stage-tables:

@@ -12,28 +12,32 @@ cd $root
 set config signoff/buck.toml
 source [file join $root benches lib stage_sheet.tcl]
 
-# Generator power at tt from the PWM bench of the signoff run of the PWM
-# generator's issue (doc/pwm.rst, section 4), in mW. The study leaves the
-# generator out of Pin1.
-set pwm_power 0.766
-
 # ------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------
 
-proc read_log {log allowed} {
-    set run [state::log $log $allowed]
-    if {[llength [dict get $run errors]]} {
-        error "$log: [lindex [dict get $run errors] 0]"
+# Figures of a run, or the reason that it has none, which each case that
+# reads a figure of that run then fails with
+proc read_log {pattern allowed} {
+    set logs [glob -nocomplain $pattern]
+    if {[llength $logs] != 1} {
+        return [dict create error "[llength $logs] logs match $pattern"]
     }
-    return [dict get $run figures]
+    set run [state::log [lindex $logs 0] $allowed]
+    if {[llength [dict get $run errors]]} {
+        return [dict create error "[lindex $logs 0]: [lindex [dict get $run errors] 0]"]
+    }
+    return [dict create figures [dict get $run figures]]
 }
 
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
+proc figure {run name} {
+    if {[dict exists $run error]} {
+        error [dict get $run error]
+    }
+    if {![dict exists $run figures $name]} {
         error "the run printed no $name"
     }
-    return [dict get $figures $name]
+    return [dict get $run figures $name]
 }
 
 proc within {value expected tolerance} {
@@ -64,9 +68,15 @@ set commands [list \
     "signoff sim $config converter --schematic --corner tt --at iload=10m --out $light_sim > $work/converter_10ma.txt 2>&1" \
     "signoff sim $config pwm --schematic --corner tt --samples 0 --out $pwm_sim > $work/pwm.txt 2>&1"]
 catch {exec sh -c "[join $commands { & }] & wait"}
-set nominal [read_log [lindex [glob [file join $sim spec converter * run.log]] 0] $edges]
-set light [read_log [lindex [glob [file join $light_sim spec converter * run.log]] 0] $edges]
+set nominal [read_log [file join $sim spec converter * run.log] $edges]
+set light [read_log [file join $light_sim spec converter * run.log] $edges]
 set sweep [read_log [file join $pwm_sim spec pwm tt post.log] {}]
+
+# The generator's power at tt in mW, from the same PWM run. The study
+# leaves the generator out of Pin1.
+proc pwm_power {} {
+    expr {[figure $::sweep pwm_power_uw] / 1000.0}
+}
 
 # Duty of the sweep at one Vctrl, between its 25 points
 proc sweep_duty {vctrl} {
@@ -82,12 +92,13 @@ proc sweep_duty {vctrl} {
 # ------------------------------------------------------------------------
 
 test converter_bench-1.1 {the bench prints every converter figure} -body {
+    figure $nominal vout_v
     set missing {}
     foreach name {vout_v drift_mv ripple_pct pin1_mw pin2_mw pout_mw eff_effective_pct
             eff_raw_pct pin2_floor_mw eff_floor_pct lx_rise_ps lx_fall_ps ref_rise_ps
             ref_fall_ps ref_fall_ratio vclk_at_mn_on_mv mn_missed_periods mp_off_ps
             lx_min_mv shoot_through_pct duty_pct vctrl_v iin_ma idd_ma iref_ma iload_ma} {
-        if {![dict exists $nominal $name]} {
+        if {![dict exists $nominal figures $name]} {
             lappend missing $name
         }
     }
@@ -120,7 +131,7 @@ test converter_bench-1.3 {an efficiency off by half or by Pin2 left out is outsi
 # ------------------------------------------------------------------------
 
 test converter_bench-2.1 {Pin1 is within 15 % of the study's with the generator's power} -body {
-    within [figure $nominal pin1_mw] [expr {[study tt 20 pin1] + $pwm_power}] 0.15
+    within [figure $nominal pin1_mw] [expr {[study tt 20 pin1] + [pwm_power]}] 0.15
 } -result ok
 
 test converter_bench-2.2 {Pin2 is within 20 % of the study's reference power} -body {

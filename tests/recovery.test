@@ -84,4 +84,18 @@ test recovery-1.5 {a missing probe voids the run} -body {
     voided [run no_probe {0 0 6 0} {0 1 6 1} "let probe_hold_lx = v(lx)"]
 } -result 1
 
+# The deck lets the switch hold Vn from t = 0 by setting the stored Vn to
+# 0 V, which only works while that parameter is a key of the converter's
+# stored state and names the node that the switch holds.
+test recovery-2.1 {the stored Vn that the deck clears is Vn's key in the converter state} -body {
+    namespace eval :: [list source [file join $root benches lib pwm_state.tcl]]
+    set channel [open [file join $root benches recovery.sp]]
+    set deck [read $channel]
+    close $channel
+    regexp -line {^alterparam (\S+) = 0$} $deck -> key
+    regexp -line {^shold (\S+) vss } $deck -> node
+    set nodes [pwm_state::nodes converter]
+    list [dict exists $nodes $key] [expr {"xdut.[dict get $nodes $key]" eq $node}]
+} -result {1 1}
+
 cleanupTests

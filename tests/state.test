@@ -340,21 +340,27 @@ proc if_line {text corner case} {
     return [lindex $lines [expr {$at + 1}]]
 }
 
+set first_key [lindex [pwm_state::keys] 0]
+set last_key [lindex [pwm_state::keys] end]
+set key_count [llength [pwm_state::keys]]
+
 test state-8.1 {a converter round trip keeps vc0, i0, v0 and every node} -body {
     set file [file join $work converter_round_trip.inc]
     set written [node_state 0.1]
     state::write $file [state::text [dict create "tt 20m" $written] $corners converter]
     set read [dict get [state::read $file converter] "tt 20m"]
     list [expr {[lsort [dict keys $read]] eq [lsort [dict keys $written]]}] \
-        [changed_keys $written $read] [dict get $read vc0] [dict get $read i0] [dict get $read s_b_sn]
-} -result {1 {} 0.61234 0.021346 0.40864}
+        [changed_keys $written $read] [dict get $read vc0] [dict get $read i0] \
+        [expr {[dict get $read $last_key] eq [format %.5f [expr {0.1 + 0.0123456 * $key_count}]]}]
+} -result {1 {} 0.61234 0.021346 1}
 
 test state-8.2 {an open-loop round trip keeps both ends of a corner apart} -body {
     set file [file join $work openloop_round_trip.inc]
     set ends [dict create "tt 20m_low" [node_state 0.1] "tt 20m_high" [node_state 0.5]]
     state::write $file [state::text $ends $corners openloop]
     set read [state::read $file openloop]
-    list [lsort [dict keys $read]] [dict get $read "tt 20m_low" s_bias] [dict get $read "tt 20m_high" s_bias]
+    list [lsort [dict keys $read]] [dict get $read "tt 20m_low" $first_key] \
+        [dict get $read "tt 20m_high" $first_key]
 } -result {{{tt 20m_high} {tt 20m_low}} 0.11235 0.51235}
 
 test state-8.3 {an open-loop state is picked by corner_end as well} -body {
@@ -377,17 +383,33 @@ test state-8.5 {each converter state sets every key once} -body {
     lsort -unique $counts
 } -result 1
 
+# Converter state files with one state line edited, written from the
+# node list of the built netlist so that they follow the circuit
+proc edited_state {name pattern replacement} {
+    set text [state::text [dict create "tt 20m" [node_state 0.1]] $::corners converter]
+    set lines [split $text \n]
+    set at [lsearch -glob $lines "\\* state tt 20m *"]
+    lset lines $at [regsub $pattern [lindex $lines $at] $replacement]
+    set file [file join $::work $name.inc]
+    state::write $file [join $lines \n]
+    return $file
+}
+
+set missing_file [edited_state converter_missing_key " $last_key \\S+" ""]
+set twice_file [edited_state converter_twice " ($first_key \\S+)" " \\1 \\1"]
+set garbled_file [edited_state converter_garbled " ($first_key) 0\\." " \\1 0.O"]
+
 test state-8.6 {a converter state without one node is an error} -body {
-    state::read [log converter_missing_key.inc] converter
-} -returnCodes error -match glob -result "[log converter_missing_key.inc]: '\\* state tt 20m vc0 0.61234 *s_b_pb 0.88000 s_b_sp *' is not a state line"
+    state::read $missing_file converter
+} -returnCodes error -match glob -result "$missing_file: '\\* state tt 20m vc0 0.61234 *' is not a state line"
 
 test state-8.7 {a converter state that sets a node twice is an error} -body {
-    state::read [log converter_twice.inc] converter
-} -returnCodes error -match glob -result "[log converter_twice.inc]: '\\* state tt 20m vc0 0.61234 *s_a 0.08000 s_a 0.08000 *' is not a state line"
+    state::read $twice_file converter
+} -returnCodes error -match glob -result "$twice_file: '\\* state tt 20m vc0 0.61234 * $first_key 0.11235 $first_key 0.11235 *' is not a state line"
 
 test state-8.8 {a converter state with a garbled number is an error} -body {
-    state::read [log converter_garbled.inc] converter
-} -returnCodes error -match glob -result "[log converter_garbled.inc]: '\\* state tt 20m *s_a_win 0.4O000 *' is not a state line"
+    state::read $garbled_file converter
+} -returnCodes error -match glob -result "$garbled_file: '\\* state tt 20m * $first_key 0.O11235 *' is not a state line"
 
 test state-8.9 {a stage state file read as a converter one is an error} -body {
     set file [file join $work stage_as_converter.inc]
@@ -396,8 +418,51 @@ test state-8.9 {a stage state file read as a converter one is an error} -body {
 } -returnCodes error -result "[file join $work stage_as_converter.inc]: '* state ss_cold 10m d0 0.45322 i0 0.013141 v0 0.60149' is not a state line"
 
 test state-8.10 {a converter state file read as a stage one is an error} -body {
-    state::read [log converter_missing_key.inc]
-} -returnCodes error -match glob -result "[log converter_missing_key.inc]: '\\* state tt 20m vc0 *' is not a state line"
+    state::read $missing_file
+} -returnCodes error -match glob -result "$missing_file: '\\* state tt 20m vc0 *' is not a state line"
+
+test state-8.11 {the edited files differ from a good one only where they were edited} -body {
+    set good [dict get [state::read [edited_state converter_good {$^} {}] converter] "tt 20m"]
+    list [dict size $good] [expr {$key_count + 3}] \
+        [regexp -line "^\\* state .* $last_key " [exec cat $missing_file]]
+} -result [list [expr {$key_count + 3}] [expr {$key_count + 3}] 0]
+
+# ------------------------------------------------------------------------
+# States written before the circuit changed
+# ------------------------------------------------------------------------
+
+# The stored nodes of a circuit that has since lost its last node and
+# gained one named s_nokit
+proc stale_file {} {
+    set state [dict remove [node_state 0.1] $::last_key]
+    dict set state s_nokit 0.7
+    set lines [list "* state tt 20m [join [dict map {key value} $state {format %.5f $value}]]"]
+    set file [file join $::work stale.inc]
+    state::write $file [join $lines \n]\n
+    return $file
+}
+
+test state-8.12 {a stale state fails without a fill} -body {
+    state::read [stale_file] converter
+} -returnCodes error -match glob -result "*stale.inc: '\\* state tt 20m vc0 0.61234 *' is not a state line"
+
+test state-8.13 {a fill keeps the common keys, drops the lost ones and fills the new} -body {
+    set fill [dict create vc0 9 i0 9 v0 9]
+    foreach key [pwm_state::keys] {
+        dict set fill $key 9
+    }
+    set read [dict get [state::read [stale_file] converter $fill] "tt 20m"]
+    list [dict exists $read s_nokit] [dict get $read $last_key] [dict get $read $first_key] \
+        [dict get $read vc0] [expr {[lsort [dict keys $read]] eq [lsort [dict keys $fill]]}]
+} -result {0 9 0.11235 0.61234 1}
+
+test state-8.14 {a fill does not pass a garbled number} -body {
+    set fill [dict create vc0 9 i0 9 v0 9]
+    foreach key [pwm_state::keys] {
+        dict set fill $key 9
+    }
+    state::read $garbled_file converter $fill
+} -returnCodes error -match glob -result "$garbled_file: '* $first_key 0.O11235 *' is not a state line"
 
 # ------------------------------------------------------------------------
 # End states of converter and open-loop runs
@@ -428,13 +493,15 @@ proc leading {state} {
 
 test state-9.1 {the low end takes the state_low_ figures} -body {
     set state [state::end_state [end_figures] openloop 20m_low]
-    list {*}[leading $state] [dict get $state vc0] [dict get $state s_b_sn]
-} -result {1 1 1.01 1.28}
+    list {*}[leading $state] [dict get $state vc0] \
+        [expr {[dict get $state $last_key] eq [format 1.%02d [expr {$key_count + 3}]]}]
+} -result {1 1 1.01 1}
 
 test state-9.2 {the high end takes the state_high_ figures} -body {
     set state [state::end_state [end_figures] openloop 20m_high]
-    list {*}[leading $state] [dict get $state vc0] [dict get $state s_b_sn]
-} -result {1 2 2.01 2.28}
+    list {*}[leading $state] [dict get $state vc0] \
+        [expr {[dict get $state $last_key] eq [format 2.%02d [expr {$key_count + 3}]]}]
+} -result {1 2 2.01 1}
 
 test state-9.3 {the converter takes the untagged figures} -body {
     set state [state::end_state [end_figures] converter 20m]
@@ -442,8 +509,8 @@ test state-9.3 {the converter takes the untagged figures} -body {
 } -result {1 3 3.02}
 
 test state-9.4 {a missing figure of the high end is an error naming it} -body {
-    state::end_state [dict remove [end_figures] state_high_s_b_gv] openloop 20m_high
-} -returnCodes error -result {the run printed no state_high_s_b_gv}
+    state::end_state [dict remove [end_figures] state_high_$last_key] openloop 20m_high
+} -returnCodes error -result "the run printed no state_high_$last_key"
 
 test state-9.5 {a missing figure of the low end is an error naming it} -body {
     state::end_state [dict remove [end_figures] state_low_vc0] openloop 20m_low
@@ -468,5 +535,70 @@ test state-10.2 {a converter start run keeps the bench's stop time} -body {
 test state-10.3 {an open-loop run holds both ends at its load} -body {
     state::command signoff/buck.toml tt [lindex [state::case 20m_high] 0] "" build/state/tt_20m openloop
 } -result {signoff sim signoff/buck.toml openloop --schematic --corner tt --at iload=20m --out build/state/tt_20m}
+
+# ------------------------------------------------------------------------
+# PWM benches
+# ------------------------------------------------------------------------
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error, result $message"
+}
+
+proc pwm_state {first bench} {
+    set state [dict create]
+    set index 0
+    foreach key [dict get [state::profile $bench] keys] {
+        incr index
+        dict set state $key [expr {$first + 0.001 * $index}]
+    }
+    return $state
+}
+
+test state-11.1 {the PWM bench keeps every node of its own list and has no load} -body {
+    set profile [state::profile pwm]
+    list [expr {[dict get $profile keys] eq [pwm_state::keys pwm]}] [dict get $profile cases] \
+        [dict get $profile loaded] [dict get [state::profile pwm_source] corners]
+} -result {1 sweep 0 tt}
+
+test state-11.2 {a PWM state is picked by corner alone, and a source state by its end} -body {
+    set text [state::text [dict create "tt sweep" [pwm_state 0.1 pwm]] $corners pwm]
+    set source [state::text [dict create "tt 10k_low" [pwm_state 0.1 pwm_source] \
+        "tt 10k_high" [pwm_state 0.5 pwm_source]] $corners pwm_source]
+    list [if_line $text tt sweep] [if_line $source tt 10k_high] \
+        [lindex [lines_of $text {Error: no stored state}] 0] [lindex [lines_of $text {Written by}] 0]
+} -result {{if abs(corner_vdd - 1.2) lt 1e-3 & abs(corner_temp - (27)) lt 0.5} {if abs(corner_vdd - 1.2) lt 1e-3 & abs(corner_temp - (27)) lt 0.5 & corner_end eq 1} {  echo "Error: no stored state of the pwm bench for this corner"} {* Written by benches/lib/state.tcl (make pwm-state), do not edit.}}
+
+test state-11.3 {a PWM round trip keeps every node, and the source state its pin} -body {
+    set file [file join $work pwm_round_trip.inc]
+    state::write $file [state::text [dict create "ss_cold sweep" [pwm_state 0.2 pwm]] $corners pwm]
+    set read [dict get [state::read $file pwm] "ss_cold sweep"]
+    set source_file [file join $work source_round_trip.inc]
+    state::write $source_file [state::text [dict create "tt 10k_low" [pwm_state 0.1 pwm_source]] \
+        $corners pwm_source]
+    set source [dict get [state::read $source_file pwm_source] "tt 10k_low"]
+    list [changed_keys [pwm_state 0.2 pwm] $read] [dict get $source s_vctrl]
+} -result {{} 0.10100}
+
+test state-11.4 {a PWM settle run holds Vctrl at 0 V for the whole run and takes no samples} -body {
+    state::command signoff/buck.toml ss_hot sweep 120n build/state/ss_hot_sweep pwm
+} -result {signoff sim signoff/buck.toml pwm --schematic --corner ss_hot --samples 0 --at start=120n --at tstop=120n --out build/state/ss_hot_sweep}
+
+test state-11.5 {a source settle run passes its stop time and no load} -body {
+    state::command signoff/buck.toml tt [lindex [state::case 10k_high] 0] 150n build/state/tt_10k pwm_source
+} -result {signoff sim signoff/buck.toml pwm_source --schematic --corner tt --at tstop=150n --out build/state/tt_10k}
+
+test state-11.6 {the source ends take the state_low_ and state_high_ figures} -body {
+    set figures [dict create]
+    foreach key [dict get [state::profile pwm_source] keys] {
+        dict set figures state_low_$key 0.1
+        dict set figures state_high_$key 1.1
+    }
+    list [dict get [state::end_state $figures pwm_source 10k_low] s_vctrl] \
+        [dict get [state::end_state $figures pwm_source 10k_high] s_vctrl] \
+        [failure {state::end_state [dict remove $figures state_high_s_vctrl] pwm_source 10k_high}]
+} -result {0.1 1.1 {the run printed no state_high_s_vctrl}}
 
 cleanupTests

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# state.tcl   Stored steady states of the stage, converter and open-loop benches
+# state.tcl   Stored steady states of the benches
 # ------------------------------------------------------------------------
 
 namespace eval state {
@@ -14,23 +14,40 @@ source [file join $state::root benches lib pwm_state.tcl]
 # open-loop bench the end of the Vctrl range), the first guess where no
 # state is stored, and the measures that may fail in its runs. A case
 # LOAD_END is picked by corner_end, 0 at the low end and 1 at the high.
+# The PWM benches have no load, so their cases are picked by corner and
+# end alone, and their settle runs hold Vctrl at its start value.
 proc state::profile {bench} {
     set edges {vn_cross lx_fall_end lx_fall_start lx_rise_end lx_rise_start}
-    set nodes [pwm_state::keys]
-    set guess [dict merge [dict create vc0 0.6 i0 0.02 v0 0.6] [pwm_state::levels 1.2]]
+    set common [dict create loaded 1 corners {} settle {tstop} options {} shown {}]
     switch -- $bench {
         stage {
-            return [dict create keys {d0 i0 v0} cases {10m 20m 30m} \
-                guess {d0 0.6 i0 0.02 v0 0.6} allowed {vn_cross} tags {}]
+            return [dict merge $common [dict create keys {d0 i0 v0} cases {10m 20m 30m} \
+                guess {d0 0.6 i0 0.02 v0 0.6} allowed {vn_cross} tags {}]]
         }
-        converter {
-            return [dict create keys [concat {vc0 i0 v0} $nodes] cases {10m 20m 30m} \
-                guess $guess allowed $edges tags {}]
+        converter - openloop {
+            set nodes [pwm_state::keys converter]
+            set guess [dict merge [dict create vc0 0.6 i0 0.02 v0 0.6] \
+                [pwm_state::levels 1.2 converter]]
+            set profile [dict merge $common [dict create keys [concat {vc0 i0 v0} $nodes] \
+                guess $guess shown {vc0}]]
+            if {$bench eq "converter"} {
+                return [dict merge $profile [dict create cases {10m 20m 30m} \
+                    allowed $edges tags {}]]
+            }
+            return [dict merge $profile [dict create cases {20m_low 20m_high} \
+                allowed {clk_cross lx_cross} tags {20m_low low_ 20m_high high_}]]
         }
-        openloop {
-            return [dict create keys [concat {vc0 i0 v0} $nodes] cases {20m_low 20m_high} \
-                guess $guess allowed {clk_cross lx_cross} \
-                tags {20m_low low_ 20m_high high_}]
+        pwm {
+            return [dict merge $common [dict create keys [pwm_state::keys pwm] cases {sweep} \
+                guess [pwm_state::levels 1.2 pwm] allowed {} tags {} loaded 0 \
+                settle {start tstop} options {--samples 0} shown {s_xpwm_vb}]]
+        }
+        pwm_source {
+            set guess [dict merge [dict create s_vctrl 0.6] [pwm_state::levels 1.2 pwm]]
+            return [dict merge $common [dict create keys [concat s_vctrl [pwm_state::keys pwm]] \
+                cases {10k_low 10k_high} guess $guess allowed {} \
+                tags {10k_low low_ 10k_high high_} loaded 0 corners {tt} \
+                shown {s_vctrl s_xpwm_vb}]]
         }
     }
     error "no stored state for bench '$bench'"
@@ -55,8 +72,11 @@ proc state::amps {load} {
     return [expr {$milli / 1000.0}]
 }
 
-# States of a file written by text, as a dict "CORNER CASE" -> {KEY VALUE ...}
-proc state::read {file {bench stage}} {
+# States of a file written by text, as a dict "CORNER CASE" -> {KEY VALUE ...}.
+# With a fill, a state whose keys are not the bench's is taken over from a
+# circuit that has changed since: the keys that the bench still has keep
+# their values, the others are dropped, and the new ones come from fill.
+proc state::read {file {bench stage} {fill {}}} {
     variable number
     set keys [dict get [profile $bench] keys]
     if {![file isfile $file]} {
@@ -77,6 +97,10 @@ proc state::read {file {bench stage}} {
                 break
             }
             dict set state $key $value
+        }
+        if {$state ne "" && [dict size $fill]} {
+            set state [dict merge [dict filter $fill key {*}$keys] \
+                [dict filter $state key {*}$keys]]
         }
         if {[llength $words] < 2 || $state eq "" || [lsort [dict keys $state]] ne [lsort $keys]} {
             error "$file: '$line' is not a state line"
@@ -102,15 +126,19 @@ proc state::format_value {key value} {
 
 # The control-language include that picks the state of the run's corner
 # and case. The bench measures the temperature, supply and load first,
-# and the open-loop bench sets corner_end.
+# and a bench with two ends sets corner_end.
 proc state::text {states corners {bench stage}} {
-    set keys [dict get [profile $bench] keys]
+    set profile [profile $bench]
+    set keys [dict get $profile keys]
+    set loaded [dict get $profile loaded]
     set lines {}
     lappend lines "* ------------------------------------------------------------------------"
     lappend lines "* ${bench}_state.inc   Stored steady states of the $bench bench"
     lappend lines "* ------------------------------------------------------------------------"
     lappend lines "*"
-    set target [expr {$bench eq "stage" ? "make state" : "make converter-state"}]
+    set target [dict get {stage state converter converter-state openloop converter-state
+        pwm pwm-state pwm_source pwm-state} $bench]
+    set target "make $target"
     lappend lines "* Written by benches/lib/state.tcl ($target), do not edit."
     lappend lines ""
     lappend lines "let state_found = 0"
@@ -129,8 +157,11 @@ proc state::text {states corners {bench stage}} {
         }
         lappend lines ""
         lappend lines [join $words " "]
-        set test [format "if abs(corner_vdd - %g) lt 1e-3 & abs(corner_temp - (%g)) lt 0.5 & abs(corner_load - %g) lt 1e-6" \
-            $vdd $temp [amps $load]]
+        set test [format "if abs(corner_vdd - %g) lt 1e-3 & abs(corner_temp - (%g)) lt 0.5" \
+            $vdd $temp]
+        if {$loaded} {
+            append test [format " & abs(corner_load - %g) lt 1e-6" [amps $load]]
+        }
         if {$end ne ""} {
             append test " & corner_end eq $end"
         }
@@ -143,7 +174,8 @@ proc state::text {states corners {bench stage}} {
     }
     lappend lines ""
     lappend lines "if state_found eq 0"
-    lappend lines "  echo \"Error: no stored state of the $bench bench for this corner and load\""
+    set what [expr {$loaded ? "corner and load" : "corner"}]
+    lappend lines "  echo \"Error: no stored state of the $bench bench for this $what\""
     lappend lines "end"
     return [join $lines \n]\n
 }
@@ -206,9 +238,16 @@ proc state::figures {file allowed} {
 }
 
 proc state::command {config corner load stop out {bench stage}} {
-    set command [list signoff sim $config $bench --schematic --corner $corner --at iload=$load]
+    set profile [profile $bench]
+    set command [list signoff sim $config $bench --schematic --corner $corner \
+        {*}[dict get $profile options]]
+    if {[dict get $profile loaded]} {
+        lappend command --at iload=$load
+    }
     if {$stop ne ""} {
-        lappend command --at tstop=$stop
+        foreach name [dict get $profile settle] {
+            lappend command --at $name=$stop
+        }
     }
     return [concat $command [list --out $out]]
 }
@@ -287,10 +326,11 @@ proc state::end_state {figures bench case} {
 # kick Vout, and the stage's output resistance lets that kick decay over
 # tens of ns. The converter and open-loop benches store every node of the
 # PWM generator and the driver path, so a start round stores the state at
-# the run's end, as a settle round does.
+# the run's end, as a settle round does. The PWM benches store every node
+# of the generator and of its taper-chain load in the same way.
 #
-# state.tcl CONFIG STATE_FILE WORK ?-bench stage|converter|openloop? ?-mode settle|start?
-#           ?-rounds N? ?-stop T? ?-jobs J? ?-corners LIST?
+# state.tcl CONFIG STATE_FILE WORK ?-bench stage|converter|openloop|pwm|pwm_source?
+#           ?-mode settle|start? ?-rounds N? ?-stop T? ?-jobs J? ?-corners LIST?
 proc state::main {arguments} {
     variable root
     lassign $arguments config file work
@@ -312,9 +352,13 @@ proc state::main {arguments} {
     }
     set stop [expr {$mode eq "settle" ? [dict get $options -stop] : ""}]
     set corners [corners::load [file join $root signoff buck.limits.toml]]
+    set stored [dict get $profile corners]
+    if {$stored eq ""} {
+        set stored [dict keys $corners]
+    }
     set chosen [dict get $options -corners]
     if {$chosen eq ""} {
-        set chosen [dict keys $corners]
+        set chosen $stored
     }
     foreach corner $chosen {
         if {![dict exists $corners $corner]} {
@@ -323,9 +367,14 @@ proc state::main {arguments} {
     }
     # A case without a stored state starts from tt's state of the same
     # case where there is one, because a node forced far from its level
-    # at t = 0 can stop the run at its first step.
-    set states [expr {[file exists $file] ? [read $file $bench] : [dict create]}]
-    foreach corner [dict keys $corners] {
+    # at t = 0 can stop the run at its first step. A node that the stored
+    # states lack, after a change of the circuit, starts from the guess.
+    set states [dict create]
+    if {[file exists $file]} {
+        set fill [expr {$bench eq "stage" ? {} : [dict get $profile guess]}]
+        set states [read $file $bench $fill]
+    }
+    foreach corner $stored {
         foreach case [dict get $profile cases] {
             if {[dict exists $states "$corner $case"]} continue
             if {[dict exists $states "tt $case"]} {
@@ -346,8 +395,8 @@ proc state::main {arguments} {
         }
     }
 
-    # A converter or open-loop run that fails keeps its case's state, and
-    # the failures are listed at the end.
+    # A run of a bench other than the stage's that fails keeps its case's
+    # state, and the failures are listed at the end.
     set failed {}
     for {set round 1} {$round <= [dict get $options -rounds]} {incr round} {
         set commands {}
@@ -388,13 +437,15 @@ proc state::main {arguments} {
                 }
                 dict set states "$corner $case" $state
                 set shown {}
+                foreach key [dict get $profile shown] {
+                    lappend shown [format "%s %.4f V" $key [dict get $state $key]]
+                }
                 foreach name {vout_v drift_mv vout_min_v vout_max_v} {
                     if {[dict exists $figures $name]} {
                         lappend shown "$name [dict get $figures $name]"
                     }
                 }
-                puts [format "%s %d  %-8s %-9s vctrl %.4f V  %s" $mode $round $corner $case \
-                    [dict get $state vc0] [join $shown {  }]]
+                puts [format "%s %d  %-8s %-9s %s" $mode $round $corner $case [join $shown {  }]]
             }
         }
         write $file [text $states $corners $bench]
