@@ -81,8 +81,9 @@ The stored state therefore holds, for each corner and load, Vctrl, the
 inductor current, Vout, and the voltage of every node of the PWM
 generator and of the driver path up to Vp and Vn. Each is set with .ic
 at t = 0 and sampled one period before the end of a run, at the same
-phase of the clock. The node list is benches/lib/pwm_state.tcl, which
-writes benches/lib/state_ic.inc and benches/lib/state_probe.inc. The
+phase of the clock. benches/lib/pwm_state.tcl reads the generator's
+nodes from the built netlist of buck, so the list follows the circuit,
+and writes benches/lib/state_ic.inc and benches/lib/state_probe.inc. The
 inductor current is set through LX's start voltage, because the inductor
 is a short at the operating point, so LX starts at v0 + 5 i0 and not at
 its sampled level.
@@ -90,13 +91,18 @@ its sampled level.
 ``make converter-state`` writes benches/converter_state.inc and
 benches/openloop_state.inc with benches/lib/state.tcl: two settle rounds
 of 120 ns for the converter and two of 60 ns for each end of the open
-loop, each from the committed states. The states of the commit that
-holds this document came from a longer sequence of such rounds, the last
-two of the converter after the driver nodes joined the state. A run from the stored state at tt and 20 mA starts at 0.604 V
-over periods 3 to 5, and drifts by 0.41 mV over the measured periods. At
-ss_cold and ss_hot the converter runs have no frame to sample, so their
-stored converter states are tt's, with the node voltages scaled to the
-supply.
+loop, each from the committed states. A state whose node list is older
+than the netlist's is carried over to the new list first, with the new
+nodes at the PWM bench's levels. The states of the commit that holds
+this document came from the states of the generator before its rebuild
+on the bias loop, carried over in that way, through ``make
+converter-state`` and two more settle rounds of the converter (``tclsh
+benches/lib/state.tcl signoff/buck.toml benches/converter_state.inc
+build/state/converter -bench converter -mode settle -rounds 2 -jobs 8``),
+15 and 9 minutes on 8 cores. The last round left every converter case
+within 1 mV of drift but ss_cold at 30 mA (7.4 mV) and ss_hot at 30 mA,
+whose run in that round was void (an LX edge that a measure needs was
+missing) and which keeps the state of the round before (8.0 mV).
 
 2.3  Open-loop bench
 --------------------
@@ -176,95 +182,95 @@ below.
      - Item
      - Where it misses
    * - ripple
-     - missed
-     - void at ss_cold and ss_hot; 1.34 % to 1.45 % elsewhere
+     - met
+     - 1.16 % to 1.49 % at every corner
    * - eff_effective
-     - missed
-     - void at ss_cold and ss_hot; 55.0 % to 87.2 % elsewhere
+     - met
+     - 55.6 % to 71.1 % at every corner and load
    * - vclk_at_mn_on
      - missed
-     - void at ss_cold and ss_hot; 219 mV at ff_hot
+     - 1140 mV at ss_cold and ss_hot, where Mn does not turn on; 218 mV at
+       ff_hot
    * - vclk_at_mn_on_10ma
      - missed
-     - void at ss_cold and ss_hot; 236 mV at ff_cold, 566 mV at ff_hot
+     - 224 mV at ff_cold and 404 mV at ff_hot
    * - vclk_at_mn_on_30ma
      - missed
-     - void at ss_cold and ss_hot
+     - 1140 mV at ss_cold and ss_hot
    * - vclk_at_mn_on_tt
      - met
-     - 147 mV, -9 mV and -97 mV at 10, 20 and 30 mA
+     - 144 mV, -10 mV and -96 mV at 10, 20 and 30 mA
    * - shoot_through (all loads)
-     - missed
-     - void at ss_cold and ss_hot; 0 % elsewhere
+     - met
+     - 0 % at every corner and load
    * - vout_low
-     - missed
-     - 0.4504 V at ff_cold, 0.5962 V at ff_hot
+     - met
+     - 0.257 V at tt, 0.401 V at ff_cold and 0.385 V at ff_hot;
+       -0.154 V at ss_cold and -0.186 V at ss_hot, where LX does not switch
    * - vout_high
-     - missed
-     - -0.154 V at ss_cold, -0.186 V at ss_hot
+     - met
+     - 0.876 V to 1.073 V, with LX not switching (below)
    * - vout_high_tt
      - met
-     - 0.969 V
+     - 1.030 V
    * - settled
      - missed
-     - void at ss_cold and ss_hot; at most 0.92 mV elsewhere
+     - 28.4 mV at ss_cold and 6.7 mV at ss_hot with 30 mA; at most
+       0.67 mV elsewhere
    * - settled_openloop
      - met
-     - at most 0.25 mV
+     - at most 0.13 mV
    * - settled_vout
      - missed
-     - void at ss_cold and ss_hot; 0.6537 V at ff_cold and 10 mA,
-       0.9424 V at ff_hot and 10 mA
+     - 0.537 V at ss_cold with 30 mA, 0.644 V at ff_hot with 10 mA
    * - lx_edge_shift
      - missed
      - no figure at any corner
    * - recovery_vout
      - missed
-     - void at ss_cold and ss_hot; 0.6055 V at ff_cold
+     - 0.537 V at ss_cold and 0.597 V at ss_hot
    * - recovery_vclk_at_mn_on
      - missed
-     - void at ss_cold and ss_hot
+     - 1140 mV at ss_cold and ss_hot
 
-The stretch rows print as follows. eff_raw reads 35.8 % at tt and 20 mA
-against 45 %. lx_undershoot holds -400 mV wherever the run has a figure,
-with its least reading of -334 mV at tt and 30 mA.
+The stretch rows print as follows. eff_raw reads 36.0 % at tt and 20 mA
+against 45 %. lx_undershoot misses -400 mV only at ss_cold with 30 mA
+(-436 mV).
 
-Four causes account for every miss.
+The PWM generator now switches at every corner (doc/pwm.rst), and the
+converter holds 0.6 V at every corner and load but ss_cold with 30 mA
+and ff_hot with 10 mA. Four causes account for every miss.
 
-* The PWM generator gives no pulse at ss_cold and ss_hot. Both delay
-  lines stay high, as doc/pwm.rst (section 5) and finding 10.3 of the
-  design review describe, so the NAND output stays low and Mp stays off.
-  Mn then holds LX near 0 V and the load pulls VOUT below 0 V (-0.154 V at
-  ss_cold, -0.186 V at ss_hot). With no Vp crossing, the converter and
-  recovery benches have no frame, and their runs are void.
-* The least duty of the PWM generator is 33.8 % at ff_cold and 42.2 % at
-  ff_hot, above the 29 % and 26 % that hold 0.6 V at 10 mA there (the
-  stored states of the stage bench). Vctrl rests at 0 V and VOUT sits at
-  0.654 V and 0.942 V. At ff_hot and 10 mA the inductor current is too
-  small to pull LX down within the off-time, M1 trips at 566 mV, and LX
-  never falls below 431 mV, so VOUT settles far above the duty's share of
-  VIN. The same floor sets vout_low at ff_cold (0.4504 V against 0.45 V)
-  and at ff_hot (0.5962 V).
-* M1 trips early at the fast corners, as on the stage bench (doc/stage.rst,
-  section 3): 219 mV at ff_hot and 20 mA, and 236 mV at ff_cold and
-  10 mA.
-* At Vctrl = VIN the PWM low pulse (29 % of the period at tt) is shorter
-  than the least pulse that the taper chain carries (310 ps at tt, in the
-  sizing study). Vp rises only to 0.86 V at tt, in a rerun of the
-  open-loop deck with its waveforms written out, and Mp turns off
-  briefly.
-  The open-loop bench prints LX's lowest level at that end as 675 mV at
-  tt, 855 mV at ff_cold and 1118 mV at ff_hot, so LX has no rising edge
-  through VIN/2 there and the island's clock would stop. Row
-  lx_edge_shift has no figure, and rows vout_high and vout_high_tt are
-  met only because Mp is nearly always on.
+* Mn does not turn on at ss_cold and ss_hot with 20 mA and 30 mA, as on
+  the stage bench (doc/stage.rst, section 3), where Mp's off-time (225 ps
+  and 168 ps at ss_cold, 290 ps and 173 ps at ss_hot) is shorter than
+  the LX fall and M1's delay. LX freewheels through Mn's drain junction.
+  At ss_cold with 30 mA Vctrl stands at 1.0 V and VOUT at 0.537 V still
+  moves by 28 mV over the measured periods, and at ss_hot with 30 mA
+  Vctrl stands at 1.126 V, near the top of its range.
+* M1 trips early at the fast corners, as on the stage bench: 224 mV at
+  ff_cold and 10 mA, 218 mV at ff_hot and 20 mA.
+* The least duty of the PWM generator is 30.1 % at ff_hot, above the
+  26.4 % that holds 0.6 V at 10 mA there on the stage bench. Vctrl rests
+  at 0 V, VOUT sits at 0.644 V and M1 trips at 404 mV. At ff_cold the
+  least duty (30.2 %) holds 0.603 V at Vctrl = 0, just inside
+  settled_vout.
+* LX does not switch at either end of the Vctrl range at some corners.
+  At Vctrl = VIN the PWM low pulse (22 % to 33 % of the period) is
+  shorter than the least off pulse that the taper chain carries (230 ps
+  to 410 ps, doc/cells.rst), and LX's lowest level is 678 mV at ss_hot
+  to 1130 mV at tt, so LX has no falling edge through VIN/2 at any
+  corner (finding 41 of the design review). At Vctrl = 0 the PWM high
+  pulse at ss_cold and ss_hot (250 ps and 245 ps) is shorter than the
+  least on pulse (290 ps and 370 ps), Mp never turns on, and the load
+  pulls VOUT below 0 V. vout_low and vout_high are met there only in
+  figure, and row lx_edge_shift has no figure.
 
-The recovery bench found no latch in the diode mode where the PWM
-generator works. During the hold LX falls to -423 mV, -622 mV and -574 mV
-at tt, ff_cold and ff_hot, and after the release Mn turns on at -97 mV,
--3 mV and 84 mV. At ff_cold VOUT is still settling at the end of the
-run (0.6055 V, 1.65 mV of drift), so recovery_vout misses there by
-0.5 mV.
+The recovery bench found no latch in the diode mode at tt, ff_cold and
+ff_hot. During the hold LX falls to -448 mV, -640 mV and -472 mV, and
+after the release Mn turns on at -95 mV, -3 mV and 84 mV, with VOUT at
+0.6017 V, 0.6028 V and 0.6007 V. At ss_cold and ss_hot Mn does not turn
+on after the release, as in the converter runs.
 
 
 5  Faults
@@ -298,27 +304,29 @@ commit that holds this document.
 dead_time_zvs points at vclk_at_mn_on_tt, a row of the project's own that
 holds row 3 at tt at every load, because vclk_at_mn_on_10ma misses at the
 fast corners without the fault (finding 29). mp_eighth points at
-vout_high_tt, which holds row 6's high end at tt, because vout_high
-misses at ss_cold and ss_hot without the fault. The patch keeps Mp's
+vout_high_tt, which holds row 6's high end at tt. The patch keeps Mp's
 finger width on the layout grid, so its fingers go from 250 to 40.
 
-dead_time_shoot is not caught. signoff reports that shoot_through fails
-without the fault, at ss_cold and ss_hot, so there is no passing item to
-fail. On the stage bench the same patch moved no charge into the gated
-window at any corner (doc/stage.rst, section 5), as finding 6 expects.
-The miss stays in signoff/pending under buck:faults:dead_time_shoot.
+dead_time_shoot is not caught. shoot_through/schematic now passes at
+every corner without the fault, and it reads 0 % under the fault as well,
+at every corner of the fault run. On the stage bench the same patch moved
+no charge into the gated window at any corner (doc/stage.rst, section 5),
+as finding 6 expects. The miss stays in signoff/pending under
+buck:faults:dead_time_shoot.
 
 
 6  Attempts
 ===========
 
-Every converter row whose schematic item misses does so at ss_cold and
-ss_hot, where the PWM generator gives no pulse, or through the PWM's
-least duty at the fast corners. Attempts 1 to 3 changed the PWM
+The attempts below were made on the PWM generator before its rebuild on
+the bias loop, when every converter row whose schematic item missed did
+so at ss_cold and ss_hot, where that generator gave no pulse, or through
+its least duty at the fast corners. The rebuild (doc/pwm.rst, section 5)
+replaced that generator. Attempts 1 to 3 changed the PWM
 generator's sizes in a copy of the project and ran the open-loop bench at
 every corner with 40 ns, and the converter bench at 10 mA at tt, ff_cold
-and ff_hot with 60 ns, from the stored states of this commit. The first
-line of the table is the design of this commit in the same runs.
+and ff_hot with 60 ns, from the stored states of that change. The first
+line of the table is the design of that change in the same runs.
 Attempts 4 and 5 changed the delay lines and ran the PWM bench alone.
 
 .. list-table:: Attempts on the converter rows (open loop at 20 mA, converter at 10 mA)
@@ -332,7 +340,7 @@ Attempts 4 and 5 changed the delay lines and ran the PWM bench alone.
      - Vout min, max at ff_hot (V)
      - Vout at 10 mA, ff_cold (V)
      - Vout at 10 mA, ff_hot (V)
-   * - This commit
+   * - That change
      - 0.255, 0.969
      - no pulse
      - 0.450, 1.077
@@ -418,12 +426,13 @@ following.
   calculation from the bench's own mean currents at 1.2 V. An efficiency
   of half the figure, or one that leaves Pin2 out, falls outside.
 * Pin1 lies within 15 % of the sizing study's Pin1 at tt and 20 mA plus
-  the PWM generator's 0.766 mW from the PWM bench (doc/pwm.rst, section
-  4): 33.5 mW against 31.8 mW in the run of this commit. Pin2 lies within
-  20 % of the study's: 14.6 mW against 13.4 mW.
+  the PWM generator's power from the PWM run of the same test (0.506 mW):
+  33.4 mW against 31.5 mW in the run of the commit that holds this
+  document. Pin2 lies within 20 % of the study's: 14.6 mW against
+  13.4 mW.
 * The duty at the bench's Vctrl lies within 2 points of the PWM bench's
-  sweep at that Vctrl, at 20 mA (51.7 % at 0.581 V) and at 10 mA (35.3 %
-  at 0.307 V). At 10 mA the off-time read as the duty falls outside, so a
+  sweep at that Vctrl, at 20 mA (52.7 % at 0.790 V) and at 10 mA (36.1 %
+  at 0.389 V). At 10 mA the off-time read as the duty falls outside, so a
   swapped sense shows.
 
 tests/openloop.test holds the open-loop include and the tail of the
@@ -435,9 +444,10 @@ generator.
 8  Run times and budget
 =======================
 
-One converter run on one core through ``signoff sim`` took 30.2 s at tt
-and 23.4 s at ss_cold, where the converter does not switch, against a
-budget of 60 s. One open-loop run (both ends) took 55.6 s at ss_cold. The
-whole ``signoff run signoff/buck.toml`` took 7 min 18 s on 8 cores and
-43.0 core-minutes of user time, which implies about 22 minutes on 2
-cores if the runs share both cores as they share eight.
+One converter run on one core through ``signoff sim`` took 30.2 s at tt,
+one recovery run 30.4 s at tt and one open-loop run (both ends) 48.3 s at
+ss_cold, against a budget of 60 s, with nothing else running. The whole
+``signoff run signoff/buck.toml`` of the commit that holds this document
+took 8 min 2 s on 8 cores and 50.2 core-minutes of user time, which
+implies about 25 minutes on 2 cores if the runs share both cores as they
+share eight.

@@ -1087,9 +1087,11 @@ and ``signoff run`` named in those documents.
 10  Findings of the PWM generator
 =================================
 
-The findings below came up while the PWM generator was drawn and its
-bench written (doc/pwm.rst). Their runs are the ``signoff run`` of that
-change and the corner sweeps recorded in doc/pwm.rst, section 5.
+The findings below came up while the first PWM generator was drawn and
+its bench written. Their runs are the ``signoff run`` of that change and
+the corner sweeps recorded in the PWM document of that change (section
+5), which the rebuild on the bias loop replaced (section 13). The covers
+name the state after the rebuild.
 
 .. list-table:: Findings of the PWM generator
    :header-rows: 1
@@ -1113,9 +1115,10 @@ change and the corner sweeps recorded in doc/pwm.rst, section 5.
        current. The pfet's share adds to the ramp current over the lower
        part of the range and the nfet's share takes from it over the upper
        part, so one of them is always conducting.
-     - Row duty_monotonic and duty_monotonic_corners. The least step reads
-       0.58, 0.77 and 0.32 points at tt, ff_cold and ff_hot, against 0.05
-       (``buck:spec:duty_monotonic*``).
+     - Row duty_monotonic and duty_monotonic_corners. After the rebuild
+       Vctrl enters as charge (finding 33), and the least step reads 0.14
+       to 0.49 points at the corners and at least 0.32 over the samples,
+       against 0.05.
    * - 10.2
      - The nfet_03v3_nvt model changes bin at L = 0.6 um, and the diode's
        gate voltage moved from 0.135 V to 0.192 V between a deck that set
@@ -1124,7 +1127,8 @@ change and the corner sweeps recorded in doc/pwm.rst, section 5.
      - medium
      - Every native device is drawn at L = 0.55 um, inside one bin, and
        the sizes are tuned on the netlist that signoff runs.
-     - doc/pwm.rst, section 5, attempt 4.
+     - The rebuilt generator has no native device (finding 35), and its
+       sizes are tuned on the netlist that signoff runs.
    * - 10.3
      - At ss_cold and ss_hot the internal window of each line is longer
        than the period. The stretch ramp's detector takes about 200 ps on
@@ -1134,20 +1138,20 @@ change and the corner sweeps recorded in doc/pwm.rst, section 5.
        and the run gives no figure. Narrower windows leave ff_hot below
        67 %.
      - high
-     - None found in this change. Attempts 5 to 12 of doc/pwm.rst, section
-       5, are recorded.
-     - Every PWM row at ss_cold and ss_hot (``buck:spec:duty_*``
-       /schematic rows of the pending list).
+     - None found in that change. The rebuild locks every window to the
+       period (findings 33 and 13.2).
+     - Every PWM row at ss_cold and ss_hot, met on the schematic after
+       the rebuild (doc/pwm.rst, section 4).
    * - 10.4
      - Mismatch at tt voids 7 of 40 samples, where line B never rises at
        Vctrl = 0, and spreads duty_mid by 6.8 points (sigma) over the
        other 33. The Vctrl path is a sum and a difference of small
        currents in devices of a few square micrometres.
      - high
-     - None found in this change. Larger devices on the Vctrl path slowed
-       the reset of the rise-delay stage (attempt 6).
-     - Rows duty_low to duty_monotonic and duty_sigma over 40 samples
-       (``buck:spec:duty_*``).
+     - None found in that change. After the rebuild Vctrl enters as
+       charge on a MIM capacitor.
+     - Rows duty_low to duty_monotonic and duty_sigma over 40 samples,
+       met after the rebuild with duty_mid's sigma at 1.61 points.
    * - 10.5
      - A row with samples runs at tt alone, so the locked PWM rows do not
        hold the corners that the plan's section 2 asks for.
@@ -1160,7 +1164,8 @@ change and the corner sweeps recorded in doc/pwm.rst, section 5.
      - The generator draws 0.77 mW at tt and 1.08 mW at ff_hot, which counts
        in Pin1 and takes about 3 points from row eff_effective at 10 mA.
      - medium
-     - None in this change. The figure is printed as pwm_power_uw.
+     - After the rebuild the generator draws 0.51 mW at tt and 0.65 mW
+       at ff_hot. The figure is printed as pwm_power_uw.
      - PWM bench, doc/pwm.rst, section 4.
 
 The findings of the earlier reviews that the PWM bench now covers are
@@ -1174,30 +1179,31 @@ listed below with the runs that cover them.
      - What the run shows
      - Run
    * - 2
-     - The duty rises with Vctrl at tt, ff_cold and ff_hot, from 28.3 % to
-       71.3 % at tt. The slow corners give no figure (finding 10.3).
+     - After the rebuild the duty rises with Vctrl at every corner, from
+       29.0 % to 78.3 % at tt and from 24.5 % to 67.2 % at ss_hot.
      - PWM bench in ``signoff run``, rows duty_monotonic and
        duty_monotonic_corners.
    * - 3
-     - The windows are starved from the mirror. Line A reads 73.8 %, 70.0 %
-       and 63.8 % at tt, ff_cold and ff_hot, and the slow corners give no
-       figure.
+     - After the rebuild every delay is a ramp on VB, and line A's high
+       time is held by the loop at 73.1 % to 77.6 % at the corners and
+       71.6 % to 77.3 % over the samples.
      - Rows duty_low, duty_high and their _corners rows.
    * - 4
-     - The least step over the sweep is 0.32 to 0.77 points at the
-       corners with a figure. tests/pwm_bench.test holds the bench's
-       timing error under 0.05 ps against the least step of 0.5 ps, and
-       reads 0.034 ps.
+     - The least step over the sweep is 0.14 to 0.49 points at the
+       corners and 0.32 to 0.50 over the samples. tests/pwm_bench.test
+       holds the bench's timing error under 0.05 ps against the least step
+       of 0.5 ps.
      - Row duty_monotonic; tests/pwm_bench.test, case pwm_bench-1.1.
    * - 13
-     - Each window is the clock's high half plus a starved ramp. B rises
-       after A at Vctrl = 0 by 19 ps to 51 ps at the corners with a
-       figure, and by -82 ps to 80 ps over the 33 samples with a figure.
+     - After the rebuild S's window is the clock's high half plus a ramp
+       on VB, and B's ramp starts at S's rise. B rises after A at
+       Vctrl = 0 by 49.8 ps to 67.2 ps at the corners and by 46.8 ps to
+       81.4 ps over the samples.
      - Rows duty_low_window_a, duty_low_b_rise and their _corners rows.
    * - 2.2
-     - B falls after A's fall and before A's next rise at tt, ff_cold and
-       ff_hot (margins 21 ps, 27 ps and 20 ps). Over the samples it reads
-       -1024 ps to 58 ps.
+     - After the rebuild B falls after A's fall and before A's next rise
+       with margins of 30.6 ps to 94.4 ps at the corners and 26.2 ps to
+       68.5 ps over the samples (finding 13.1).
      - Rows duty_high_b_fall and duty_high_b_fall_corners;
        tests/pwm.test on synthetic waveforms.
 
@@ -1343,3 +1349,189 @@ are listed below with the runs that cover them.
        works, with LX not falling to VIN/2 (finding 11.2), and -0.154 V and
        -0.186 V at the slow corners.
      - Open-loop bench, rows vout_high and vout_high_tt.
+
+
+12  Fourth review of the plan
+=============================
+
+Findings 33 to 41 keep their own numbers. They came from the fourth
+review of the plan, which read the PWM generator and the whole converter
+on the schematic and ran a prototype generator on a bias loop at the five
+corners and over 40 samples, from the review of the plan as revised for
+them, and from runs after that revision.
+
+.. list-table:: Findings of the fourth review
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - Each line's window came from its own starved ramp on a
+       resistor-referenced current, which moves about 2.7 times between
+       ss_cold and ff_hot. At the slow corners the windows outgrew the
+       period and the output had no pulse, at ff_hot the least duty was
+       42 %, and under mismatch B's fall landed from 1024 ps before A's
+       fall to 58 ps after it.
+     - high
+     - The generator is rebuilt on one bias voltage locked to the period
+       (doc/pwm.rst, section 1), with the loop on line A's high time in
+       place of the plan's replica (finding 13.2).
+     - Row 5 and its _corners rows met on the schematic at every corner
+       and in 40 of 40 samples at tt (doc/pwm.rst, section 4).
+   * - 34
+     - At Vctrl = VIN the PWM's low pulse was shorter than what the stage
+       carries, so LX fell only to 675 mV at tt and the island's clock
+       stops there.
+     - high
+     - LX must cross VIN/2 both ways at both ends of Vctrl. Not drawn in
+       this change: the generator's top end is 67 % to 78 %.
+     - Row lx_edge_shift (``buck:spec:lx_edge_shift/schematic``).
+   * - 35
+     - The first generator used nfet_01v8 capacitors and an nfet_03v3_nvt
+       mirror, which the specification keeps for the reference.
+     - medium
+     - Only nfet_01v8_lvt, pfet_01v8_lvt at L of at least 0.35 um,
+       pfet_01v8, MIM capacitors and a high_po resistor.
+     - tests/netlist.test, cases netlist-15 to netlist-18
+       (scripts/device_types.tcl on the built pwm, buck_stage and buck).
+   * - 36
+     - A widener at the chain's input would cap the duty 3.7 to 3.9
+       points short of what holds 0.6 V at 30 mA at the slow corners, and
+       can only move LX's rising edge.
+     - high
+     - No widener. Any clamp sits inside pwm, timed from S.
+     - Not drawn in this change (``buck:spec:lx_edge_shift/schematic``).
+   * - 37
+     - No row could catch a dead bias loop. From a stored VB a loop with
+       its pump's bias removed held VB on its capacitor and row 5 passed.
+     - high
+     - The lock bench starts VB at VDD and every other node at rest, locks
+       for 40 ns and sweeps. The fault pump_bias_open removes the pump's
+       bias resistor.
+     - Rows pwm_lock_duty_low, pwm_lock_duty_high and
+       pwm_lock_duty_monotonic at every corner. pump_bias_open is caught
+       on pwm_lock_duty_low, with the output stopped low at four corners
+       and high at ss_cold.
+   * - 38
+     - Vctrl is a switched-capacitor load, and through 20 kohm the
+       prototype's duty read 36.4 % to 53.0 %.
+     - medium
+     - A MOS hold capacitor of about 2 pF on VCTRL inside delay_vctrl.
+       The pin's mean current is about 10 uA at VDD (0.1 V across
+       10 kohm).
+     - Rows pwm_source_low, pwm_source_high, pwm_source_change and
+       pwm_source_settled at tt: 29.97 % and 72.38 % at the ends, 0.021
+       points of change between periods.
+   * - 39
+     - A stored VB alone is not a locked start, and the first points of a
+       sweep at ss_hot moved by up to 1 point while VB relocked.
+     - medium
+     - Every node of pwm and of its load is stored at one clock phase
+       (benches/pwm_state.inc), and vb_drift_mv is read within each hold.
+     - Rows pwm_settled and pwm_settled_corners: 0.09 mV to 0.18 mV at
+       the corners and at most 0.35 mV over the samples, against 1 mV.
+   * - 40
+     - A random draw deleted the right side of the VSS tap ring around
+       the Vp inverter's nfet in switch_core, and drc, lvs and pex passed.
+     - medium
+     - The guard-ring check lists every subcell that a layout script
+       guards.
+     - None yet. ``draw:switch_core:vpn_ring_side`` and
+       ``draw:switch_core:ring_side`` stand in signoff/pending until the
+       check exists (``unbuilt:check:guard_ring``).
+   * - 41
+     - At ss_hot LX stops crossing VIN/2 above about 63 % duty on the
+       stage bench, below the 65 % that row 5 asks of the PWM output.
+     - high
+     - The stage must carry a 65 % low pulse at ss_hot and ff_hot, and a
+       clamp in pwm sets the top. Not drawn in this change.
+     - Rows lx_edge_shift, eff_effective and vout_high at every corner.
+
+
+13  Findings of the rebuilt PWM generator
+=========================================
+
+The findings below came up while the generator was rebuilt on the bias
+loop (doc/pwm.rst). Their runs are the scratch decks of doc/pwm.rst,
+section 5, and the ``signoff run`` of that change.
+
+.. list-table:: Findings of the rebuilt PWM generator
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13.1
+     - In the prototype B fell 6 ps to 25 ps before A at the fast corners
+       and 10 ps before it at tt with Vctrl = 0, and B's fall moved by
+       17 ps over the sweep, because the injection node's return to Vctrl
+       pulled B's ramp down. The output's rise, and LX's, would then
+       follow B.
+     - high
+     - Both lines are reset from one WB, and B's output has a weak
+       pull-down (0.42 um at L = 0.25 um).
+     - Rows duty_high_b_fall and duty_high_b_fall_corners: 30.6 ps to
+       94.4 ps at the corners and at least 26.2 ps over the samples.
+   * - 13.2
+     - The plan's loop locked a replica ramp and left the stretch and
+       line A outside it. S's high time spread from 676 ps to 789 ps over
+       the corners and the least duty from 24 % to 34 %.
+     - high
+     - The pump is gated by line A, so A's own high time is held (73 % to
+       78 % at the corners). Change of the plan's section 4.3, item 1.
+     - Rows duty_low_window_a and duty_low_window_a_corners; the lock
+       bench.
+   * - 13.3
+     - S is low for about 250 ps, and at ss_hot WB, which resets line B,
+       reached only 0.83 V to 0.99 V inside that pulse with an lvt
+       pull-up, so the run gave no figure.
+     - medium
+     - A pfet_01v8 pull-up in parallel with the lvt one.
+     - Every PWM row at ss_hot.
+   * - 13.4
+     - At ss_cold the transmission gate that holds the injection node at
+       Vctrl has both devices near threshold near mid-rail, and the node
+       does not settle within S's low time, so the duty flattens between
+       0.4 VDD and 0.65 VDD.
+     - medium
+     - None in this change. The least step is 0.14 points against 0.05.
+     - Row duty_monotonic_corners at ss_cold.
+   * - 13.5
+     - At high Vctrl B's rise lands after the next clock rise, outside a
+       frame that starts at the clock's rise, and at the slow corners A
+       rises after the clock's fall.
+     - medium
+     - The post step finds each point's edges from the clock's fall in
+       its measured period (doc/pwm.rst, section 3.1).
+     - tests/pwm.test on synthetic sweeps with B rising after the next
+       clock rise and before A.
+   * - 13.6
+     - The stored states of the converter and open-loop benches held the
+       nodes of the generator before its rebuild, and every converter run
+       was void.
+     - medium
+     - The node lists are read from the built netlists, and the states
+       are written again with ``make converter-state``.
+     - tests/pwm_state.test; the converter runs of doc/converter.rst.
+   * - 13.7
+     - At Vctrl = 0 the rebuilt generator's high pulse at ss_cold and
+       ss_hot (250 ps and 245 ps) is shorter than the least on pulse that
+       the taper chain carries to Vp (290 ps and 370 ps, doc/cells.rst),
+       so Mp never turns on, LX stops and the load pulls VOUT to -0.154 V
+       and -0.186 V. Row vout_low is met there only in figure. This is
+       the low end of finding 41: at ss_hot the stage carries neither a
+       35 % high pulse nor a 65 % low one.
+     - high
+     - None in this change. The generator's ends and the stage's least
+       pulses are the next step of the plan (LX switching at both ends of
+       Vctrl).
+     - Row lx_edge_shift (``buck:spec:lx_edge_shift/schematic``); the
+       open-loop bench's missed periods at Vctrl = 0 (doc/converter.rst,
+       section 3).

@@ -1,6 +1,6 @@
 ..
    ------------------------------------------------------------------------
-   pwm.rst   PWM generator and its bench
+   pwm.rst   PWM generator and its benches
    ------------------------------------------------------------------------
 
 =============
@@ -10,45 +10,54 @@ PWM generator
 1  Design
 =========
 
-pwm sets the duty of the clock from Vctrl. Two delay lines reshape the
-clock and a NAND combines them, as in "A 3GHz Switching DC-DC Converter
-Using Clock-Tree Charge-Recycling in 90nm CMOS with Integrated Output
-Filter" (the section on the PWM circuit). Line A (delay_fixed) rises soon
-after the clock and falls at a fixed time after the clock's fall. Line B
-(delay_vctrl) rises at a time that Vctrl delays and falls after A. The
-NAND output falls at B's rise and rises at A's fall, so its high time is
-the Mp on-time and rises with Vctrl, while the rising edge of LX stays
-tied to A.
+pwm sets the duty of the clock from Vctrl. Two lines reshape the clock
+and a NAND combines them, as in "A 3GHz Switching DC-DC Converter Using
+Clock-Tree Charge-Recycling in 90nm CMOS with Integrated Output Filter"
+(the section on the PWM circuit). Line A (delay_fixed) is high for about
+three quarters of the period. Line B (delay_vctrl) rises at a time that
+Vctrl sets and falls after A. The NAND output falls at B's rise and
+rises at A's fall, so its high time is the Mp on-time and rises with
+Vctrl, while the rising edge of LX stays tied to A.
 
-Both lines have the same two stages, so that their gate delays cancel in
-the duty:
+Every delay that the duty depends on is a ramp on one bias voltage, VB,
+which a loop locks to the period.
 
-* The stretch stage is an inverter whose pull-down is starved by a copy
-  of the mirror current. Its output follows the clock's rise at once and
-  its fall by the starved ramp, so the line's window is the clock's own
-  500 ps high half plus the ramp. Line B's stretch device is narrower, so
-  its window ends later than A's.
-* The rise-delay stage delays the window's rising edge by a second ramp
-  and follows its fall at once. In line A the ramp runs from a fixed
-  standing current. In line B its current is a standing current plus the
-  share of a degenerated pfet on Vctrl, less the share of a degenerated
-  nfet on Vctrl, collected in an lvt diode. The pfet carries the lower
-  part of the Vctrl range and the nfet the upper part, so the delay keeps
-  moving from 0 V to VDD (finding 10.1 of the design review).
+* The stretch (pwm_stretch) holds S high from the clock's rise until a
+  ramp, started by the clock's fall, has crossed its detector. A pfet on
+  VB charges the ramp.
+* Line A is four gates on S. Its second stage drives a capacitor through
+  a pfet of L = 0.5 um, which delays both of A's edges by 250 ps to
+  430 ps over the corners.
+* The bias loop (pwm_bias) holds A's high time to the period. A charge
+  pump pulls VB down while A is high and pushes it up, 2.65 times as
+  hard, while A is low, so A settles high for 73 % to 78 % of the period
+  at every corner, with every gate delay of the stretch and of line A
+  inside the loop.
+* Line B is a second ramp on VB, held at ground while S is low and
+  started by S's rise. An injection capacitor joins the ramp to a node
+  that a transmission gate holds at Vctrl while the ramp is reset and a
+  pfet lifts to VDD once S has risen. The lift adds C (VDD - Vctrl) to the
+  ramp, so B's rise moves linearly with Vctrl. B's ramp and A's slow
+  stage both start from S's rise, so B's gate delays are hidden behind
+  A's rise and B rises after A even at Vctrl = 0.
+* B is reset from WB, the output of line A's first stage, so both lines
+  fall from one edge. B's output stage has a weak pull-down (0.42 um at
+  L = 0.25 um), which makes B fall after A.
 
-Each ramp drives a detector inverter, and a keeper returns the ramp to
-ground through the stage's own switch once the detector has switched. The
-keeper makes every ramp end at 0 V, so the next reset starts from the same
-level whatever the ramp's speed, and it lets go as soon as the pull-up
-turns on.
+S is low for about a quarter of the period, and WB must swing fully in
+that time. With a pull-up of pfet_01v8_lvt alone WB reached only 0.83 V
+to 0.99 V at ss_hot, so WB's pull-up pairs a pfet_01v8 of 3 um with the
+lvt device, each the faster at one end of the temperature range. The
+lift follows WD, an inverter on S with a weak pull-down, so the lift
+comes only after the reset has let go of the ramp.
 
-The mirror (pwm_bias) takes its reference current from an n+ diffusion
-resistor into a diode of nfet_03v3_nvt drawn as a common-centroid pair of
-equal halves (MDA, MDB). The native device's gate sits near 0.1 V, so
-the current follows VDD over the resistor rather than VDD less a
-threshold, and the resistor's positive temperature coefficient offsets
-the slower gates when hot. Each delay line mirrors BIAS into its own
-stages.
+Vctrl is held on a MOS capacitor inside delay_vctrl (nfet_01v8_lvt and
+pfet_01v8_lvt gates of 120 um2 each, about 2 pF), so that a controller
+sees the mean current of the injection node and not its peaks. The
+generator uses nfet_01v8_lvt, pfet_01v8_lvt at L of at least 0.35 um,
+pfet_01v8, MIM capacitors and one high_po resistor, which sets the pump's
+bias current. scripts/device_types.tcl holds the built netlists to that
+list in tests/netlist.test.
 
 The ports of pwm and of its cells are given below.
 
@@ -60,69 +69,91 @@ The ports of pwm and of its cells are given below.
      - Contents
    * - pwm
      - VDD VSS CLK VCTRL PWM
-     - pwm_bias, delay_fixed, delay_vctrl, pwm_nand
+     - pwm_bias, pwm_stretch, delay_fixed, delay_vctrl, pwm_nand
    * - pwm_bias
-     - VDD VSS BIAS
-     - reference resistor, native diode pair, bias decoupling
+     - VDD VSS CLK A CK VB
+     - clock buffer, charge pump gated by A, pump bias, VB capacitor
+   * - pwm_stretch
+     - VDD VSS CK VB S
+     - stretch ramp and its detector
    * - delay_fixed
-     - VDD VSS IN BIAS OUT
-     - line A
+     - VDD VSS IN OUT WB
+     - line A, with WB (S inverted) as a second output
    * - delay_vctrl
-     - VDD VSS IN BIAS VCTRL OUT
-     - line B and its Vctrl input
+     - VDD VSS IN WB VB VCTRL OUT
+     - line B, its Vctrl injection and the hold capacitor on VCTRL
    * - pwm_nand
      - VDD VSS A B Y
      - output NAND
 
 The schematics are written by scripts/pwm_schematics.tcl from device
 lists, and every size is read from design/sizes.tcl (entries pwm_*),
-whose values the sizing inputs hold (sizing/inputs.tcl, pwm_sizes). pwm
-has no layout yet, so signoff holds its rows on the schematic.
+which ``tclsh sizing/pwm.tcl design/sizes.tcl`` writes from the sizing
+inputs (sizing/inputs.tcl, pwm_sizes). pwm has no layout yet, so signoff
+holds its rows on the schematic.
+
+The loop is a change of the plan's bias loop (section 4.3), which locked
+a replica ramp reset by the clock and left the stretch and line A out of
+the loop. With the replica, S's high time spread from 676 ps at ss_cold
+to 789 ps at ff_cold and the least duty from 24 % to 34 % (section 5,
+attempts 5 and 6). With the pump gated by A it is A's own high time that
+is held, which the least duty follows.
+
 
 2  Targets
 ==========
 
-The sizing study gives the Mp on-time for 0.45 V and 0.70 V at 20 mA at
-each corner, and the stage bench gives the stretch of the taper chain and
-the Vp inverter. Their difference is the duty that the generator must
-reach at each end, taken from doc/sizing.rst, section 7.
+Row 5 asks for at most 35 % and at least 65 % at every corner and
+sample. The converter asks more at the low end. The duty that holds
+0.6 V on the stage bench (architecture, section 4.3) is given below.
 
-.. list-table:: Duty that the generator must reach
+.. list-table:: Duty that holds 0.6 V on the stage bench
    :header-rows: 1
 
-   * - Corner
-     - Low end for 0.45 V (%)
-     - High end for 0.70 V (%)
-   * - tt
-     - 39.8
-     - 58.7
-   * - ss_cold
-     - 49.9
-     - 61.4
-   * - ss_hot
-     - 40.9
-     - 59.3
-   * - ff_cold
-     - 34.4
-     - 55.8
-   * - ff_hot
-     - 34.8
-     - 54.0
+   * - Load
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 10 mA
+     - 35.2 %
+     - 46.3 %
+     - 42.7 %
+     - 29.3 %
+     - 26.4 %
+   * - 30 mA
+     - 63.4 %
+     - 68.9 %
+     - 62.7 %
+     - 56.1 %
+     - 53.9 %
 
-Row 5 asks for at most 35 % and at least 65 % at every corner, which
-covers every high end and every low end but those of the fast corners,
-where about one point more range is needed.
 
-3  Bench
-========
+3  Benches
+==========
+
+3.1  PWM bench
+--------------
 
 benches/pwm.sp drives CLK at 1 GHz with 50 ps edges and steps Vctrl from
-0 V to VDD in 25 equal steps after a 3 ns start, holding each value for 4
-periods. The PWM output drives the taper chain, whose supply is kept
-apart from the generator's. The post step (benches/lib/pwm.tcl) measures
-the last but one period of each hold, so every trailing edge of that
-period still lies within its Vctrl value. All edges are timed at VDD/2.
-The figures are listed below.
+0 V to VDD in 25 equal steps, holding each value for 4 periods. The
+PWM output drives the taper chain, whose supply is kept apart from the
+generator's. The run starts from a stored state that holds every node
+of pwm and of the chain at one phase of the clock (benches/pwm_state.inc,
+written by ``make pwm-state``). The node list is read from the built
+netlist by benches/lib/pwm_state.tcl, so it follows the circuit. A
+mismatch sample starts from tt's state, and its VB relocks within about
+15 periods from up to 8 mV away, so the first hold begins 8.25 ns into
+the run.
+
+The post step (benches/lib/pwm.tcl) measures the last but one period of
+each hold. A point's edges are found from the clock's fall in that
+period: A's rise is the first after 0.35 of a period before that fall, B's
+rise the first after A's previous fall, and A's fall, A's next rise and
+B's fall follow. B's rise at high Vctrl lands after the next clock rise,
+which a frame that starts at the clock's rise cannot hold. All edges are
+timed at VDD/2. The figures are listed below.
 
 .. list-table:: Figures of the PWM bench
    :header-rows: 1
@@ -144,37 +175,60 @@ The figures are listed below.
      - rise of B after the rise of A at Vctrl = 0
    * - pwm_power_uw
      - greatest mean power of the generator over one period
+   * - vb_v, vb_min_v
+     - VB, mean over the measured periods and least point mean
+   * - vb_drift_mv
+     - largest change of VB's mean from the period before a measured one
+       to the measured one
    * - idd_static_ua
      - supply current with the clock low and Vctrl at 0 V
 
 A missing edge of A, B or the output in a measured period fails the run.
-The rows of the project's own repeat each locked row without samples, so
-that every corner is held as well as the 40 samples at tt, and add
-duty_low_b_rise for B's rise after A at Vctrl = 0.
+Row pwm_settled (1 mV, over the samples) and pwm_settled_corners hold
+vb_drift_mv, so a stale stored state shows as a failed row and never as
+a silent relock.
 
-The time step is 3 ps. tests/pwm_bench.test runs the bench cut to three
-points at 3 ps and at 1 ps. The duties differ by at most 0.034 ps of edge
-time, against the least step of 0.5 ps of row duty_monotonic (finding 4),
-and the test fails above 0.05 ps. The post step's duty and line A's
-window agree with ngspice's own crossings of the same period. One sample
-took 19.4 s at tt and 23.8 s at ss_cold on one core, against a budget of
-20 s. A step of 4 ps would have kept the budget, but ngspice stopped on a
-time step too small 31.5 ns into that run, so the bench keeps 3 ps.
+3.2  Lock and source benches
+----------------------------
 
-Each point is read in the third period after its Vctrl step. In the
-three-point run of the test, whose steps are 0.6 V, the output's low
-pulse still moved by 14 ps between the third and fourth periods. The
-bench's steps are 50 mV, so the lag is about a twelfth of that, and it is
-the same at every point, which leaves the steps of the sweep in order.
+benches/pwm_lock.sp starts VB at VDD, as at power-up, and every other
+node at its operating point, lets the loop lock for 40 periods at
+Vctrl = 0 and then runs the sweep of the PWM bench. Its post step reads
+only the duties, and an output that does not switch in a measured
+period counts at its level (100 % or 0 %), so a dead loop fails rows
+pwm_lock_duty_low, pwm_lock_duty_high and pwm_lock_duty_monotonic with a
+figure. The fault pump_bias_open, which removes the pump's bias resistor,
+is caught on pwm_lock_duty_low.
+
+benches/pwm_source.sp drives Vctrl at tt through 10 kohm from a source at
+0 V and, in a second run, at VDD, each from a stored state with the pin
+settled (benches/pwm_source_state.inc), and reads 10 periods. Rows
+pwm_source_low and pwm_source_high hold the ends of row 5 there,
+pwm_source_change holds the duty's change between neighbouring periods
+within 0.5 points, and pwm_source_settled holds the pin's drift within
+2 mV.
+
+3.3  Checks against ngspice
+---------------------------
+
+tests/pwm_bench.test runs the bench cut to three points at 3 ps and 1 ps
+and holds the post step's duty and line A's window to ngspice's own
+crossings of the same period, and vb_drift_mv and VB's mean to ngspice
+measures (0.8985 mV against 0.8987 mV, and 308.018 mV against
+308.029 mV, at tt). The source bench's drift agrees with an ngspice
+measure within 5 % plus 2 uV at both ends.
+
+One PWM sample took 30.7 s at ss_cold on one core through ``signoff
+sim``, against a budget of 35 s, one lock run 36.3 s at ss_cold and the
+source run (both ends) 6.7 s at tt, with nothing else running.
+
 
 4  Results
 ==========
 
-The figures below come from the PWM runs of ``signoff run`` on the
-schematic of this change.
-At tt, ff_cold and ff_hot the duty rises over the whole sweep. At ss_cold
-and ss_hot line A never falls within the measured period of the first
-point, so the run gives no figure and every PWM row fails there.
+The figures below come from the PWM, lock and source runs of ``signoff
+run`` on the schematic of this change. Every PWM row is met on the
+schematic at every corner and in every sample.
 
 .. list-table:: PWM figures at each corner
    :header-rows: 1
@@ -186,47 +240,53 @@ point, so the run gives no figure and every PWM row fails there.
      - window A (%)
      - B fall margin (ps)
      - B lead (ps)
-     - power (uW)
+     - VB (V)
+     - VB drift (mV)
    * - tt
-     - 28.3
-     - 71.3
-     - 0.58
-     - 73.8
-     - 21.2
-     - 19.5
-     - 766
+     - 29.0
+     - 78.3
+     - 0.43
+     - 74.2
+     - 48.6
+     - 65.0
+     - 0.307
+     - 0.18
    * - ss_cold
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
+     - 25.0
+     - 74.4
+     - 0.14
+     - 76.0
+     - 49.1
+     - 62.9
+     - 0.112
+     - 0.11
    * - ss_hot
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
+     - 24.5
+     - 67.2
+     - 0.49
+     - 77.6
+     - 94.4
+     - 49.8
+     - 0.266
+     - 0.09
    * - ff_cold
-     - 33.8
-     - 77.1
-     - 0.77
-     - 70.0
-     - 27.0
-     - 50.8
-     - 971
+     - 30.2
+     - 77.0
+     - 0.45
+     - 73.1
+     - 30.6
+     - 58.7
+     - 0.394
+     - 0.10
    * - ff_hot
-     - 42.1
-     - 74.5
-     - 0.32
-     - 63.8
-     - 20.0
-     - 47.8
-     - 1083
+     - 30.1
+     - 73.6
+     - 0.37
+     - 75.4
+     - 58.3
+     - 67.2
+     - 0.557
+     - 0.12
 
 The duty at every third point of the sweep is given below from the same
 runs.
@@ -236,50 +296,74 @@ runs.
 
    * - Vctrl / VDD
      - tt
+     - ss_cold
+     - ss_hot
      - ff_cold
      - ff_hot
    * - 0
-     - 28.3
-     - 33.8
-     - 42.1
+     - 29.0
+     - 25.0
+     - 24.5
+     - 30.2
+     - 30.1
    * - 0.125
      - 30.6
-     - 36.7
-     - 43.3
+     - 26.3
+     - 26.5
+     - 31.8
+     - 31.5
    * - 0.25
-     - 35.0
-     - 41.7
-     - 45.2
+     - 33.4
+     - 29.8
+     - 31.0
+     - 34.8
+     - 33.9
    * - 0.375
-     - 42.8
-     - 49.8
-     - 48.5
+     - 38.2
+     - 33.5
+     - 34.9
+     - 39.8
+     - 37.9
    * - 0.5
-     - 53.1
-     - 60.7
-     - 53.7
+     - 42.9
+     - 34.1
+     - 37.2
+     - 46.0
+     - 43.0
    * - 0.625
-     - 61.0
-     - 68.3
-     - 60.7
+     - 50.2
+     - 35.5
+     - 41.5
+     - 53.9
+     - 49.3
    * - 0.75
-     - 64.6
-     - 71.2
-     - 68.0
+     - 59.9
+     - 48.0
+     - 48.6
+     - 61.9
+     - 56.9
    * - 0.875
-     - 67.6
-     - 73.9
-     - 72.6
+     - 69.9
+     - 67.7
+     - 57.6
+     - 69.4
+     - 65.1
    * - 1
-     - 71.3
-     - 77.1
-     - 74.5
+     - 78.3
+     - 74.4
+     - 67.2
+     - 77.0
+     - 73.6
 
-Over the 40 mismatch samples at tt, 7 runs give no figure, because line
-B never rises in the first point. The spread of the other 33 is given
+At ss_cold the duty flattens between 0.4 VDD and 0.65 VDD, with its least
+step of 0.14 points there. Near mid-rail the transmission gate that holds
+the injection node at Vctrl has both devices near threshold at -40 C and
+1.14 V, and the node does not settle within S's low time.
+
+Over the 40 mismatch samples at tt every row holds. The spread is given
 below.
 
-.. list-table:: Mismatch at tt, 33 of 40 samples
+.. list-table:: Mismatch at tt, 40 samples
    :header-rows: 1
 
    * - Figure
@@ -287,159 +371,140 @@ below.
      - Greatest
      - Sigma
    * - duty_min_pct
-     - 21.0
-     - 32.7
-     - 2.8
+     - 26.1
+     - 32.5
+     - 1.19
    * - duty_max_pct
-     - 42.4
-     - 88.3
-     - 10.5
+     - 73.6
+     - 80.8
+     - 1.86
    * - duty_mid_pct
-     - 32.3
-     - 63.7
-     - 6.8
+     - 38.9
+     - 45.5
+     - 1.61
    * - duty_rise_min_pct
-     - 0.10
-     - 0.86
-     - 0.21
+     - 0.32
+     - 0.50
+     - 0.05
    * - window_a_pct
-     - 70.7
-     - 79.8
-     - 1.9
+     - 71.6
+     - 77.3
+     - 1.20
    * - b_fall_margin_ps
-     - -1024
-     - 58
-     - 251
+     - 26.2
+     - 68.5
+     - 9.5
    * - b_rise_lead_ps
-     - -82
-     - 80
-     - 35
-   * - pwm_power_uw
-     - 745
-     - 782
-     - 9
+     - 46.8
+     - 81.4
+     - 7.2
+   * - vb_drift_mv
+     - 0.16
+     - 0.35
+     - 0.03
 
-The generator draws 0.77 mW at tt and 1.08 mW at ff_hot, which counts in
-Pin1. Row eff_effective at 10 mA (stage_eff_effective 56.7 % at its
-lowest) loses about 3 points to it. Its static current with the clock low
-and Vctrl at 0 V (idd_static_ua) is given below from ``signoff run`` of
-this change. It holds the mirror's reference current, about 43 uA at tt
-as (1.2 V - 0.1 V) over 90 / 0.42 squares of 120 ohm, the standing
-currents of both lines and the Vctrl pfet's current.
+The stretch row duty_sigma reads 1.61 points against 2.
 
-.. list-table:: Static current of the generator
+From VB at VDD, VB's mean over a period comes within 2 mV of its locked
+value after 26 ns at tt and ss_hot, 35 ns at ss_cold and 18 ns to 20 ns
+at the fast corners, in scratch runs of the lock deck with VB written
+out. The lock bench then reads the same duties as the PWM
+bench within 0.05 points at every corner (29.0 % to 78.3 % at tt, 24.9 %
+to 74.4 % at ss_cold, 24.5 % to 67.2 % at ss_hot, 30.2 % to 77.0 % at
+ff_cold, 30.1 % to 73.6 % at ff_hot). Through 10 kohm at tt the duty
+reads 29.97 % with the source at 0 V (the pin at 0.100 V) and 72.38 % at
+VDD (the pin at 1.101 V), with a largest change of 0.021 points between
+neighbouring periods and a drift of 0.018 mV.
+
+The generator's power and its static current (clock low, Vctrl at 0 V)
+are given below. The static current is the pump's bias and leakage.
+
+.. list-table:: Power of the generator
    :header-rows: 1
 
    * - Corner
+     - pwm_power_uw (uW)
      - idd_static_ua (uA)
    * - tt
-     - 303
+     - 506
+     - 17.4
    * - ss_cold
-     - 219
+     - 405
+     - 16.5
    * - ss_hot
-     - 238
+     - 453
+     - 14.4
    * - ff_cold
-     - 397
+     - 556
+     - 21.8
    * - ff_hot
-     - 409
+     - 651
+     - 32.4
+
 
 5  Attempts
 ===========
 
-Every PWM row misses on the schematic. Each ROW/schematic item stays
-pending under its exact key with the best figure, and the attempts are
-recorded below. Attempts 1 and 2 were run on a first deck of the circuit
-at the five corners with a nine-point sweep. Attempts 3 to 10 were run on
-the netlist of the schematic with the bench cut to nine points and the
-post step of the bench, attempts 5 and 6 also over 16 mismatch samples at
-tt. Attempt 11 was an operating point of the bias alone at the five
-corners, and attempt 12 was run as attempts 3 to 10. Attempts 13 and 14
-ran the whole bench at the five corners without mismatch.
+The generator of the previous change gave no figure at ss_cold and
+ss_hot, and mismatch voided 7 of 40 samples (findings 10.3 and 10.4 of
+the design review). It was rebuilt from the prototype of the plan's
+section 4.3. The attempts below were run on scratch decks of the cells
+at the five corners with a 9-point sweep from VB near its lock, with the
+post step's frame of section 3.1, and the last on the full bench.
 
-1. Mirror from a high_po resistor into an nfet_01v8_lvt diode. The starved
-   ramps moved by a factor of 1.65 over the corners (0.84 at ff_hot to
-   1.39 at ss_cold against tt), because the current follows VDD less a
-   threshold, and the windows could not stay within 67 % to 80 %.
-2. nfet_03v3_nvt diode and an n+ diffusion resistor. The window of A
-   spread from 64 % at ff_hot to 70.5 % at ss_cold, which is within the
-   rules' range.
-3. The first schematic (pfet share only at the top of the range, plain
-   detectors). tt gave 23.3 % to 73.1 %, but B fell before A at high Vctrl
-   (-64.6 ps), ss_cold and ss_hot gave no figure, and 5 of 40 samples were
-   void.
-4. Native devices moved off the model's bin edge. At L = 0.6 um the
-   nfet_03v3_nvt model changes bin, and the scratch deck and the netlist
-   fell on different sides of it (0.135 V against 0.192 V at the diode,
-   finding 10.2). L = 0.55 um sits inside one bin.
-5. Keepers returned through the switch, balanced detectors, stronger
-   pull-ups and a smaller ramp device (the design above). B now falls after
-   A at tt, ff_cold and ff_hot, and every row holds at tt without
-   mismatch, but the slow corners still give no figure and mismatch voids
-   7 of 40 samples.
-6. Doubling the length and width of the Vctrl path and of the ramp
-   devices, for matching, made the rise-delay stage's reset too slow: 12
-   to 14 of 16 samples were void and tt gave no figure.
-7. Schmitt triggers in place of the detector inverters, to cut the
-   detector's delay on a slow ramp. Their input capacitance slowed the
-   ramps, and with the feedback pair weak or strong no corner gave a
-   figure.
-8. Narrower windows (stretch devices up to 10 um). ff_hot fell to 58 %
-   and the slow corners still gave no figure, because at ss_cold the
-   window's fall path alone is about 610 ps after the clock's fall.
-9. A pfet_01v8 gate capacitor on each stretch ramp, which inverts near the
-   end of the ramp at the fast corners only. It lifted line A at ff_hot
-   from 63.8 % to 71.5 %, but with 4 um2 it also widened tt and the slow
-   corners past the period, and with 1 um2 its effect was lost.
-10. The stretch stage driven by the clock itself and charged from a pfet
-    copy of the mirror current, so that the window's end is detected by
-    the detector's nfet and two inverters leave the path. Line A held
-    72.7 % to 74.0 % at ff_cold and ff_hot, but at tt the ramp and its
-    detection took about 450 ps after the clock's fall and no slow or
-    typical corner gave a figure. Wider stretch pfets (20 um to 40 um)
-    did not shorten the ramp, because their drains load the ramp node in
-    proportion, and a pfet diode of 1 / 0.35 for more current per width
-    narrowed ff_hot to 53 % to 60 % with tt still without a figure.
-11. A current of Vgs over a resistor added to the mirror, to raise the
-    ramp current at the slow corners. At 1.14 V the loop of two stacked
-    gate voltages has no headroom, with lvt devices or with a native
-    follower, and its current fell at ss_cold (7.2 uA against 11.7 uA at
-    tt) in place of rising.
-12. Each line's output as the window ANDed with its ramp's detector (a
-    NAND and an inverter), so that the output falls with the window and
-    the ramp's reset need not reach the output. Without a ramp in line A,
-    B rose 210 ps to 300 ps after A at Vctrl = 0 and the low end was 40 %
-    to 55 %. With a ramp of fixed current in line A as well, line A's
-    window fell to 53 % to 66 %, and the slow corners still gave no
-    figure, because at ss_cold the window's low time of about 150 ps was
-    shorter than two gate delays of the output.
+1. The prototype as drawn: replica loop, stretch, four-gate line A and
+   line B with the injection. Its duty ranges held row 5 (31.2 % to 72.1 %
+   at tt), but B fell 6 ps to 25 ps before A at the fast corners and 10 ps
+   before it at tt with Vctrl = 0, and B's fall moved by 17 ps over the
+   sweep, so the output's rising edge and LX's would have followed B.
+2. B held high by a latch until A falls. A reset-dominant latch added two
+   stages to B's rise and raised the least duty to 33 % to 37 %. A latch
+   of two NAND gates kept B's rise but stuck at ss_cold and ss_hot, where
+   the ramp crossed again before A fell.
+3. Line B reset while A is low and lifted at A's rise. A's low time of
+   about 175 ps left too little for the reset and the gate, and B's rise
+   moved by 66 ps over the whole sweep.
+4. A weak pull-down on B's output and one WB for both lines. B then fell
+   18 ps to 58 ps after A, but at ss_hot WB did not swing inside S's low
+   pulse and the run gave no figure.
+5. The stretch drawn as a copy of the replica, so that the loop would
+   hold its detector's delay too. S's high time still spread from 655 ps
+   to 763 ps over the corners, against 676 ps to 789 ps with the
+   prototype's stretch, whose least duty spread from 24 % to 34 %.
+6. The pump gated by A in place of the replica. A's high time held at
+   75 % to 79 % at the four corners with a figure, and the least duty at
+   25 % to 31 %. ss_hot still gave no figure (step 8). This is the loop of
+   section 1.
+7. The gate and the lift ordered by a delayed copy of WB, and by a NAND of
+   WB and that copy, so that the injection node would fall from VDD to
+   Vctrl once the ramp was reset. The delay of two lvt stages (about
+   200 ps) ate S's low time, and the gate still conducted after the ramp
+   was let go, which cancelled the injection.
+8. A pfet_01v8 in parallel with WB's lvt pull-up, with a weaker
+   pull-down in line A's output stage. The top at ss_hot rose from 55 %
+   to 69 %.
+9. A local search over 19 device sizes (64 runs of the five corners,
+   each keeping a change that lowered a score of the misses against
+   31 %, 69 %, a B fall margin of 20 ps and a step of 0.9 points) found
+   the sizes of this change. B's output pull-down at L = 0.25 um
+   then tripled the B fall margin, and a VB capacitor of 8.5 um by 8.5 um
+   shortened the lock from VB at VDD at ss_cold from about 42 ns to about
+   35 ns at a cost of 0.4 points at ss_hot's top.
 
-13. Each line with the rise-delay stage first, on the clock, and the
-    stretch stage after it. Every corner gave a figure, but the duty
-    spanned 6 to 17 points (attempt 4 of doc/converter.rst, section 6).
-14. The stretch ramp discharged through a high_po resistor. No sizing
-    gave a figure at all five corners with line A at or above 67 %
-    (attempt 5 of doc/converter.rst, section 6).
-
-At ss_cold and ss_hot the internal window of each line exceeds the
-period. The stretch ramp and its detector take about 470 ps after the
-clock's fall at ss_cold against about 300 ps at tt, and the reset of the
-rise-delay stage then has less than 170 ps, which it needs to pull its
-ramp node past the detector threshold. Narrower windows at the slow
-corners would leave ff_hot below 67 %, whose window is already 63.8 %. A
-design that keeps the slow corners needs less gate delay in the fall path
-(a regenerative detector in place of the inverter) or a stretch that
-shrinks at the slow corners, and is left open.
 
 6  Open items
 =============
 
-* Every PWM row misses on the schematic (section 5): the slow corners give
-  no figure, ff_hot misses duty_low (42.1 %) and duty_low_window_a
-  (63.8 %), and mismatch voids 7 of 40 samples at tt.
-* The stretch row duty_sigma reads 6.8 points over the 33 samples that
-  give a figure, against 2 points.
-* The generator's power of 0.77 mW to 1.08 mW is about half static (the
-  mirror, the standing currents and the Vctrl pfet) and half switching,
-  and has not been reduced.
-* One sample at ss_cold takes 23.8 s on one core, 3.8 s over the budget
-  of 20 s.
+* The least duty at ff_cold and ff_hot (30.2 % and 30.1 %) is above the
+  29.3 % and 26.4 % that hold 0.6 V at 10 mA there, so the converter at
+  10 mA rests at Vctrl = 0 above 0.6 V at the fast corners
+  (doc/converter.rst).
+* At Vctrl = VDD the duty is 67 % to 78 %, and its low pulse is shorter
+  than the taper chain carries, so LX does not switch there at any
+  corner (finding 41 of the design review). The clamp of the plan's
+  section 4.3 is not drawn.
+* At Vctrl = 0 the high pulse at ss_cold and ss_hot (250 ps and 245 ps)
+  is shorter than the taper chain carries (290 ps and 370 ps), so Mp
+  never turns on there (finding 13.7).
+* The flat stretch at ss_cold near mid-rail (section 4) holds
+  duty_monotonic with a least step of 0.14 points against 0.05.

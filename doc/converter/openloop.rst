@@ -3,9 +3,9 @@
 =======  ============  ============  ==========  =================  ==================  ===============  ===========  ============
 corner   Vout min (V)  Vout max (V)  drift (mV)  LX rise, low (ps)  LX rise, high (ps)  edge shift (ps)  missed, low  missed, high
 =======  ============  ============  ==========  =================  ==================  ===============  ===========  ============
-tt       0.2547        0.9692        0.07        66                 none                none             0            5
-ss_cold  -0.1543       -0.1543       0.00        none               none                none             5            5
-ss_hot   -0.1862       -0.1862       0.00        none               none                none             5            5
-ff_cold  0.4504        1.0768        0.03        -316               none                none             0            5
-ff_hot   0.5962        1.0874        0.25        -110               none                none             0            5
+tt       0.2567        1.0300        0.09        174                none                none             0            5
+ss_cold  -0.1543       0.9536        0.00        none               none                none             5            5
+ss_hot   -0.1862       0.8760        0.02        none               none                none             5            5
+ff_cold  0.4006        1.0709        0.13        -239               none                none             0            5
+ff_hot   0.3850        1.0731        0.09        47                 none                none             0            5
 =======  ============  ============  ==========  =================  ==================  ===============  ===========  ============

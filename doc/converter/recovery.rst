@@ -3,9 +3,9 @@
 =======  ========  ==========  ================  ======  ===========  ================  ================
 corner   Vout (V)  drift (mV)  LX at Mn on (mV)  missed  LX min (mV)  hold Vn max (mV)  hold LX min (mV)
 =======  ========  ==========  ================  ======  ===========  ================  ================
-tt       0.6000    0.30        -97               0       -335         7.8               -423
-ss_cold  void      void        void              void    void         void              void
-ss_hot   void      void        void              void    void         void              void
-ff_cold  0.6055    1.65        -3                0       -130         16.9              -622
-ff_hot   0.5996    0.20        84                0       -152         13.1              -574
+tt       0.6017    0.70        -95               0       -341         8.4               -448
+ss_cold  0.5370    28.48       1140              5       -437         0.8               176
+ss_hot   0.5968    6.66        1140              5       -82          0.8               -7
+ff_cold  0.6028    1.47        -3                0       -130         17.8              -640
+ff_hot   0.6007    0.53        84                0       -153         11.3              -472
 =======  ========  ==========  ================  ======  ===========  ================  ================
