@@ -37,8 +37,10 @@ rewrites the stored start states of the stage bench
 (benches/stage_state.inc), and `make stage-tables` rewrites the tables
 under doc/stage/ from the last `signoff run`. `make converter-state`
 rewrites the stored states of the converter and open-loop benches
-(benches/converter_state.inc, benches/openloop_state.inc), and `make
-converter-tables` rewrites the tables under doc/converter/. All four are
+(benches/converter_state.inc, benches/openloop_state.inc), `make
+pwm-state` those of the PWM and 10 kohm source benches
+(benches/pwm_state.inc, benches/pwm_source_state.inc), and `make
+converter-tables` rewrites the tables under doc/converter/. All five are
 committed with their generators and are not part of CI.
 
 `.ci/run` installs the Debian packages that it needs (tcl, make, patch,
@@ -110,14 +112,23 @@ on at ss_cold and ss_hot with 20 mA and 30 mA, and the early trip of M1
 at the fast corners misses row vclk_at_mn_on at 10 mA there, so those
 stage rows stay in signoff/pending (doc/stage.rst).
 
-pwm holds the bias mirror (pwm_bias), the delay lines delay_fixed and
-delay_vctrl and the output NAND (pwm_nand). Their schematics are written
-by scripts/pwm_schematics.tcl from device lists, with sizes read from
-design/sizes.tcl. doc/pwm.rst gives the duty over a 25-point Vctrl sweep
-from benches/pwm.sp and benches/lib/pwm.tcl. Every PWM row misses on the
-schematic: the slow corners give no figure, ff_hot misses the low end and
-line A's window, and mismatch voids 7 of 40 samples at tt, so the rows
-stay in signoff/pending (doc/pwm.rst, section 5).
+pwm holds the bias loop (pwm_bias), the stretch (pwm_stretch), the delay
+lines delay_fixed and delay_vctrl and the output NAND (pwm_nand). Every
+delay that sets the duty is a ramp on one bias voltage, which a charge
+pump gated by line A locks so that A is high for about three quarters of
+the period. Vctrl enters line B as charge. The schematics are written by
+scripts/pwm_schematics.tcl from device lists, with sizes read from
+design/sizes.tcl. The PWM bench (benches/pwm.sp) sweeps Vctrl over 25
+points from a stored state that holds every node of pwm and of its
+taper-chain load, and benches/lib/pwm.tcl reads the duty, the edges of
+both lines and the loop voltage VB from it. The node lists of that state
+and of the converter's are read from the built netlists by
+benches/lib/pwm_state.tcl. The lock bench (benches/pwm_lock.sp) runs the
+same sweep after 40 ns of lock from VB at VDD, which the fault
+pump_bias_open fails, and the source bench (benches/pwm_source.sp) drives
+Vctrl through 10 kohm at tt. Every PWM row is met on the schematic at
+every corner and in 40 of 40 samples at tt (doc/pwm.rst), and stays in
+signoff/pending until pwm is laid out.
 
 buck joins pwm, buck_stage, cclk_array and cf_array. doc/converter.rst
 gives its figures from three benches. The converter bench
@@ -125,12 +136,12 @@ gives its figures from three benches. The converter bench
 the open-loop bench (benches/openloop.sp) runs VCTRL at 0 V and at VIN,
 and the recovery bench (benches/recovery.sp) holds Vn low for 3 ns and
 releases it. Each starts from a stored state that holds every node of
-the PWM generator and the driver path. The converter regulates at tt at
-every load and at the fast corners at 20 mA and 30 mA. At ss_cold and
-ss_hot the PWM generator gives no pulse and every converter run there is
-void. At the fast corners with 10 mA its least duty is too high to reach
-0.6 V, and at Vctrl = VIN LX does not fall to VIN/2, so every binding
-row stays in signoff/pending (doc/converter.rst, section 4).
+the PWM generator and the driver path. The converter holds 0.6 V at every
+corner and load but ss_cold with 30 mA and ff_hot with 10 mA. Mn does
+not turn on at ss_cold and ss_hot with 20 mA and 30 mA, M1 trips early at
+the fast corners, and at Vctrl = VIN LX does not fall to VIN/2 at any
+corner, so those rows stay in signoff/pending (doc/converter.rst,
+section 4).
 
 ## 4. Primitives
 
@@ -164,6 +175,9 @@ buffer (sizing/reference.tcl). The least off pulse of the taper chain at
 each corner comes from the chain bench through doc/cells/pulses.tcl, so
 after a change to the chain or the Vp inverter `make characterise` runs
 first. The study's choices that are not computed are in sizing/inputs.tcl.
+Among them are the PWM generator's sizes, which `tclsh sizing/pwm.tcl
+design/sizes.tcl` writes into design/sizes.tcl without touching any other
+line.
 
 The study left the rows below expected to miss. They are held by
 signoff/pending and by doc/stage.rst.
@@ -175,7 +189,8 @@ signoff/pending and by doc/stage.rst.
 | shoot_through at ss corners  | off pulse shorter than the chain carries at 20 mA and 30 mA |
 | eff_raw (stretch)            | 36.6 % at tt and 20 mA in the study's transient run |
 
-The converter bench adds the PWM generator's misses to these
+The converter bench adds the PWM generator's least duty at ff_hot and
+LX's missing edges at the ends of the Vctrl range to these
 (doc/converter.rst, section 4).
 
 ## 6. Figures
@@ -183,21 +198,28 @@ The converter bench adds the PWM generator's misses to these
 The times below are wall times of single runs on an 8-core machine, with
 switch_core laid out, seven cells on the schematic only (cclk_array,
 cf_array, taper_chain, ref_clock, buck_stage, pwm, buck), 15 stage runs,
-45 PWM runs (five corners and 40 samples at tt), 15 converter runs, 5
-open-loop and 5 recovery runs, the faults mn_straps_open,
-stage_dead_time_zvs, stage_dead_time_shoot, dead_time_zvs,
-dead_time_shoot and mp_eighth, and the gm/ID tables of the five corners.
-Each issue that adds a bench or a cell runs them again.
+45 PWM runs (five corners and 40 samples at tt), 5 lock runs, 1 source
+run, 15 converter runs, 5 open-loop and 5 recovery runs, the faults
+mn_straps_open, stage_dead_time_zvs, stage_dead_time_shoot,
+dead_time_zvs, dead_time_shoot, mp_eighth and pump_bias_open, and the
+gm/ID tables of the five corners. Each issue that adds a bench or a cell
+runs them again. A single run's time is that of `signoff sim` on the
+schematic, with nothing else running.
 
-| Run                                     | Time     |
-|-----------------------------------------|----------|
-| `signoff run signoff/buck.toml`         | 438 s    |
-| one stage run at ss_cold, one core      | 8.7 s    |
-| one PWM sample at ss_cold, one core     | 23.8 s   |
-| one converter run at tt, one core       | 30.2 s   |
-| one open-loop run at ss_cold, one core  | 55.6 s   |
-| `make test` in a built tree             | 224 s    |
-| `.ci/run` on a clean clone, empty HOME  | 745 s    |
-| `make characterise` (not in CI)         | 4.8 min  |
-| `make state` (not in CI)                | 6.4 min  |
-| `make -j5 study` (not in CI)            | 24 min   |
+| Run                                         | Time     |
+|---------------------------------------------|----------|
+| `make` in a built tree (signoff run)        | 482 s    |
+| one stage run at ss_cold, one core          | 8.7 s    |
+| one PWM sample at ss_cold, one core         | 30.7 s   |
+| one lock run at ss_cold, one core           | 36.3 s   |
+| the source run at tt (both ends), one core  | 6.7 s    |
+| one converter run at tt, one core           | 30.2 s   |
+| one open-loop run at ss_cold, one core      | 48.3 s   |
+| one recovery run at tt, one core            | 30.4 s   |
+| `make test` in a built tree                 | 305 s    |
+| `.ci/run` on a clean clone, empty HOME      | 1059 s   |
+| `make characterise` (not in CI)             | 4.8 min  |
+| `make state` (not in CI)                    | 6.4 min  |
+| `make converter-state` (not in CI)          | 15 min   |
+| `make pwm-state` (not in CI)                | about 6 min |
+| `make -j5 study` (not in CI)                | 24 min   |
