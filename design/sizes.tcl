@@ -22,7 +22,6 @@ set sizes {
     pwm_clkp       {device pfet_01v8_lvt  w 4     l 0.35}
     pwm_ckn        {device nfet_01v8_lvt  w 3     l 0.15}
     pwm_ckp        {device pfet_01v8_lvt  w 6     l 0.35}
-    pwm_bufn       {device nfet_01v8_lvt  w 1     l 0.15}
     pwm_bufp       {device pfet_01v8_lvt  w 2     l 0.35}
     pwm_upswitch   {device pfet_01v8_lvt  w 2     l 0.35}
     pwm_upsource   {device pfet_01v8_lvt  w 5.3   l 1}

@@ -49,15 +49,15 @@ set fixed_sizes {
 }
 
 # PWM generator. The loss model does not size it; these are the sizes
-# chosen by the PWM bench's corner sweeps (doc/pwm.rst, section 5). Every
-# VB-gated source has the replica's length, so that the loop's lock holds
-# each ramp's share of the period. Capacitors are MIM.
+# chosen by the PWM bench's corner sweeps (doc/pwm.rst, section 5). Both
+# VB-gated ramp sources are drawn at L = 0.5 um, so that the loop's lock
+# holds each ramp's share of the period. The ramp capacitors are MIM and
+# the hold capacitor on VCTRL is MOS.
 set pwm_sizes {
     pwm_clkn       {device nfet_01v8_lvt   w 2     l 0.15}
     pwm_clkp       {device pfet_01v8_lvt   w 4     l 0.35}
     pwm_ckn        {device nfet_01v8_lvt   w 3     l 0.15}
     pwm_ckp        {device pfet_01v8_lvt   w 6     l 0.35}
-    pwm_bufn       {device nfet_01v8_lvt   w 1     l 0.15}
     pwm_bufp       {device pfet_01v8_lvt   w 2     l 0.35}
     pwm_upswitch   {device pfet_01v8_lvt   w 2     l 0.35}
     pwm_upsource   {device pfet_01v8_lvt   w 5.3   l 1}
