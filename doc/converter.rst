@@ -31,7 +31,7 @@ of the converter on the schematic as the item ROW/schematic.
    * - PGND
      - sources of Mn only
    * - CLK
-     - 1 GHz clock
+     - 1 GHz clock, 50 % duty
    * - VCTRL
      - duty control, 0 V to VDD
    * - LX
@@ -232,6 +232,9 @@ below.
    * - recovery_vclk_at_mn_on
      - missed
      - 1140 mV at ss_cold and ss_hot
+
+With the extracted switch_core in place of its schematic, row 3 fails at
+tt with 10 mA and 30 mA, and with 30 mA Mn does not turn on.
 
 The stretch rows print as follows. eff_raw reads 36.0 % at tt and 20 mA
 against 45 %. lx_undershoot misses -400 mV only at ss_cold with 30 mA

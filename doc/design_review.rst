@@ -1297,6 +1297,12 @@ section 6.
      - medium
      - Both void a run whose allowed measure reports a missing vector.
      - tests/openloop.test, cases 5.1 to 5.3.
+   * - 11.8
+     - Row 3 fails at tt with the extracted switch_core, and row 5 under
+       mismatch at ss_cold and ss_hot, where documents claimed both held.
+     - high
+     - None here. Documents and pending reasons now say so.
+     - No bench runs either case.
 
 The findings of the earlier reviews that the converter benches now cover
 are listed below with the runs that cover them.

@@ -19,6 +19,10 @@ Vctrl sets and falls after A. The NAND output falls at B's rise and
 rises at A's fall, so its high time is the Mp on-time and rises with
 Vctrl, while the rising edge of LX stays tied to A.
 
+CLK must have 50 % duty. The stretch starts from the clock's fall, so the
+duty range moves with the clock's duty, and with a clock of 55 % duty
+row 5 fails at ss_hot.
+
 Every delay that the duty depends on is a ramp on one bias voltage, VB,
 which a loop locks to the period.
 
@@ -228,7 +232,11 @@ source run (both ends) 6.7 s at tt, with nothing else running.
 
 The figures below come from the PWM, lock and source runs of ``signoff
 run`` on the schematic of this change. Every PWM row is met on the
-schematic at every corner and in every sample.
+schematic at every corner, and in 40 of 40 samples at tt. Under mismatch
+at ss_cold and ss_hot row 5 fails. At ss_hot the top of the range falls
+below 65 % in many samples, and at ss_cold a sample can hold VB at its
+floor, where the duty is not monotonic and the output no longer switches
+the stage.
 
 .. list-table:: PWM figures at each corner
    :header-rows: 1
@@ -508,3 +516,7 @@ post step's frame of section 3.1, and the last on the full bench.
   never turns on there (finding 13.7).
 * The flat stretch at ss_cold near mid-rail (section 4) holds
   duty_monotonic with a least step of 0.14 points against 0.05.
+* Row 5 fails under mismatch at ss_cold and ss_hot. At ss_hot the top
+  of the range falls below 65 % in many samples, and at ss_cold a sample
+  can hold VB at its floor, where the duty is not monotonic and the
+  output no longer switches the stage.

@@ -139,10 +139,13 @@ on.
 
 No run is void, so every stage row has a figure at every corner and load.
 Vout, drift, ripple, shoot-through and effective efficiency hold at every
-corner and load, and row 3 holds at tt at every load (143 mV, -10 mV and
--97 mV, row stage_vclk_at_mn_on_tt). The 10 mA row misses at ff_cold and
-ff_hot, and the 20 mA and 30 mA rows miss at ss_cold and ss_hot, where Mn
-never turns on, and the 20 mA row also at ff_hot (section 3).
+corner and load, and row 3 holds at tt at every load on the schematic
+(143 mV, -10 mV and -97 mV, row stage_vclk_at_mn_on_tt). With the
+extracted switch_core in the converter it fails at tt with 10 mA and
+30 mA, and with 30 mA Mn does not turn on. On the schematic the 10 mA row
+misses at ff_cold and ff_hot, and the 20 mA and 30 mA rows miss at
+ss_cold and ss_hot, where Mn never turns on, and the 20 mA row also at
+ff_hot (section 3).
 
 The second table holds the timing and supply figures beside the sizing
 study's model (doc/sizing/operating.rst). The model's M1 is pfet_01v8

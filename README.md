@@ -107,10 +107,12 @@ bench benches/stage.sp, whose figures come from the ngspice include
 benches/lib/figures.inc that the converter bench shares. ref_clock
 is the island's clock buffer of fixed topology with the least power that
 gives the island's rising edge and the stage's own fall, and it sets Pin2
-of row eff_effective. Mn turns on at tt at every load. It does not turn
-on at ss_cold and ss_hot with 20 mA and 30 mA, and the early trip of M1
-at the fast corners misses row vclk_at_mn_on at 10 mA there, so those
-stage rows stay in signoff/pending (doc/stage.rst).
+of row eff_effective. On the schematic, Mn turns on at tt at every load.
+With the extracted switch_core in its place, row 3 fails at tt with
+10 mA, and Mn does not turn on at tt with 30 mA. On the schematic Mn
+does not turn on at ss_cold and ss_hot with 20 mA and 30 mA, and the
+early trip of M1 at the fast corners misses row vclk_at_mn_on at 10 mA
+there, so those stage rows stay in signoff/pending (doc/stage.rst).
 
 pwm holds the bias loop (pwm_bias), the stretch (pwm_stretch), the delay
 lines delay_fixed and delay_vctrl and the output NAND (pwm_nand). Every
@@ -127,8 +129,9 @@ benches/lib/pwm_state.tcl. The lock bench (benches/pwm_lock.sp) runs the
 same sweep after 40 ns of lock from VB at VDD, which the fault
 pump_bias_open fails, and the source bench (benches/pwm_source.sp) drives
 Vctrl through 10 kohm at tt. Every PWM row is met on the schematic at
-every corner and in 40 of 40 samples at tt (doc/pwm.rst), and stays in
-signoff/pending until pwm is laid out.
+every corner and in 40 of 40 samples at tt (doc/pwm.rst), but under
+mismatch at ss_cold and ss_hot row 5 fails. The PWM rows stay in
+signoff/pending.
 
 buck joins pwm, buck_stage, cclk_array and cf_array. doc/converter.rst
 gives its figures from three benches. The converter bench
