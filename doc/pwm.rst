@@ -516,7 +516,4 @@ post step's frame of section 3.1, and the last on the full bench.
   never turns on there (finding 13.7).
 * The flat stretch at ss_cold near mid-rail (section 4) holds
   duty_monotonic with a least step of 0.14 points against 0.05.
-* Row 5 fails under mismatch at ss_cold and ss_hot. At ss_hot the top
-  of the range falls below 65 % in many samples, and at ss_cold a sample
-  can hold VB at its floor, where the duty is not monotonic and the
-  output no longer switches the stage.
+* Row 5 fails under mismatch at ss_cold and ss_hot (section 4).
